@@ -1,0 +1,34 @@
+# native_telemetry_adc build
+
+PYTHON ?= python3
+COSIM := build/cosim
+RTL := rtl/sar_ctrl.sv
+
+.PHONY: all cosim tables array clean
+
+all: cosim array tables
+
+cosim: $(COSIM)/sar_ctrl_cosim.so
+
+# vlnggen names the library after the first .v file and builds in the current folder
+$(COSIM)/%.so: rtl/%.v $(RTL)
+	mkdir -p $(COSIM)/$*
+	cd $(COSIM)/$* && rm -rf $*_obj_dir $*.so && ngspice vlnggen ../../../rtl/$*.v ../../../$(RTL) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $(COSIM)/$*/$*.so || { cat $(COSIM)/$*/vlnggen.log; exit 1; }
+	grep -A1 out_drive $(COSIM)/$*/$*_obj_dir/outputs.h | grep -q out_data \
+		|| { echo "vlnggen reordered the output vectors"; cat $(COSIM)/$*/$*_obj_dir/outputs.h; exit 1; }
+	cp $(COSIM)/$*/$*.so $@
+
+array: circuits/cdac_array.sp
+
+circuits/cdac_array.sp: circuits/gen_cdac_array.py
+	$(PYTHON) circuits/gen_cdac_array.py
+
+tables: build/sizing/gmid.csv
+
+build/sizing/gmid.csv: sizing/tables.py
+	$(PYTHON) sizing/tables.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+* adc_core: analog blocks, kit cells at the logic boundary and the co-simulated controller
+
+.subckt adc_core vinp vinn vref clk rst_n slow dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd vss
++ params: clk_delay=100p
+
+* input switches, track while sample is high
+Xswp vinp topp sample vcm vdd vss bootstrap_switch
+Xswn vinn topn sample vcm vdd vss bootstrap_switch
+
+* capacitor DAC
+Xarray topp topn p_bmsb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_bterm n_bmsb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_bterm vss cdac_array
+
+* bottom-plate drivers, one a side
+Xdrvp p_msb_a p_up8_a p_up7_a p_up6_a p_up5_a p_up4_a p_up3_a p_up2_a p_up1_a p_up0_a p_dn8_a p_dn7_a p_dn6_a p_dn5_a p_dn4_a p_dn3_a p_dn2_a p_dn1_a p_dn0_a p_bmsb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_bterm vref vcm vdd vss dac_driver
+Xdrvn n_msb_a n_up8_a n_up7_a n_up6_a n_up5_a n_up4_a n_up3_a n_up2_a n_up1_a n_up0_a n_dn8_a n_dn7_a n_dn6_a n_dn5_a n_dn4_a n_dn3_a n_dn2_a n_dn1_a n_dn0_a n_bmsb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_bterm vref vcm vdd vss dac_driver
+
+* reference divider and decoupling
+Xvcm vref vcm vss vcm_divider
+
+* comparator, clocked while clk is low in decision clocks
+Xcmp topp topn clkc slow_cmp_a outp outn vdd vss comparator
+Xclkin clk_buf clk vdd vss sg13g2_buf_2
+Xclkgate clkc_raw clk_buf clkc_en_a vdd vss sg13g2_nor2b_1
+Xclkdrv clkc clkc_raw vdd vss sg13g2_buf_4
+
+* decision latch: holds each decision through the comparator's reset
+Xinvp outp_n outp vdd vss sg13g2_inv_1
+Xinvn outn_n outn vdd vss sg13g2_inv_1
+Xlatchp cmp_p_a outp_n cmp_n_a vdd vss sg13g2_nand2_1
+Xlatchn cmp_n_a outn_n cmp_p_a vdd vss sg13g2_nand2_1
+Xbufcp cmp_p_b cmp_p_a vdd vss sg13g2_buf_1
+Xbufcn cmp_n_b cmp_n_a vdd vss sg13g2_buf_1
+
+* inputs of the logic
+Xbufrst rst_n_b rst_n vdd vss sg13g2_buf_1
+Xbufslow slow_b slow vdd vss sg13g2_buf_1
+Aclk [clk_buf] [clk_d] bridge_clk
+Ain [rst_n_b slow_b cmp_p_b cmp_n_b] [rst_n_d slow_d cmp_p_d cmp_n_d] bridge_in
+
+* controller, two copies of the same logic (at most 32 outputs a wrapper)
+Alogicdrive [clk_d rst_n_d slow_d cmp_p_d cmp_n_d] [sample_d clkc_en_d slow_cmp_d p_msb_d p_up8_d p_up7_d p_up6_d p_up5_d p_up4_d p_up3_d p_up2_d p_up1_d p_up0_d p_dn8_d p_dn7_d p_dn6_d p_dn5_d p_dn4_d p_dn3_d p_dn2_d p_dn1_d p_dn0_d] sar_logic_drive
+Alogicdata [clk_d rst_n_d slow_d cmp_p_d cmp_n_d] [n_msb_d n_up8_d n_up7_d n_up6_d n_up5_d n_up4_d n_up3_d n_up2_d n_up1_d n_up0_d n_dn8_d n_dn7_d n_dn6_d n_dn5_d n_dn4_d n_dn3_d n_dn2_d n_dn1_d n_dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] sar_logic_data
+
+* outputs of the logic, each through a kit buffer
+Aout [sample_d clkc_en_d slow_cmp_d p_msb_d p_up8_d p_up7_d p_up6_d p_up5_d p_up4_d p_up3_d p_up2_d p_up1_d p_up0_d p_dn8_d p_dn7_d p_dn6_d p_dn5_d p_dn4_d p_dn3_d p_dn2_d p_dn1_d p_dn0_d n_msb_d n_up8_d n_up7_d n_up6_d n_up5_d n_up4_d n_up3_d n_up2_d n_up1_d n_up0_d n_dn8_d n_dn7_d n_dn6_d n_dn5_d n_dn4_d n_dn3_d n_dn2_d n_dn1_d n_dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] [sample_x clkc_en_x slow_cmp_x p_msb_x p_up8_x p_up7_x p_up6_x p_up5_x p_up4_x p_up3_x p_up2_x p_up1_x p_up0_x p_dn8_x p_dn7_x p_dn6_x p_dn5_x p_dn4_x p_dn3_x p_dn2_x p_dn1_x p_dn0_x n_msb_x n_up8_x n_up7_x n_up6_x n_up5_x n_up4_x n_up3_x n_up2_x n_up1_x n_up0_x n_dn8_x n_dn7_x n_dn6_x n_dn5_x n_dn4_x n_dn3_x n_dn2_x n_dn1_x n_dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x valid_x] bridge_out
+Xbufsample sample sample_x vdd vss sg13g2_buf_4
+Xbufclkc_en clkc_en_a clkc_en_x vdd vss sg13g2_buf_1
+Xbufslow_cmp slow_cmp_a slow_cmp_x vdd vss sg13g2_buf_1
+Xbufp_msb p_msb_a p_msb_x vdd vss sg13g2_buf_1
+Xbufp_up8 p_up8_a p_up8_x vdd vss sg13g2_buf_1
+Xbufp_up7 p_up7_a p_up7_x vdd vss sg13g2_buf_1
+Xbufp_up6 p_up6_a p_up6_x vdd vss sg13g2_buf_1
+Xbufp_up5 p_up5_a p_up5_x vdd vss sg13g2_buf_1
+Xbufp_up4 p_up4_a p_up4_x vdd vss sg13g2_buf_1
+Xbufp_up3 p_up3_a p_up3_x vdd vss sg13g2_buf_1
+Xbufp_up2 p_up2_a p_up2_x vdd vss sg13g2_buf_1
+Xbufp_up1 p_up1_a p_up1_x vdd vss sg13g2_buf_1
+Xbufp_up0 p_up0_a p_up0_x vdd vss sg13g2_buf_1
+Xbufp_dn8 p_dn8_a p_dn8_x vdd vss sg13g2_buf_1
+Xbufp_dn7 p_dn7_a p_dn7_x vdd vss sg13g2_buf_1
+Xbufp_dn6 p_dn6_a p_dn6_x vdd vss sg13g2_buf_1
+Xbufp_dn5 p_dn5_a p_dn5_x vdd vss sg13g2_buf_1
+Xbufp_dn4 p_dn4_a p_dn4_x vdd vss sg13g2_buf_1
+Xbufp_dn3 p_dn3_a p_dn3_x vdd vss sg13g2_buf_1
+Xbufp_dn2 p_dn2_a p_dn2_x vdd vss sg13g2_buf_1
+Xbufp_dn1 p_dn1_a p_dn1_x vdd vss sg13g2_buf_1
+Xbufp_dn0 p_dn0_a p_dn0_x vdd vss sg13g2_buf_1
+Xbufn_msb n_msb_a n_msb_x vdd vss sg13g2_buf_1
+Xbufn_up8 n_up8_a n_up8_x vdd vss sg13g2_buf_1
+Xbufn_up7 n_up7_a n_up7_x vdd vss sg13g2_buf_1
+Xbufn_up6 n_up6_a n_up6_x vdd vss sg13g2_buf_1
+Xbufn_up5 n_up5_a n_up5_x vdd vss sg13g2_buf_1
+Xbufn_up4 n_up4_a n_up4_x vdd vss sg13g2_buf_1
+Xbufn_up3 n_up3_a n_up3_x vdd vss sg13g2_buf_1
+Xbufn_up2 n_up2_a n_up2_x vdd vss sg13g2_buf_1
+Xbufn_up1 n_up1_a n_up1_x vdd vss sg13g2_buf_1
+Xbufn_up0 n_up0_a n_up0_x vdd vss sg13g2_buf_1
+Xbufn_dn8 n_dn8_a n_dn8_x vdd vss sg13g2_buf_1
+Xbufn_dn7 n_dn7_a n_dn7_x vdd vss sg13g2_buf_1
+Xbufn_dn6 n_dn6_a n_dn6_x vdd vss sg13g2_buf_1
+Xbufn_dn5 n_dn5_a n_dn5_x vdd vss sg13g2_buf_1
+Xbufn_dn4 n_dn4_a n_dn4_x vdd vss sg13g2_buf_1
+Xbufn_dn3 n_dn3_a n_dn3_x vdd vss sg13g2_buf_1
+Xbufn_dn2 n_dn2_a n_dn2_x vdd vss sg13g2_buf_1
+Xbufn_dn1 n_dn1_a n_dn1_x vdd vss sg13g2_buf_1
+Xbufn_dn0 n_dn0_a n_dn0_x vdd vss sg13g2_buf_1
+Xbufdout9 dout9 dout9_x vdd vss sg13g2_buf_1
+Xbufdout8 dout8 dout8_x vdd vss sg13g2_buf_1
+Xbufdout7 dout7 dout7_x vdd vss sg13g2_buf_1
+Xbufdout6 dout6 dout6_x vdd vss sg13g2_buf_1
+Xbufdout5 dout5 dout5_x vdd vss sg13g2_buf_1
+Xbufdout4 dout4 dout4_x vdd vss sg13g2_buf_1
+Xbufdout3 dout3 dout3_x vdd vss sg13g2_buf_1
+Xbufdout2 dout2 dout2_x vdd vss sg13g2_buf_1
+Xbufdout1 dout1 dout1_x vdd vss sg13g2_buf_1
+Xbufdout0 dout0 dout0_x vdd vss sg13g2_buf_1
+Xbufvalid valid valid_x vdd vss sg13g2_buf_1
+
+* bridges: explicit 100 ps edges, thresholds at VDD/2
+.model bridge_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={clk_delay} fall_delay={clk_delay}
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model sar_logic_drive d_cosim simulation="build/cosim/sar_ctrl_cosim_drive.so" delay=100p
+.model sar_logic_data d_cosim simulation="build/cosim/sar_ctrl_cosim_data.so" delay=100p
+
+* estimated wire loads of the top level
+XCwclkc clkc vss cparasitic c=15f
+XCwsample sample vss cparasitic c=20f
+XCwvcm vcm vss cparasitic c=40f
+XCwvref vref vss cparasitic c=40f
+
+.ends adc_core
