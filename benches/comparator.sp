@@ -1,13 +1,13 @@
 * comparator decision time at 1 mV, slow mode and then fast mode, 7 MHz clock
 
-.param per={1/7e6} tstart=20n
-.csparam supply={vdd} tlate={tstart + 2*per} tend={tstart + 2*per + per/2 - 1n}
+.param per={1/7e6} tstart=20n vcm=0.5 vdiff=1m
+.csparam vdiff_sign={vdiff} supply={vdd} tlate={tstart + 2*per} tend={tstart + 2*per + per/2 - 1n}
 
 vdd vdd 0 {vdd}
 
 * inputs on the DAC top-plate load
-vinp inp_src 0 0.5005
-vinn inn_src 0 0.4995
+vinp inp_src 0 {vcm + vdiff/2}
+vinn inn_src 0 {vcm - vdiff/2}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 XCinp inp 0 cap_cmim w=60u l=60u
@@ -37,8 +37,8 @@ set num_threads=1
 save clkc outp outn
 let half = supply/2
 let twindow = tlate - 5n
-foreach mode slow fast
-  if $mode eq 'fast'
+foreach fast 0 1
+  if $fast = 1
     alter vslow dc=0
   end
   tran 20p $&tend
@@ -51,8 +51,8 @@ foreach mode slow fast
     meas tran t_out when v(outn)=$&half rise=1 td=$&twindow
   end
   let t_ns = (t_out - t_clk)*1e9
-  let right = (outp_end gt half) and (outn_end lt half)
-  if $mode eq 'slow'
+  let right = (outp_end gt half) and (outn_end lt half) and (vdiff_sign gt 0) or (outn_end gt half) and (outp_end lt half) and (vdiff_sign lt 0)
+  if $fast = 0
     echo "t_decide_ns = $&t_ns"
     echo "decided_right = $&right"
   else

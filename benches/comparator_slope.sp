@@ -1,0 +1,85 @@
+* comparator first-stage slope, slow over fast, against the capacitance ratio
+
+* The slope is the fall of the first-stage common mode from 0.8 to 0.5 of vdd. The capacitance of
+* each first-stage output is taken from its admittance at 100 MHz, with the stage biased in
+* evaluation and the output held at 0.65 of vdd (the middle of that window) by a noiseless inductor.
+
+.param tstart=5n
+.csparam supply={vdd} tend={tstart + 25n} fprobe=1e8
+
+vdd vdd 0 {vdd}
+
+vinp inp_src 0 0.5005
+vinn inn_src 0 0.4995
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+XCinp inp 0 cap_cmim w=60u l=60u
+XCinn inn 0 cap_cmim w=60u l=60u
+
+* clock gate as in the product; low at dc, so clkc is high in the admittance run
+vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+200p} {vdd} {tstart+20n} {vdd} {tstart+20.2n} 0)
+Rclk clk_src clk 100
+Xgate clk_n clk vdd vdd 0 sg13g2_nor2b_1
+Xclkbuf clkc clk_n vdd 0 sg13g2_buf_4
+
+vslow slow_src 0 {vdd}
+Rslow slow_src slow_in 100
+Xslowbuf slow slow_in vdd 0 sg13g2_buf_1
+
+Xdut inp inn clkc slow outp outn vdd 0 comparator
+
+Xinvp set_n outp vdd 0 sg13g2_inv_1
+Xinvn reset_n outn vdd 0 sg13g2_inv_1
+Xlatchq q set_n q_n vdd 0 sg13g2_nand2_1
+Xlatchqn q_n reset_n q vdd 0 sg13g2_nand2_1
+
+* first-stage output held and probed for the admittance run only
+vhold hold 0 {0.8*vdd}
+vconnect connect 0 1
+Sholdp xdut.first_p hold_p connect 0 holdswitch
+Sholdn xdut.first_n hold_n connect 0 holdswitch
+Lholdp hold_p hold 1e6
+Lholdn hold_n hold 1e6
+.model holdswitch sw vt=0.5 vh=0 ron=1 roff=1e15
+iprobe 0 xdut.first_p dc 0 ac 1
+
+.control
+set num_threads=1
+let upper = 0.9*supply
+let lower = 0.7*supply
+foreach fast 0 1
+  if $fast = 1
+    alter vslow dc=0
+  end
+
+  alter vconnect dc=0
+  save clkc xdut.first_p xdut.first_n
+  tran 2p $&tend 0 2p
+  let common = (v(xdut.first_p) + v(xdut.first_n))/2
+  meas tran t_upper when common=$&upper fall=1 td=24n
+  meas tran t_lower when common=$&lower fall=1 td=24n
+  let slope = 0.2*supply/(t_lower - t_upper)/1e9
+  set slope_$fast = "$&slope"
+
+  alter vconnect dc=1
+  ac lin 1 $&fprobe $&fprobe
+  let cnode = imag(1/v(xdut.first_p))/(2*pi*fprobe)*1e15
+  set cnode_$fast = "$&cnode"
+end
+
+let slope_slow = $slope_0
+let slope_fast = $slope_1
+let cnode_slow = $cnode_0
+let cnode_fast = $cnode_1
+let slope_ratio = slope_slow/slope_fast
+let cap_ratio = cnode_fast/cnode_slow
+let quotient = slope_ratio/cap_ratio
+echo "slope_slow_v_ns = $&slope_slow"
+echo "slope_fast_v_ns = $&slope_fast"
+echo "cnode_slow_ff = $&cnode_slow"
+echo "cnode_fast_ff = $&cnode_fast"
+echo "slope_ratio = $&slope_ratio"
+echo "cap_ratio = $&cap_ratio"
+echo "slope_over_cap = $&quotient"
+.endc
+.end

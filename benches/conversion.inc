@@ -1,0 +1,84 @@
+* conversion testbench body: the IP driven as in the datasheet's bench conditions
+* the including deck sets tclk, slow_level, clk_delay, t_reset and dc_code, and any .ic
+
+.param lsb = {2 * vref / 1024}
+.param vdiff = {(dc_code - 511.5) * lsb}
+.param t_second = {t_reset + 14.25 * tclk}
+.param t_stop = {t_reset + 28.75 * tclk}
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vrefsrc vref_src 0 {vref}
+Rref vref_src vref 50
+
+* inputs at the centre of the code, through 1 kohm
+Vinp inp_src 0 {0.5 + vdiff / 2}
+Vinn inn_src 0 {0.5 - vdiff / 2}
+Rinp inp_src vinp 1k
+Rinn inn_src vinn 1k
+
+* clock, reset and mode through 100 ohm with 200 ps edges
+Vclk clk_src 0 pulse(0 {vdd} {tclk} 200p 200p {tclk / 2 - 200p} {tclk})
+Rclk clk_src clk 100
+Vrst rst_src 0 pulse(0 {vdd} {t_reset} 200p 200p 1 2)
+Rrst rst_src rst_n 100
+Vslow slow_src 0 pulse(0 {slow_level} 0 200p 200p 1 2)
+Rslow slow_src slow 100
+
+* the IP
+Xadc vinp vinn vref clk rst_n slow dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd 0 adc_core
++ clk_delay={clk_delay}
+
+* output loads
+Xld9 ld9 dout9 vdd 0 sg13g2_buf_1
+Xld8 ld8 dout8 vdd 0 sg13g2_buf_1
+Xld7 ld7 dout7 vdd 0 sg13g2_buf_1
+Xld6 ld6 dout6 vdd 0 sg13g2_buf_1
+Xld5 ld5 dout5 vdd 0 sg13g2_buf_1
+Xld4 ld4 dout4 vdd 0 sg13g2_buf_1
+Xld3 ld3 dout3 vdd 0 sg13g2_buf_1
+Xld2 ld2 dout2 vdd 0 sg13g2_buf_1
+Xld1 ld1 dout1 vdd 0 sg13g2_buf_1
+Xld0 ld0 dout0 vdd 0 sg13g2_buf_1
+Xldv ldv valid vdd 0 sg13g2_buf_1
+
+* read the second conversion's code while dout holds it
+.csparam t_stop = {t_stop}
+.csparam t_step = {tclk / 35}
+.csparam t_read = {t_reset + 28.45 * tclk}
+.csparam t_second = {t_second}
+.csparam t_second_end = {t_second + 14 * tclk}
+.csparam t_start = {t_reset}
+.csparam period = {tclk}
+.csparam half = {vdd / 2}
+.csparam vdd_level = {vdd}
+.csparam vref_level = {vref}
+.csparam code_target = {dc_code}
+
+.control
+set num_threads=1
+
+* XSPICE drops trtol to 1 whenever A devices are present, which triples the step count
+* with no gain at the accuracy we read; put the default back
+set xtrtol=7
+
+save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
+save i(vdd) i(vrefsrc)
+tran $&t_step $&t_stop uic
+
+* the first conversion after reset raises no valid, so the first valid edge is the second's
+meas tran t_valid when v(valid)=$&half rise=1
+let valid_clock = floor((t_valid - t_start) / period)
+
+let code = 0
+let weight = 512
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  meas tran level find v(dout$bit) at=$&t_read
+  let code = code + weight * (level gt half)
+  let weight = weight / 2
+end
+let error_lsb = code - code_target
+echo "code = $&code"
+echo "valid_clock = $&valid_clock"
+echo "error_lsb = $&error_lsb"
+.endc

@@ -1,0 +1,31 @@
+* dc_codes_late_clock: the same conversion with the controller's clock 0.5 ns later than the bridges
+* The first run uses the bridge delay alone, the second adds 0.5 ns for a routed clock tree, and
+* the figure is the change of code between them.
+.param tclk = {1 / 28e6}
+.param slow_level = 0
+.param clk_delay = 100p
+.param t_reset = {5.75 * tclk}
+.param dc_code = 895
+
+.ic v(vref)={vref} v(xadc.vcm)={vref / 2}
+.include circuits/adc_core.sp
+.include benches/conversion.inc
+
+.control
+set code_on_time = "$&code"
+alterparam clk_delay = 600p
+reset
+tran $&t_step $&t_stop uic
+meas tran t_valid when v(valid)=$&half rise=1
+let code = 0
+let weight = 512
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  meas tran level find v(dout$bit) at=$&t_read
+  let code = code + weight * (level gt half)
+  let weight = weight / 2
+end
+let code_shift_lsb = code - $code_on_time
+echo "code_late = $&code"
+echo "code_shift_lsb = $&code_shift_lsb"
+.endc
+.end
