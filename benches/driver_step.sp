@@ -90,6 +90,11 @@ XCtop top 0 cparasitic c=30f
 Vtop top_src 0 0.5
 Rtop top_src top 1G
 
+* The series nodes of the NOR stacks have no DC path but subthreshold leakage, which at
+* ss and -40 C is too small for the operating point to converge. A 1 Tohm shunt on every node
+* gives them one and leaks under 1 pA.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(top) v(vcm_pin) v(vref_pin) i(vmref) i(vdut)
@@ -105,7 +110,13 @@ save v(xdut.xbit1.ref_gate) v(xdut.xbit1.vss_gate) v(xdut.xbit1.vcm_gate_p) v(xd
 save v(xdut.xbit0.ref_gate) v(xdut.xbit0.vss_gate) v(xdut.xbit0.vcm_gate_p) v(xdut.xbit0.vcm_gate_n)
 save v(xdut.xterm.ref_gate) v(xdut.xterm.vss_gate) v(xdut.xterm.vcm_gate_p) v(xdut.xterm.vcm_gate_n)
 let tstop = tzero + 29*tper
+let points = 0
 tran 10p $&tstop 0 0.2n
+let points = length(v(top))
+if points < 1000
+  echo "driver_step: the transient did not run"
+  quit
+end
 
 * plates and gates by control index (8 is b7, 0 is term)
 let p_8 = v(b7)
@@ -162,6 +173,7 @@ let low = 0.1*vsupply
 * The error is taken against the plate's value at the next edge, less the part that follows
 * VCM at the pin. VCM recovers through 10 kohm with a 200 ns time constant, and that drift is
 * common to both halves of the array, so it is not charged to the drivers.
+let valid = 1
 let kcm = 256/(512 + 30/10.56)
 let t_settle = 0
 foreach k 4 18
@@ -170,12 +182,12 @@ foreach k 4 18
   meas tran top_end find v(top) at=$&te
   meas tran cm_end find v(vcm_pin) at=$&te
   let err = abs(v(top) - top_end - kcm*(v(vcm_pin) - cm_end))
-  let tl = 0
+  let tl = -1
   meas tran tl when err=1m fall=last from=$&ts to=$&te
   let dt = tl - ts
   if dt <= 0
     echo "step 2 at edge $k: no settling crossing found"
-    let t_settle = 1
+    let valid = 0
   end
   if dt > t_settle
     let t_settle = dt
@@ -212,11 +224,14 @@ foreach move 1 2 3 4
     meas tran d_start find distance at=$&tb
     let l10 = 0.1*d_start
     let l01 = 0.01*d_start
-    let t10 = 0
-    let t01 = 0
+    let t10 = -1
+    let t01 = -1
     meas tran t10 when distance=$&l10 fall=last from=$&ts to=$&te
     meas tran t01 when distance=$&l01 fall=last from=$&ts to=$&te
     let tau = (t01 - t10)/ln(10)
+    if t10 <= 0 or t01 <= 0
+      let valid = 0
+    end
     echo "move $move input $i: tau $&tau"
     if $move eq 1
       if tau > tau_vcm
@@ -248,11 +263,14 @@ foreach k 18 28
   meas tran d_start find distance at=$&tb
   let l10 = 0.1*d_start
   let l01 = 0.01*d_start
-  let t10 = 0
-  let t01 = 0
+  let t10 = -1
+  let t01 = -1
   meas tran t10 when distance=$&l10 fall=last from=$&ts to=$&te
   meas tran t01 when distance=$&l01 fall=last from=$&ts to=$&te
   let tau = (t01 - t10)/ln(10)
+  if t10 <= 0 or t01 <= 0
+    let valid = 0
+  end
   echo "msb edge $k: tau $&tau"
   if tau > tau_msb
     let tau_msb = tau
@@ -263,74 +281,94 @@ end
 * to the first gate of the closing switch starting on
 let dead = 1
 foreach i 8 7 6 5 4 3 2 1 0
-  * VREF to VCM at step 2
-  let ts = tzero + 4*tper
-  meas tran t_off when rg_$i=$&high rise=1 from=$&ts
-  meas tran t_on1 when cp_$i=$&high fall=1 from=$&ts
-  meas tran t_on2 when cn_$i=$&low rise=1 from=$&ts
-  let gap = t_on1 - t_off
-  if t_on2 - t_off < gap
-    let gap = t_on2 - t_off
-  end
-  if gap < dead
-    let dead = gap
-  end
-  * VCM to ground
-  let ts = tzero + (13 - $i)*tper
-  meas tran t_off1 when cp_$i=$&high rise=1 from=$&ts
-  meas tran t_off2 when cn_$i=$&low fall=1 from=$&ts
-  meas tran t_on when sg_$i=$&low rise=1 from=$&ts
-  let gap = t_on - t_off1
-  if t_on - t_off2 < gap
-    let gap = t_on - t_off2
-  end
-  if gap < dead
-    let dead = gap
-  end
-  * ground to VREF at reset
-  let ts = tzero + 14*tper
-  meas tran t_off when sg_$i=$&low fall=1 from=$&ts
-  meas tran t_on when rg_$i=$&high fall=1 from=$&ts
-  let gap = t_on - t_off
-  if gap < dead
-    let dead = gap
-  end
-  * VCM to VREF
-  let ts = tzero + (27 - $i)*tper
-  meas tran t_off1 when cp_$i=$&high rise=1 from=$&ts
-  meas tran t_off2 when cn_$i=$&low fall=1 from=$&ts
-  meas tran t_on when rg_$i=$&high fall=1 from=$&ts
-  let gap = t_on - t_off1
-  if t_on - t_off2 < gap
-    let gap = t_on - t_off2
-  end
-  if gap < dead
-    let dead = gap
+  foreach move 1 2 3 4
+    if $move eq 1
+      let edge = 4
+    end
+    if $move eq 2
+      let edge = 13 - $i
+    end
+    if $move eq 3
+      let edge = 14
+    end
+    if $move eq 4
+      let edge = 27 - $i
+    end
+    let ts = tzero + edge*tper
+    let t_off = -1
+    let t_on = -1
+    let t_cp = -1
+    let t_cn = -1
+    if $move eq 1
+      meas tran t_off when rg_$i=$&high rise=1 from=$&ts
+      meas tran t_cp when cp_$i=$&high fall=1 from=$&ts
+      meas tran t_cn when cn_$i=$&low rise=1 from=$&ts
+      let t_on = t_cp
+      if t_cn < t_on
+        let t_on = t_cn
+      end
+    end
+    if $move eq 3
+      meas tran t_off when sg_$i=$&low fall=1 from=$&ts
+      meas tran t_on when rg_$i=$&high fall=1 from=$&ts
+    end
+    if $move eq 2 or $move eq 4
+      meas tran t_cp when cp_$i=$&high rise=1 from=$&ts
+      meas tran t_cn when cn_$i=$&low fall=1 from=$&ts
+      let t_off = t_cp
+      if t_cn > t_off
+        let t_off = t_cn
+      end
+    end
+    if $move eq 2
+      meas tran t_on when sg_$i=$&low rise=1 from=$&ts
+    end
+    if $move eq 4
+      meas tran t_on when rg_$i=$&high fall=1 from=$&ts
+    end
+    if t_off <= 0 or t_on <= 0
+      let valid = 0
+    end
+    if t_on - t_off < dead
+      let dead = t_on - t_off
+    end
   end
 end
-let ts = tzero + 18*tper
-meas tran t_off when v(xdut.xmsb.vss_gate)=$&low fall=1 from=$&ts
-meas tran t_on when v(xdut.xmsb.ref_gate)=$&high fall=1 from=$&ts
-if t_on - t_off < dead
-  let dead = t_on - t_off
-end
-let ts = tzero + 28*tper
-meas tran t_off when v(xdut.xmsb.ref_gate)=$&high rise=1 from=$&ts
-meas tran t_on when v(xdut.xmsb.vss_gate)=$&low rise=1 from=$&ts
-if t_on - t_off < dead
-  let dead = t_on - t_off
+foreach k 18 28
+  let ts = tzero + $k*tper
+  let t_off = -1
+  let t_on = -1
+  if $k eq 18
+    meas tran t_off when v(xdut.xmsb.vss_gate)=$&low fall=1 from=$&ts
+    meas tran t_on when v(xdut.xmsb.ref_gate)=$&high fall=1 from=$&ts
+  end
+  if $k eq 28
+    meas tran t_off when v(xdut.xmsb.ref_gate)=$&high rise=1 from=$&ts
+    meas tran t_on when v(xdut.xmsb.vss_gate)=$&low rise=1 from=$&ts
+  end
+  if t_off <= 0 or t_on <= 0
+    let valid = 0
+  end
+  if t_on - t_off < dead
+    let dead = t_on - t_off
+  end
 end
 
 * VREF current while every group leaves VREF for VCM: no charge is due, so any is shoot-through
 let ts = tzero + 4*tper
 let te = tzero + 5*tper
+let i_through = -1
 meas tran i_through max i(vmref) from=$&ts to=$&te
 
 * gate-switching power of both sides at 2 MS/s, over conversions A and B
 let ts = tzero + 4*tper - 1n
 let te = tzero + 29*tper - 1n
+let q_supply = 0
 meas tran q_supply integ i(vdut) from=$&ts to=$&te
 let power = -q_supply*vsupply/2*2e6*2
+if i_through < 0 or power <= 0
+  let valid = 0
+end
 
 let t_settle_ns = t_settle*1e9
 let tau_vcm_ns = tau_vcm*1e9
@@ -340,14 +378,18 @@ let tau_msb_ns = tau_msb*1e9
 let bbm_dead_ps = dead*1e12
 let shoot_through_ua = i_through*1e6
 let power_uw = power*1e6
-echo "t_settle_ns = $&t_settle_ns"
-echo "tau_vcm_ns = $&tau_vcm_ns"
-echo "tau_vss_ns = $&tau_vss_ns"
-echo "tau_vref_ns = $&tau_vref_ns"
-echo "tau_msb_ns = $&tau_msb_ns"
-echo "bbm_dead_ps = $&bbm_dead_ps"
-echo "shoot_through_ua = $&shoot_through_ua"
-echo "power_uw = $&power_uw"
+if valid
+  echo "t_settle_ns = $&t_settle_ns"
+  echo "tau_vcm_ns = $&tau_vcm_ns"
+  echo "tau_vss_ns = $&tau_vss_ns"
+  echo "tau_vref_ns = $&tau_vref_ns"
+  echo "tau_msb_ns = $&tau_msb_ns"
+  echo "bbm_dead_ps = $&bbm_dead_ps"
+  echo "shoot_through_ua = $&shoot_through_ua"
+  echo "power_uw = $&power_uw"
+else
+  echo "driver_step: a measure failed, no figures printed"
+end
 .endc
 
 .end
