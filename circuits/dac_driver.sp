@@ -36,7 +36,7 @@ XMrep2 ref_s2 vcm_on ref_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 XMrep3 ref_en vss_on ref_s2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VREF gate driver
-* the largest VREF switch (4 um) is 2 fF of gate, so the half-size inverter drives it
+* the largest VREF switch (6 um) is about 5 fF with Miller, 55 ps at ss_cold from the delay table
 XMrgn ref_gate ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrgp ref_gate ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -73,6 +73,8 @@ XMcep4 vcm_en vss_on vcm_s3 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p 
 * VCM gate drivers, PMOS gate first
 * The NMOS gate switches one stage after the PMOS gate, so it is the last to fall
 * and the only one the sense needs to watch.
+* wdrv follows the gate load: b7 has 58 fF on the NMOS gate (Cgg 3.6 fF/um at L 0.5u),
+* and the delay table gives 154 ps into 50 fF at Wn 1 um, so b7 takes Wn 2 um.
 XMcpn vcm_gate_p vcm_en vss vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
 XMcpp vcm_gate_p vcm_en vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u as={2*wdrv*0.34u} ad={2*wdrv*0.34u} ps={2*(2*wdrv+0.34u)} pd={2*(2*wdrv+0.34u)}
 XMcnn vcm_gate_n vcm_gate_p vss vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
@@ -167,11 +169,13 @@ Xmsb msb b_msb vref vdd vss dac_msb_driver
 
 * Each switch is sized for tau near 1 ns at ss_cold and cap wcs on its group in series with
 * the rest of the array, scaled by weight down to a floor of 0.3 um (0.5 um on the VCM NMOS).
+* The VREF switches carry 1.5 times that width, because at reset all of them move together
+* in series with the MSB ground switch.
 * VCM gate, switch table ss_cold at 0.60 V: nmos L 0.5u 40 kohm.um, pmos L 0.18u 48 kohm.um,
 * so 15.1 kohm per um of Wn with Wp = 2 Wn. VREF switch: pmos L 0.13u 2.88 kohm.um at 1.0 V.
 * Ground switch: nmos L 0.13u 850 ohm.um at 0 V.
 
-* b7, 128 units, 1.11 pF: VCM 944 ohm (tau 1.05 ns), VREF 720 ohm, ground 567 ohm
+* b7, 128 units, 1.11 pF: VCM 944 ohm (tau 1.05 ns), VREF 480 ohm, ground 567 ohm
 Xbit7 up8 dn8 b7 vref vcm vdd vss dac_bit_driver
 + wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u cgate=4f
 * b6, 64 units, 0.65 pF: VCM 1.5 kohm (tau 0.98 ns)
@@ -183,7 +187,7 @@ Xbit5 up6 dn6 b5 vref vcm vdd vss dac_bit_driver
 * b4, 16 units, 0.17 pF: VCM 5.0 kohm (tau 0.88 ns)
 Xbit4 up5 dn5 b4 vref vcm vdd vss dac_bit_driver
 + wcmn=3u ngcmn=1 wcmp=6u ngcmp=2 wref=0.8u wss=0.3u wdrv=0.4u cgate=1f
-* b3, 8 units, 87 fF: VCM 10 kohm (tau 0.88 ns), VREF 9.6 kohm (tau 0.84 ns)
+* b3, 8 units, 87 fF: VCM 10 kohm (tau 0.88 ns), VREF 7.2 kohm (tau 0.63 ns)
 Xbit3 up4 dn4 b3 vref vcm vdd vss dac_bit_driver
 + wcmn=1.5u ngcmn=1 wcmp=3u ngcmp=1 wref=0.4u wss=0.3u wdrv=0.3u cgate=0.5f
 * b2, 4 units, 46 fF: VCM 19 kohm (tau 0.87 ns)
