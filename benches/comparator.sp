@@ -1,7 +1,7 @@
 * comparator decision time at 1 mV, slow mode and then fast mode, 7 MHz clock
 
 .param per={1/7e6} tstart=20n vcm=0.5 vdiff=1m
-.csparam vdiff_sign={vdiff} supply={vdd} tlate={tstart + 2*per} tend={tstart + 2*per + per/2 - 1n}
+.csparam vdiff_sign={vdiff} supply={vdd} tlate={tstart + 2*per} tend={tstart + 2*per + per/2 - 1n} tstop={tstart + 2*per + per/2}
 
 vdd vdd 0 {vdd}
 
@@ -41,7 +41,7 @@ foreach fast 0 1
   if $fast = 1
     alter vslow dc=0
   end
-  tran 20p $&tend
+  tran 20p $&tstop
   meas tran t_clk when v(clkc)=$&half rise=1 td=$&twindow
   meas tran outp_end find v(outp) at=$&tend
   meas tran outn_end find v(outn) at=$&tend
@@ -51,7 +51,7 @@ foreach fast 0 1
     meas tran t_out when v(outn)=$&half rise=1 td=$&twindow
   end
   let t_ns = (t_out - t_clk)*1e9
-  let right = (outp_end gt half) and (outn_end lt half) and (vdiff_sign gt 0) or (outn_end gt half) and (outp_end lt half) and (vdiff_sign lt 0)
+  let right = ((outp_end gt half) and (outn_end lt half) and (vdiff_sign gt 0)) or ((outn_end gt half) and (outp_end lt half) and (vdiff_sign lt 0))
   if $fast = 0
     echo "t_decide_ns = $&t_ns"
     echo "decided_right = $&right"

@@ -1,10 +1,10 @@
 * comparator input-referred noise of the first stage, from .noise (an estimate)
 
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-* estimate. The first stage is biased in evaluation with its outputs held at 3/4 of vdd by noiseless
-* inductors, and the input-referred density is weighted by the sinc^2 window of an integration time
-* taken from a transient of the same circuit: from clkc crossing vdd/2 to the rising output crossing
-* vdd/4, where the latch takes over.
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this figure is
+* an estimate. The first stage is biased in evaluation with its outputs held at 3/4 of vdd through
+* noiseless inductors. Its input-referred density, from 1 kHz up, is weighted by the sinc^2 window
+* of an integration time taken from a transient of the same circuit, from clkc crossing vdd/2 to the
+* rising output crossing vdd/4, where the latch takes over. The latch's own noise is not counted.
 
 .param tstart=5n vcm=0.5
 .csparam supply={vdd} tend={tstart + 50n} flow=1e3
@@ -34,9 +34,9 @@ Xlatchqn q_n reset_n q vdd 0 sg13g2_nand2_1
 
 * first-stage outputs held for the noise run only
 vhold hold 0 {0.75*vdd}
-vconnect connect 0 1
-Sholdp xdut.first_p hold_p connect 0 holdswitch
-Sholdn xdut.first_n hold_n connect 0 holdswitch
+vheld held 0 1
+Sholdp xdut.first_p hold_p held 0 holdswitch
+Sholdn xdut.first_n hold_n held 0 holdswitch
 Lholdp hold_p hold 1e6
 Lholdn hold_n hold 1e6
 .model holdswitch sw vt=0.5 vh=0 ron=1 roff=1e15
@@ -51,7 +51,7 @@ foreach fast 0 1
     alter vslow dc=0
   end
 
-  alter vconnect dc=0
+  alter vheld dc=0
   tran 10p $&tend
   meas tran t_clk when v(clkc)=$&half rise=1
   meas tran outp_end find v(outp) at=$&tend
@@ -64,15 +64,14 @@ foreach fast 0 1
   let t_int = t_out - t_clk
   set tint = "$&t_int"
 
-  alter vconnect dc=1
+  alter vheld dc=1
   noise v(xdut.first_p, xdut.first_n) vdiff dec 20 $&flow 1e11
-  setplot noise1
+  setplot previous
   let n = length(frequency)
   let x = pi*frequency*$tint
   let weighted = inoise_spectrum*(sin(x)/x)^2
   let df = frequency[1,n-1] - frequency[0,n-2]
   let area = mean(0.5*(weighted[1,n-1] + weighted[0,n-2])*df)*(n-1)
-  let white = inoise_spectrum[n-1]
   let noise_mv = sqrt(area)*1e3
   let t_int_ns = $tint*1e9
   if $fast = 0
@@ -82,8 +81,6 @@ foreach fast 0 1
     echo "t_int_fast_ns = $&t_int_ns"
     echo "noise_fast_mv = $&noise_mv"
   end
-  let density = sqrt(inoise_spectrum)*1e9
-
 end
 .endc
 .end

@@ -1,11 +1,13 @@
 * comparator first-stage slope, slow over fast, against the capacitance ratio
 
-* The slope is the fall of the first-stage common mode from 0.8 to 0.5 of vdd. The capacitance of
-* each first-stage output is taken from its admittance at 100 MHz, with the stage biased in
-* evaluation and the output held at 0.65 of vdd (the middle of that window) by a noiseless inductor.
+* The slope is the fall of the first-stage common mode from 0.9 to 0.7 of vdd. That window ends
+* before the latch fires, because the rising output kicks the first stage through the hold devices
+* and would bend the slow-mode slope. The capacitance of a first-stage output comes from its
+* admittance at 100 MHz, with the stage in evaluation and the output held at 0.8 of vdd (the middle
+* of the window) through a noiseless inductor.
 
 .param tstart=5n
-.csparam supply={vdd} tend={tstart + 25n} fprobe=1e8
+.csparam supply={vdd} tgate={tstart + 19n} tend={tstart + 25n} fprobe=1e8
 
 vdd vdd 0 {vdd}
 
@@ -35,9 +37,9 @@ Xlatchqn q_n reset_n q vdd 0 sg13g2_nand2_1
 
 * first-stage output held and probed for the admittance run only
 vhold hold 0 {0.8*vdd}
-vconnect connect 0 1
-Sholdp xdut.first_p hold_p connect 0 holdswitch
-Sholdn xdut.first_n hold_n connect 0 holdswitch
+vheld held 0 1
+Sholdp xdut.first_p hold_p held 0 holdswitch
+Sholdn xdut.first_n hold_n held 0 holdswitch
 Lholdp hold_p hold 1e6
 Lholdn hold_n hold 1e6
 .model holdswitch sw vt=0.5 vh=0 ron=1 roff=1e15
@@ -52,16 +54,16 @@ foreach fast 0 1
     alter vslow dc=0
   end
 
-  alter vconnect dc=0
+  alter vheld dc=0
   save clkc xdut.first_p xdut.first_n
   tran 2p $&tend 0 2p
   let common = (v(xdut.first_p) + v(xdut.first_n))/2
-  meas tran t_upper when common=$&upper fall=1 td=24n
-  meas tran t_lower when common=$&lower fall=1 td=24n
+  meas tran t_upper when common=$&upper fall=1 td=$&tgate
+  meas tran t_lower when common=$&lower fall=1 td=$&tgate
   let slope = 0.2*supply/(t_lower - t_upper)/1e9
   set slope_$fast = "$&slope"
 
-  alter vconnect dc=1
+  alter vheld dc=1
   ac lin 1 $&fprobe $&fprobe
   let cnode = imag(1/v(xdut.first_p))/(2*pi*fprobe)*1e15
   set cnode_$fast = "$&cnode"
@@ -71,6 +73,7 @@ let slope_slow = $slope_0
 let slope_fast = $slope_1
 let cnode_slow = $cnode_0
 let cnode_fast = $cnode_1
+* both ratios lie below 1, and their quotient is 1 when the slope follows the capacitance
 let slope_ratio = slope_slow/slope_fast
 let cap_ratio = cnode_fast/cnode_slow
 let quotient = slope_ratio/cap_ratio

@@ -77,6 +77,7 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let code = code + weight * (level gt half)
   let weight = weight / 2
 end
+let code = floor(code + 0.5)
 let error_lsb = code - code_target
 echo "code = $&code"
 echo "valid_clock = $&valid_clock"
