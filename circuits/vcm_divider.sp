@@ -2,10 +2,11 @@
 
 .subckt vcm_divider vref vcm vss
 
-* divider, 20 kohm each side: R_th 10 kohm, 25 uA from a 1.0 V reference
-* rppd at 260 ohm/sq: w 1 um, l 75 um gives 19.5 kohm plus 2 x 35 ohm.um heads per leg
-XRtop vref vcm vss rppd w=1u l=75u
-XRbot vcm vss vss rppd w=1u l=75u
+* divider, 17.8 kohm each side: R_th 8.9 kohm, 9.8 kohm with rppd at wcs (+10 %), under the
+* 10 kohm budget, and 28 uA from a 1.0 V reference
+* rppd at 260 ohm/sq: w 1 um, l 68 um gives 17.7 kohm plus 2 x 35 ohm.um heads per leg
+XRtop vref vcm vss rppd w=1u l=68u
+XRbot vcm vss vss rppd w=1u l=68u
 
 * VCM decoupling, 3 x 7.5 pF = 22.5 pF: 2.7 pC per conversion lifts VCM by at most 0.12 V
 XCvcm1 vcm vss cap_cmim w=70u l=70u

@@ -173,13 +173,13 @@ def summary(gmid, switch, delay):
                                  f"{row['id_w_ua_um']:.3g} | {row['vgs']:.2f} | {row['gm_gds']:.3g} | "
                                  f"{row['ft_ghz']:.3g} | {row['cgg_ff_um']:.3g} |")
     lines += ["", "## Switch on resistance (W = 1 um, gate and bulk at the rails)", "",
-              "| device | corner | L (um) | " + " | ".join(f"{v:.2f} V" for v in (0, 0.25, 0.5, 0.65, 0.75, 1.0)) + " |",
-              "|---|---|---|" + "---|" * 6]
+              "| device | corner | L (um) | " + " | ".join(f"{v:.2f} V" for v in (0, 0.25, 0.5, 0.55, 0.6, 0.65, 0.75, 1.0)) + " |",
+              "|---|---|---|" + "---|" * 8]
     for device in ("nmos", "pmos"):
         for corner in CORNERS:
             for length in LENGTHS_UM:
                 cells = []
-                for level in (0, 0.25, 0.5, 0.65, 0.75, 1.0):
+                for level in (0, 0.25, 0.5, 0.55, 0.6, 0.65, 0.75, 1.0):
                     row = min((r for r in switch if r["device"] == device and r["corner"] == corner
                                and r["l_um"] == length), key=lambda r: abs(r["v_pass"] - level))
                     cells.append(f"{row['ron_ohm_um']:.3g}" if row["ron_ohm_um"] < 1e6 else "off")
