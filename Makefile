@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array clean
+.PHONY: all cosim tables array conversion check clean
 
 all: cosim array tables
 
@@ -29,6 +29,23 @@ tables: build/sizing/gmid.csv
 
 build/sizing/gmid.csv: sizing/tables.py
 	$(PYTHON) sizing/tables.py
+
+# one conversion of each of the eight DC inputs at tt, codes printed
+conversion: cosim array
+	signoff sim signoff/adc.toml dc_codes --corner tt --at dc_code=7,129,255,511,512,768,895,1016
+
+# the whole sign-off run, the project's tests and the open items
+check: all
+	@status=0; \
+	for config in signoff/*.toml; do \
+		case "$$config" in *.limits.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
+		signoff run $$config || status=1; \
+		$(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || status=1; \
+	done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

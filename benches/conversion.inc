@@ -78,7 +78,7 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let weight = weight / 2
 end
 let code = floor(code + 0.5)
-let error_lsb = code - code_target
+let error_lsb = floor(code - code_target + 0.5)
 echo "code = $&code"
 echo "valid_clock = $&valid_clock"
 echo "error_lsb = $&error_lsb"
