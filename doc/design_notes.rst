@@ -59,3 +59,54 @@ Gain error at the ends of the range
    side plus 2 fF between the halves, close to the whole 27 fF budget on its own. It now
    carries its share of that budget (11 fF and 1 fF), which the drawn array must meet in its
    extraction row.
+
+Bottom-plate drivers
+--------------------
+
+MSB step too slow
+   The lower side's second step first took 6.9 ns at tt on the driver bench. The 6 um MSB
+   PMOS spent about 3 ns in saturation lifting its plate by a whole volt while the rest of
+   the array held the top plate. A 12 um device, sized for slew rather than resistance,
+   brought it to 4.4 ns.
+
+Time constants twice the estimate
+   The measured tau of the large bits ran about twice the R times C estimate, because the
+   rest of the array's drivers sit in series with the moving group. The MSB ground switch
+   went to 4 um and the VREF switches to 1.5 times their first width.
+
+Negative dead time
+   The first interlock read the VCM and ground gates straight into the NOR gates and
+   overlapped by 3 ps under strict thresholds. Skewed sense inverters on those gates made the
+   dead time positive at every corner (20 ps at ff_hot, 79 ps at ss_cold).
+
+No operating point at ss_cold on the driver bench
+   After the logic was shrunk, the driver bench's operating point failed at ss_cold. The
+   series nodes inside the NOR stacks have no DC path at -40 C but subthreshold leakage. The
+   driver bench sets ``rshunt=1e12`` (under 1 pA). The whole-circuit benches start with
+   ``uic`` and do not meet it.
+
+VCM gate worst in mid-range
+   The switch table shows the VCM gate at its weakest near 0.60 V, not at either end of the
+   0.50 to 0.65 V range: the NMOS at L 0.5 um is at 40 kohm.um and the PMOS at L 0.18 um at
+   48 kohm.um there. The 0.55 V and 0.60 V columns were added to the table summary.
+
+Comparator
+----------
+
+Slope ratio bent by the output
+   A slope window of 0.8 to 0.5 of vdd gave a slow-over-fast quotient of 1.38 at ss_cold,
+   because the output rising through the hold devices' gate-drain capacitance disturbs the
+   slow-mode slope. The window is now 0.9 to 0.7 of vdd, where the quotient lies between
+   0.956 and 0.995 at the corners.
+
+Slow mode at the lowest common mode (listed case)
+   At 0.45 V common mode, ss_cold and -40 C, slow mode takes 14.9 ns to decide (fast mode
+   2.7 ns), because the NMOS input pair is in subthreshold. It still decides well inside the
+   71 ns evaluation phase, but it misses the 8 ns figure, so the row
+   ``decision_time_low_cm`` keeps the case open. A fix needs more first-stage current or
+   another input pair, at a cost in input capacitance.
+
+Input capacitance after a decision (listed case)
+   The input pair goes into triode once the first stage has discharged, which lifts the input
+   capacitance from 7.3 fF in reset to 10 to 12.8 fF. The DAC moves while the comparator is
+   in reset, so the 7.3 fF figure is the one that attenuates the steps.
