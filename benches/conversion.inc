@@ -44,7 +44,7 @@ Xldv ldv valid vdd 0 sg13g2_buf_1
 
 * read the second conversion's code while dout holds it
 .csparam t_stop = {t_stop}
-.csparam t_step = {tclk / 35}
+.csparam t_step = {min(tclk / 35, 2n)}
 .csparam t_read = {t_reset + 28.45 * tclk}
 .csparam t_second = {t_second}
 .csparam t_second_end = {t_second + 14 * tclk}

@@ -110,3 +110,52 @@ Input capacitance after a decision (listed case)
    The input pair goes into triode once the first stage has discharged, which lifts the input
    capacitance from 7.3 fF in reset to 10 to 12.8 fF. The DAC moves while the comparator is
    in reset, so the 7.3 fF figure is the one that attenuates the steps.
+
+Whole circuit, continued
+------------------------
+
+Slow-mode conversion stopped with "timestep too small"
+   In the first whole sign-off run, dc_codes_slow at code 7 (tt) stopped at 2.07 us, on the
+   falling edge of clock 8 of the first conversion, with "Timestep too small ... trouble
+   with node vref". The print step of a 35th of a clock is 4.1 ns in slow mode, and that is
+   also the largest step. With at most 2 ns the same run converts to code 3 (-4 LSB, as in
+   fast mode), and so does code 1016 (+4 LSB). A maxord of 2 did not help, and the
+   trapezoidal method converted code 7 to 1, so gear stays.
+
+Start-up and late-clock runs are long
+   The start-up bench spends 5 us in reset at a 1 ns step and took 444 to 464 s of wall time
+   in the first sign-off run, and the late-clock bench runs two whole conversions (385 to
+   410 s). Both are over the 3-minute budget of a whole-circuit run, and both are run at
+   two or three corners only.
+
+Corner crossings
+----------------
+
+The shortest bench of each block was run once outside CI at two crossings of the ranges:
+ff, 1.08 V, 125 C with resistors and capacitors at wcs, and ss, 1.32 V, -40 C with both at bcs.
+The switch, driver and comparator figures are in their own sections above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.08 V, 125 C, wcs
+     - ss, 1.32 V, -40 C, bcs
+   * - vcm_level: VCM, R_th, VREF drop
+     - 0.4994 V, 9.85 kohm, 1.27 mV
+     - 0.4992 V, 7.84 kohm, 1.60 mV
+   * - dac_settle: second step to 0.5 LSB
+     - 4.53 ns
+     - 5.00 ns
+   * - hold_droop: fast and slow hold
+     - 0.0008 and 0.0034 mV
+     - 0.0002 and 0.0008 mV
+   * - switch_ron: worst on-resistance
+     - 136 ohm
+     - 89 ohm
+   * - driver_step: second step to 1 mV
+     - 4.12 ns
+     - 4.72 ns
+   * - comparator: slow-mode decision at 1 mV
+     - within 4.50 ns at every supply crossing
+     - 4.50 ns (worst case of all crossings)
