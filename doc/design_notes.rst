@@ -29,7 +29,9 @@ Whole-circuit run time
    to 1 whenever A devices are present. With the print step at a 35th of a clock and
    ``set xtrtol=7`` the same run took 160 CPU-seconds and gave the same code (771). The
    matrix load dominates: of 26 s spent on three clocks, 7 s went to the 1024 unit
-   capacitors and the rest to about 600 PSP transistors.
+   capacitors and the rest to about 600 PSP transistors. With the blocks as they stand now,
+   one dc_codes run alone at tt (code 895) takes 181 CPU-seconds, right at the budget, and
+   about 190 to 260 s of wall time when eight run together.
 
 Bootstrapped switch
 -------------------
@@ -156,6 +158,9 @@ The switch, driver and comparator figures are in their own sections above.
    * - driver_step: second step to 1 mV
      - 4.12 ns
      - 4.72 ns
+   * - dc_codes at codes 7 and 1016
+     - -3 and +3 LSB
+     - -4 and +4 LSB
    * - comparator: slow-mode decision at 1 mV
-     - within 4.50 ns at every supply crossing
-     - 4.50 ns (worst case of all crossings)
+     - at most 4.50 ns at every supply crossing
+     - 4.50 ns, the worst of the supply crossings

@@ -24,7 +24,38 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run `signoff run signoff/adc.toml` of 2026-12-24 (report in
+`build/signoff/adc/report.json`). Every figure is from the schematic: analog blocks as transistors
+with estimated junction areas and wire loads, the controller in d_cosim. Nothing is extracted
+yet, and the model does not exist yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -4 to +4 | -3 to +3 | -4 to +4 | met |
+| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -4 to +4 | | | met |
+| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.50 | 3.72 | 0.83 | met |
+| Second-step DAC settling to 0.5 LSB (schematic array) | ≤ 15 ns | 4.75 | 4.75 | 3.74 | met on the schematic, extracted array pending |
+| Power, fast mode, analog part only | ≤ 300 µW | 50.9 | | | pending: controller not counted |
+| Power, slow mode, analog part only (stretch) | ≤ 90 µW | 35.4 | | | pending: controller not counted |
+| Model agreement, SNDR, DNL, missing codes | | | | | pending: model not built |
+| Controller bench, reset test, flow and slack | | | | | pending: not built |
+
+Rows of the project's own, from the design review and the budgets:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Code change with the controller clock 0.5 ns late | 0 LSB | 0 | 0 | 0 |
+| First valid conversion after start-up from empty capacitors | ±5 LSB | | +2 | +2 |
+| Hold droop, fast and slow hold, input at 0 V | ≤ 0.98 mV | | | 0.0010, 0.0041 |
+| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 106 | 155 | 100 |
+| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.985 | 0.995 |
+| Comparator decision at 0.45 V common mode, slow mode | ≤ 8 ns | 3.40 | 14.9 (unmet) | 1.43 |
+| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | | | 0.345, 0.221 (worst) |
+| Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.43 | 5.60 | 3.46 |
+| VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
+| Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
+
+Open items are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
