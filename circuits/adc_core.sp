@@ -21,9 +21,12 @@ Xvcm vref vcm vss vcm_divider
 Xcmp topp topn clkc slow_cmp_a outp outn vdd vss comparator
 Xclkin clk_buf clk vdd vss sg13g2_buf_2
 Xclkgate clkc_raw clk_buf clkc_en_a vdd vss sg13g2_nor2b_1
+* clkc carries about 12 fF of comparator gates and 15 fF of wire. Delay table Wn 1u, Wp 2u:
+* 55 ps and a 76 ps rise into 20 fF at tt; buf_4's output stage is about three such inverters
 Xclkdrv clkc clkc_raw vdd vss sg13g2_buf_4
 
 * decision latch: holds each decision through the comparator's reset
+* inv_1 keeps the comparator's output load near 3 fF (delay table: 30 ps into 5 fF at tt)
 Xinvp outp_n outp vdd vss sg13g2_inv_1
 Xinvn outn_n outn vdd vss sg13g2_inv_1
 Xlatchp cmp_p_a outp_n cmp_n_a vdd vss sg13g2_nand2_1
@@ -41,6 +44,8 @@ Ain [rst_n_b slow_b cmp_p_b cmp_n_b] [rst_n_d slow_d cmp_p_d cmp_n_d] bridge_in
 Alogic [clk_d rst_n_d slow_d cmp_p_d cmp_n_d] [sample_d clkc_en_d slow_cmp_d p_msb_d p_up8_d p_up7_d p_up6_d p_up5_d p_up4_d p_up3_d p_up2_d p_up1_d p_up0_d p_dn8_d p_dn7_d p_dn6_d p_dn5_d p_dn4_d p_dn3_d p_dn2_d p_dn1_d p_dn0_d n_msb_d n_up8_d n_up7_d n_up6_d n_up5_d n_up4_d n_up3_d n_up2_d n_up1_d n_up0_d n_dn8_d n_dn7_d n_dn6_d n_dn5_d n_dn4_d n_dn3_d n_dn2_d n_dn1_d n_dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] sar_logic
 
 * outputs of the logic, each through a kit buffer
+* buf_1 drives one driver input (under 5 fF, 30 ps in the delay table); sample drives both
+* switches and 20 fF of wire, so it takes a buf_4
 Aout [sample_d clkc_en_d slow_cmp_d p_msb_d p_up8_d p_up7_d p_up6_d p_up5_d p_up4_d p_up3_d p_up2_d p_up1_d p_up0_d p_dn8_d p_dn7_d p_dn6_d p_dn5_d p_dn4_d p_dn3_d p_dn2_d p_dn1_d p_dn0_d n_msb_d n_up8_d n_up7_d n_up6_d n_up5_d n_up4_d n_up3_d n_up2_d n_up1_d n_up0_d n_dn8_d n_dn7_d n_dn6_d n_dn5_d n_dn4_d n_dn3_d n_dn2_d n_dn1_d n_dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] [sample_x clkc_en_x slow_cmp_x p_msb_x p_up8_x p_up7_x p_up6_x p_up5_x p_up4_x p_up3_x p_up2_x p_up1_x p_up0_x p_dn8_x p_dn7_x p_dn6_x p_dn5_x p_dn4_x p_dn3_x p_dn2_x p_dn1_x p_dn0_x n_msb_x n_up8_x n_up7_x n_up6_x n_up5_x n_up4_x n_up3_x n_up2_x n_up1_x n_up0_x n_dn8_x n_dn7_x n_dn6_x n_dn5_x n_dn4_x n_dn3_x n_dn2_x n_dn1_x n_dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x valid_x] bridge_out
 Xbufsample sample sample_x vdd vss sg13g2_buf_4
 Xbufclkc_en clkc_en_a clkc_en_x vdd vss sg13g2_buf_1

@@ -111,4 +111,6 @@ evaluates while it is low. The first conversion after reset raises no `valid`.
 | tests/ | unit tests and planted faults |
 
 `circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, and `sizing/tables.md`
-by `sizing/tables.py`. Every other circuit is hand-written.
+by `sizing/tables.py`. The long bracketed bridge lists of `circuits/adc_core.sp` were first
+typed out by a one-off script that is not kept, and the file has been edited by hand since.
+Every other circuit is hand-written.
