@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array conversion check clean
+.PHONY: all cosim tables array conversion waves check clean
 
 all: cosim array tables
 
@@ -33,6 +33,11 @@ build/sizing/gmid.csv: sizing/tables.py
 # one conversion of each of the eight DC inputs at tt, codes printed
 conversion: cosim array
 	signoff sim signoff/adc.toml dc_codes --corner tt --at dc_code=7,129,255,511,512,768,895,1016
+
+# waveforms of a conversion pair at tt for review, as build/plots/waves_tt.png
+waves: cosim array
+	signoff sim signoff/adc.toml waves --corner tt
+	$(PYTHON) tools/plot_waves.py build/signoff/adc.sim.waves/spec/waves/tt/waves.txt build/plots/waves_tt.png
 
 # the whole sign-off run, the project's tests and the open items
 check: all

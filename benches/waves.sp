@@ -1,0 +1,20 @@
+* waves: a fast-mode conversion pair at the centre of code 768, top plates and clocks written out
+.param tclk = {1 / 28e6}
+.param slow_level = 0
+.param clk_delay = 100p
+.param t_reset = {5.75 * tclk}
+.param dc_code = 768
+
+.ic v(vref)={vref} v(xadc.vcm)={vref / 2}
+
+.control
+save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a)
+.endc
+
+.include circuits/adc_core.sp
+.include benches/conversion.inc
+
+.control
+wrdata waves.txt v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a) v(valid)
+.endc
+.end

@@ -68,6 +68,7 @@ SIGNOFF OPEN means that everything that failed is on the open list `signoff/pend
 |---|---|
 | `make conversion` | builds the controller library and converts the eight DC inputs at tt, printing each code |
 | `make check` | builds everything, runs `signoff run` on each configuration, the unit tests, and prints the open items |
+| `make waves` | reruns a conversion pair at tt with the top plates, VCM, VREF and clocks saved, and plots them to `build/plots/waves_tt.png` |
 
 `bash .ci/run` installs the Python packages and runs `make check`, which is what CI does.
 
