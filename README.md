@@ -24,8 +24,8 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/adc.toml` of 2026-12-24 (report in
-`build/signoff/adc/report.json`). Every figure is from the schematic: analog blocks as transistors
+Figures from the CI run of 2026-12-24 on a clean clone of commit 39acdcc (`bash .ci/run`,
+which runs `signoff run signoff/adc.toml`; SIGNOFF OPEN, 27.7 minutes of wall time on 8 cores). Every figure is from the schematic: analog blocks as transistors
 with estimated junction areas and wire loads, the controller in d_cosim. Nothing is extracted
 yet, and the model does not exist yet.
 
@@ -36,7 +36,7 @@ yet, and the model does not exist yet.
 | Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.50 | 3.72 | 0.83 | met |
 | Second-step DAC settling to 0.5 LSB (schematic array) | ≤ 15 ns | 4.75 | 4.75 | 3.74 | met on the schematic, extracted array pending |
 | Power, fast mode, analog part only | ≤ 300 µW | 50.9 | | | pending: controller not counted |
-| Power, slow mode, analog part only (stretch) | ≤ 90 µW | 35.4 | | | pending: controller not counted |
+| Power, slow mode, analog part only (stretch) | ≤ 90 µW | 35.4 | | | printed, gates nothing: controller not counted |
 | Model agreement, SNDR, DNL, missing codes | | | | | pending: model not built |
 | Controller bench, reset test, flow and slack | | | | | pending: not built |
 
@@ -50,7 +50,7 @@ Rows of the project's own, from the design review and the budgets:
 | Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 106 | 155 | 100 |
 | Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.985 | 0.995 |
 | Comparator decision at 0.45 V common mode, slow mode | ≤ 8 ns | 3.40 | 14.9 (unmet) | 1.43 |
-| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | | | 0.345, 0.221 (worst) |
+| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.286, 0.154 | 0.219, 0.105 | 0.345, 0.203 |
 | Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.43 | 5.60 | 3.46 |
 | VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
 | Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
