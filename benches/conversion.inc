@@ -54,7 +54,6 @@ Xldv ldv valid vdd 0 sg13g2_buf_1
 .csparam vdd_level = {vdd}
 .csparam vref_level = {vref}
 .csparam code_target = {dc_code}
-.csparam conv_reltol = {slow_level > vdd / 2 ? 1e-4 : 3e-4}
 
 .control
 set num_threads=1
@@ -63,17 +62,9 @@ set num_threads=1
 * with no gain at the accuracy we read; put the default back
 set xtrtol=7
 
-* The project's reltol of 1e-4 (against 'timestep too small') stays for the block benches
-* and for slow mode, whose code 7 at tt moved from 3 to 1 at 3e-4 (3 at 1e-4 and at 3e-5).
-* Fast mode gave the same code at all eight inputs at tt at 3e-4 as at 1e-4, and at codes 7
-* and 1016 at 3e-5 too; 3e-4 cuts its Newton iterations by a quarter, and a run alone at tt
-* (code 895) took 152 and 174 CPU-s against 211 before. The step is held at 2 ns at the
-* most, as slow mode needs (design notes, whole circuit).
-option reltol=$&conv_reltol
-
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
 save i(vdd) i(vrefsrc)
-tran $&t_step $&t_stop 0 2n uic
+tran $&t_step $&t_stop uic
 
 * the first conversion after reset raises no valid, so the first valid edge is the second's
 meas tran t_valid when v(valid)=$&half rise=1

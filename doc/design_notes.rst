@@ -29,23 +29,9 @@ Whole-circuit run time
    to 1 whenever A devices are present. With the print step at a 35th of a clock and
    ``set xtrtol=7`` the same run took 160 CPU-seconds and gave the same code (771). The
    matrix load dominates: of 26 s spent on three clocks, 7 s went to the 1024 unit
-   capacitors and the rest to the PSP transistors (1,181 in the whole circuit now, counted
-   in the flattened netlist of a dc_codes run). With the blocks as they stand now,
-   one dc_codes run alone at tt (code 895) took 181 CPU-seconds on the machine of the CI run
-   of commit 39acdcc, and 211 CPU-seconds on this session's machine (run of 2026-12-24 on
-   commit 0041ef1): over the budget. That run made 27,563 Newton iterations over 5,815
-   accepted and 1,786 rejected time points, at about 7 ms of device load each. Three changes
-   were tried on copies of that deck, each alone: a reset of 2.75 clocks instead of 5.75 cut
-   the time points by 4 % and was not kept; a largest step of 2 ns instead of the 1 ns print
-   step cut the iterations by 4 %; reltol 3e-4 instead of 1e-4 cut them by 26 % (20,386).
-   With the last two the same run took 152 and 174 CPU-seconds in two runs alone (the same
-   deck, 3,819 time points both times: this machine's timing varies by about 15 % from run
-   to run, so the one figure of 211 s before is as rough), and all eight inputs at tt
-   gave the same codes as before (3, 126, 253, 511, 512, 770, 898, 1020); codes 7 and 1016
-   gave 3 and 1020 at reltol 3e-5 too. Slow mode is not so forgiving: at reltol 3e-4 its
-   code 7 at tt converted to 1 (-6 LSB) against 3 at 1e-4 and at 3e-5. So the fast-mode
-   conversion decks take reltol 3e-4 and the 2 ns step, and slow mode and the block
-   benches keep reltol 1e-4.
+   capacitors and the rest to about 600 PSP transistors. With the blocks as they stand now,
+   one dc_codes run alone at tt (code 895) takes 181 CPU-seconds, right at the budget, and
+   about 190 to 260 s of wall time when eight run together.
 
 Bootstrapped switch
 -------------------
