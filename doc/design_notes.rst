@@ -29,9 +29,30 @@ Whole-circuit run time
    to 1 whenever A devices are present. With the print step at a 35th of a clock and
    ``set xtrtol=7`` the same run took 160 CPU-seconds and gave the same code (771). The
    matrix load dominates: of 26 s spent on three clocks, 7 s went to the 1024 unit
-   capacitors and the rest to about 600 PSP transistors. With the blocks as they stand now,
-   one dc_codes run alone at tt (code 895) takes 181 CPU-seconds, right at the budget, and
-   about 190 to 260 s of wall time when eight run together.
+   capacitors and the rest to the PSP transistors (1,181 in the whole circuit now, counted
+   in the flattened netlist of a dc_codes run, with 1,034 capacitors). With the blocks as
+   they stand now, one dc_codes run alone at tt (code 895) took 181 CPU-seconds on the
+   machine of the CI run of commit 39acdcc and 211 on the machine of 2026-12-24 (commit
+   0041ef1): over the budget, which stays open as ``run_time_budget`` in the pending list.
+   That run made 27,563 Newton iterations over 5,815 accepted and 1,786 rejected time
+   points, at about 7 ms of device load each.
+
+Run time against accuracy (listed case)
+   Three more cuts were tried on copies of that deck, each alone, on 2026-12-24: a reset of
+   2.75 clocks instead of 5.75 cut the time points by 4 %; a largest step of 2 ns instead of
+   the 1 ns print step cut the iterations by 4 %; reltol 3e-4 instead of the project's 1e-4
+   cut them by 26 %. With the last two the run took 152 and 174 CPU-seconds in two runs
+   alone (the same deck and time points both times: this machine's timing varies by about
+   15 % from run to run), and all eight inputs at tt gave the same codes as at 1e-4, as did
+   codes 7 and 1016 at 3e-5. Slow mode moved at once (code 7 at tt: 1 at 3e-4, 3 at 1e-4
+   and at 3e-5), so only the fast-mode decks took the change (commit 72e2661). Its CI run on
+   a clean clone then failed: ss_cold codes moved by up to 2 LSB (dc_error at ss_cold from
+   -3..+3 to -5..+5), and the late-clock row saw a 2 LSB shift at ss_cold (896 on time, 898
+   late) that is the integrator's, not the circuit's. Reverted (commit 2060b00). At ss_cold,
+   reltol 1e-4 and 3e-5 give the same codes at inputs 7, 895 and 1016 (4, 898, 1019), so
+   the figures at 1e-4 stand. The tolerance is part of the accuracy of every code figure;
+   the run-time budget stays unmet rather than bought with it. What is left is fewer
+   devices a run (the routed controller will add some) or fewer runs in CI.
 
 Bootstrapped switch
 -------------------

@@ -58,7 +58,8 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - A run-time budget, short fault benches, VCM and VREF initialised, the model's
        agreement taken from the dc_codes run itself.
      - Each bench was timed once at tt (see the design notes), and ``.ci/run`` prints its
-       wall time and each bench's time.
+       wall time and each bench's time. The whole-circuit runs are over their 3-minute
+       budget, listed as ``run_time_budget`` in the pending list.
    * - 6
      - The controller runs in Verilator and draws no supply current, so power "on
        transistors" leaves out up to 60 of about 120 uW.
