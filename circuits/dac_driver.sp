@@ -61,6 +61,7 @@ XMson vss_on vss_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 XMsop vss_on vss_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * VCM enable: NOR of up, dn, VREF sense, ground sense
+* four PMOS in series at 1.2 um pull up like one 0.3 um device, as strong as one NMOS
 XMcen1 vcm_en up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcen2 vcm_en dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcen3 vcm_en ref_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -111,6 +112,8 @@ XCwcgn vcm_gate_n vss cparasitic c={cgate}
 * Two-level MSB driver (VREF, ground) with break-before-make.
 .subckt dac_msb_driver msb plate vref vdd vss
 
+* input inverter, as in the bit drivers: delay table ss_cold, 42 ps into 5 fF at Wn 1 um;
+* msb_n drives two gates of at most 1 um, so 0.3 um NMOS and 0.6 um PMOS serve
 XMmsn msb_n msb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMmsp msb_n msb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -149,7 +149,8 @@ Start-up and late-clock runs are long
    The start-up bench spends 5 us in reset at a 1 ns step and took 444 to 464 s of wall time
    in the first sign-off run, and the late-clock bench runs two whole conversions (385 to
    410 s). Both are over the 3-minute budget of a whole-circuit run, and both are run at
-   two or three corners only.
+   two or three corners only. In the CI run of commit 42470ab they took up to 628 s and
+   521 s; the budget stands open as ``run_time_budget`` in the pending list.
 
 Corner crossings
 ----------------

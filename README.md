@@ -25,10 +25,11 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 ## Results
 
 Figures from the CI run of 2026-12-25 on a clean clone of commit 42470ab (`bash .ci/run`,
-which runs `signoff run signoff/adc.toml`; SIGNOFF OPEN, 33.2 minutes of wall time on 8 cores,
-over the 30-minute aim: see `run_time_budget` in `signoff/pending`). Every figure is from the schematic: analog blocks as transistors
-with estimated junction areas and wire loads, the controller in d_cosim. Nothing is extracted
-yet, and the model does not exist yet.
+which runs `signoff run signoff/adc.toml`; SIGNOFF OPEN, 33.2 minutes of wall time on 8
+cores, over the 30-minute aim: see `run_time_budget` in `signoff/pending`). Every figure is
+from the schematic: analog blocks as transistors with estimated junction areas and wire
+loads, the controller in d_cosim. Nothing is extracted yet, and the model does not exist
+yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
