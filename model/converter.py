@@ -1,0 +1,209 @@
+"""Bit-true model of the top-plate-sampled SSC and MCS capacitor DAC."""
+from dataclasses import dataclass
+
+SIDES = ("p", "n")
+
+
+@dataclass(frozen=True)
+class Array:
+    """Capacitances in farads. p and n map each bottom-plate group (msb, b7 .. b0, term) to its
+    capacitance to the top plate of that half, and parasitic_p, parasitic_n and coupling are the
+    top plates to ground and to each other."""
+    p: dict
+    n: dict
+    parasitic_p: float = 0.0
+    parasitic_n: float = 0.0
+    coupling: float = 0.0
+    vref: float = 1.0
+
+    def __post_init__(self):
+        expected = set(group_names(self.bits))
+        for side in SIDES:
+            if set(self.groups(side)) != expected:
+                raise ValueError(f"half {side} has groups {sorted(self.groups(side))}, "
+                                 f"expected {sorted(expected)}")
+
+    @property
+    def bits(self):
+        return len(self.p)
+
+    @property
+    def vcm(self):
+        return self.vref / 2
+
+    def groups(self, side):
+        return self.p if side == "p" else self.n
+
+    def parasitic(self, side):
+        return self.parasitic_p if side == "p" else self.parasitic_n
+
+    def total(self, side):
+        return sum(self.groups(side).values()) + self.parasitic(side) + self.coupling
+
+
+def group_names(bits):
+    return ["msb"] + [f"b{bit}" for bit in range(bits - 3, -1, -1)] + ["term"]
+
+
+def group_units(bits):
+    """Unit count of each group: half the side on the MSB, binary below it, one termination."""
+    units = {"msb": 1 << (bits - 2), "term": 1}
+    units.update({f"b{bit}": 1 << bit for bit in range(bits - 3, -1, -1)})
+    return units
+
+
+def from_units(units_p, units_n, bits=10, **loads):
+    """Array from per-unit capacitances of each half, listed group by group in group_names order."""
+    halves = []
+    for units in (units_p, units_n):
+        units = list(units)
+        if len(units) != 1 << (bits - 1):
+            raise ValueError(f"a half holds {1 << (bits - 1)} units, got {len(units)}")
+        groups, start = {}, 0
+        for name in group_names(bits):
+            count = group_units(bits)[name]
+            groups[name] = sum(units[start:start + count])
+            start += count
+        halves.append(groups)
+    return Array(halves[0], halves[1], **loads)
+
+
+def ideal_array(bits=10, unit=1.0, parasitic=0.0, coupling=0.0, vref=1.0):
+    groups = {name: count * unit for name, count in group_units(bits).items()}
+    return Array(dict(groups), dict(groups), parasitic, parasitic, coupling, vref)
+
+
+class Comparator:
+    """Ideal comparator: decides 1 when topp is above topn."""
+
+    def difference(self, bit, topp, topn):
+        return topp - topn
+
+    def decide(self, bit, topp, topn):
+        return self.difference(bit, topp, topn) > 0
+
+
+# Charge on each top plate:
+#   Q = sum_g C_g (V_top - V_g) + Cp V_top + Cx (V_top - V_other)
+# conserved from the moment the switches open.
+
+def track_plates(array):
+    plates = {}
+    for side in SIDES:
+        plates[side] = {name: array.vref for name in array.groups(side)}
+        plates[side]["msb"] = 0.0
+    return plates
+
+
+def charge(array, side, top, other, plates):
+    groups = array.groups(side)
+    return (sum(c * (top - plates[side][name]) for name, c in groups.items())
+            + array.parasitic(side) * top + array.coupling * (top - other))
+
+
+def top_plates(array, charges, plates):
+    """Solve both charge equations for the top-plate voltages, given the bottom plates."""
+    drive = {side: charges[side] + sum(c * plates[side][name]
+                                       for name, c in array.groups(side).items())
+             for side in SIDES}
+    a, b, x = array.total("p"), array.total("n"), array.coupling
+    det = a * b - x * x
+    topp = (b * drive["p"] + x * drive["n"]) / det
+    topn = (a * drive["n"] + x * drive["p"]) / det
+    return topp, topn
+
+
+@dataclass(frozen=True)
+class Step:
+    clock: int
+    bit: int
+    topp: float
+    topn: float
+    decision: bool
+
+
+@dataclass(frozen=True)
+class Conversion:
+    code: int
+    steps: tuple
+
+    @property
+    def decisions(self):
+        return [int(step.decision) for step in self.steps]
+
+
+def sequence(array, vinp, vinn, decide):
+    """Run the conversion clock by clock, asking decide(bit, topp, topn) for each decision."""
+    plates = track_plates(array)
+    charges = {"p": charge(array, "p", vinp, vinn, plates),
+               "n": charge(array, "n", vinn, vinp, plates)}
+    steps = []
+
+    def decision(clock, bit):
+        topp, topn = top_plates(array, charges, plates)
+        result = bool(decide(bit, topp, topn))
+        steps.append(Step(clock, bit, topp, topn, result))
+        return result
+
+    def higher_first(p_higher):
+        return ("p", "n") if p_higher else ("n", "p")
+
+    # clock 3: sampled input
+    higher, lower = higher_first(decision(3, array.bits - 1))
+
+    # clock 4: spread second capacitor
+    for name in array.groups(higher):
+        if name != "msb":
+            plates[higher][name] = array.vcm
+            plates[lower][name] = array.vcm
+    plates[lower]["msb"] = array.vref
+    previous = decision(4, array.bits - 2)
+
+    # merged-capacitor steps, termination left at VCM
+    for clock, bit in enumerate(range(array.bits - 3, -1, -1), start=5):
+        higher, lower = higher_first(previous)
+        plates[higher][f"b{bit}"] = 0.0
+        plates[lower][f"b{bit}"] = array.vref
+        previous = decision(clock, bit)
+
+    return tuple(steps)
+
+
+def convert(array, vin, common_mode=None, comparator=None):
+    """Convert a differential input; the code is offset binary, D(bits-1) first."""
+    comparator = comparator or Comparator()
+    common_mode = array.vcm if common_mode is None else common_mode
+    steps = sequence(array, common_mode + vin / 2, common_mode - vin / 2, comparator.decide)
+    code = 0
+    for step in steps:
+        code = (code << 1) | int(step.decision)
+    return Conversion(code, steps)
+
+
+def comparison(array, code, vin, common_mode, comparator):
+    """Comparator input at the decision that separates code - 1 from code."""
+    bit = (code & -code).bit_length() - 1
+
+    def forced(step_bit, topp, topn):
+        return (code >> step_bit) & 1
+
+    steps = sequence(array, common_mode + vin / 2, common_mode - vin / 2, forced)
+    step = next(step for step in steps if step.bit == bit)
+    return comparator.difference(bit, step.topp, step.topn)
+
+
+def transition_levels(array, common_mode=None, comparator=None):
+    """Differential input of every transition k - 1 to k, k = 1 .. 2**bits - 1.
+
+    The comparison is affine in the input, so each level is the zero of the line through the
+    comparator input at two inputs, taken with every earlier decision forced to that of code k.
+    """
+    comparator = comparator or Comparator()
+    common_mode = array.vcm if common_mode is None else common_mode
+    low, high = -array.vref, array.vref
+    levels = []
+    for code in range(1, 1 << array.bits):
+        at_low = comparison(array, code, low, common_mode, comparator)
+        at_high = comparison(array, code, high, common_mode, comparator)
+        levels.append(low - at_low * (high - low) / (at_high - at_low))
+    return levels
