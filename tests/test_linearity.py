@@ -1,0 +1,151 @@
+import math
+
+import numpy
+import pytest
+
+from model import converter, linearity
+
+LSB = 2 / 1024
+
+
+def ideal_levels():
+    return [(code - 512) * LSB for code in range(1, 1024)]
+
+
+def levels_from_widths(widths, first=-511 * LSB):
+    """Levels of codes 1 .. 1023 from the widths of codes 1 .. 1022, in LSB."""
+    levels = [first]
+    for width in widths:
+        levels.append(levels[-1] + width * LSB)
+    return levels
+
+
+def widths_with(changes):
+    """Unit widths with some changed, the total kept at 1022 LSB on code 600."""
+    widths = [1.0] * 1022
+    for code, width in changes.items():
+        widths[code - 1] = width
+    widths[600 - 1] += 1022 - sum(widths)
+    return widths
+
+
+def test_ideal_levels_have_no_dnl():
+    result = linearity.dnl(ideal_levels())
+    assert len(result.dnl) == 1022
+    assert result.lsb == pytest.approx(LSB)
+    assert result.dnl_max == pytest.approx(0, abs=1e-9)
+    assert result.missing_codes == 0
+
+
+def test_known_answer_for_one_moved_level():
+    levels = ideal_levels()
+    levels[300 - 1] += 0.3 * LSB
+    result = linearity.dnl(levels)
+    assert result.dnl[299 - 1] == pytest.approx(0.3)
+    assert result.dnl[300 - 1] == pytest.approx(-0.3)
+    assert result.dnl_max == pytest.approx(0.3)
+    assert result.worst_code in (299, 300)
+    assert result.missing_codes == 0
+
+
+def test_gain_error_is_not_dnl():
+    result = linearity.dnl([0.97 * level + 0.01 for level in ideal_levels()])
+    assert result.lsb == pytest.approx(0.97 * LSB)
+    assert result.dnl_max == pytest.approx(0, abs=1e-9)
+
+
+def test_a_missing_code_is_counted():
+    levels = ideal_levels()
+    levels[400 - 1] = levels[401 - 1]
+    result = linearity.dnl(levels)
+    assert result.missing_codes == 1
+    assert result.dnl[400 - 1] == pytest.approx(-1)
+    assert result.dnl[399 - 1] == pytest.approx(1)
+    assert result.dnl_max == pytest.approx(1)
+
+
+@pytest.mark.parametrize("first, last, worst_code, worst", [
+    (1.6, 0.7, 1, 0.6),
+    (0.7, 1.6, 1022, 0.6),
+    (0.35, 1.4, 1, -0.65),
+    (1.4, 0.35, 1022, -0.65),
+])
+def test_the_worst_code_is_picked_in_either_order(first, last, worst_code, worst):
+    result = linearity.dnl(levels_from_widths(widths_with({1: first, 1022: last})))
+    assert result.worst_code == worst_code
+    assert result.worst == pytest.approx(worst)
+    assert result.dnl_max == pytest.approx(abs(worst))
+
+
+def test_swapped_msb_is_caught():
+    array = converter.ideal_array(unit=10.6e-15)
+    swapped = dict(array.p)
+    swapped["msb"], swapped["b7"] = swapped["b7"], swapped["msb"]
+    levels = converter.transition_levels(converter.Array(swapped, dict(array.n)))
+    result = linearity.dnl(levels)
+    assert result.dnl_max > 100
+    assert result.missing_codes >= 1
+
+
+def test_reversed_code_order_fails():
+    result = linearity.dnl(ideal_levels()[::-1])
+    assert result.missing_codes == 1022
+    assert result.dnl_max == pytest.approx(2)
+
+
+def test_one_pair_out_of_order_is_a_missing_code():
+    levels = ideal_levels()
+    levels[700 - 1], levels[701 - 1] = levels[701 - 1], levels[700 - 1]
+    result = linearity.dnl(levels)
+    assert result.missing_codes == 1
+    assert result.worst_code == 700
+    assert result.worst == pytest.approx(-2)
+
+
+def test_numpy_levels_are_accepted():
+    assert linearity.dnl(numpy.array(ideal_levels())).missing_codes == 0
+
+
+def test_three_bit_levels():
+    result = linearity.dnl([-0.625, -0.40, -0.175, 0.0, 0.375, 0.60, 0.825], bits=3)
+    lsb = 1.45 / 6
+    assert result.lsb == pytest.approx(lsb)
+    assert result.dnl == pytest.approx([0.225 / lsb - 1, 0.225 / lsb - 1, 0.175 / lsb - 1,
+                                        0.375 / lsb - 1, 0.225 / lsb - 1, 0.225 / lsb - 1])
+    assert result.worst_code == 4
+
+
+@pytest.mark.parametrize("levels", [
+    ideal_levels()[:-1],
+    ideal_levels() + [1.0],
+    [],
+])
+def test_wrong_length_raises(levels):
+    with pytest.raises(ValueError):
+        linearity.dnl(levels)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_non_finite_level_raises(bad):
+    levels = ideal_levels()
+    levels[511] = bad
+    with pytest.raises(ValueError):
+        linearity.dnl(levels)
+
+
+@pytest.mark.parametrize("bad", ["0.1", None, True, 1j])
+def test_level_that_is_not_a_number_raises(bad):
+    levels = ideal_levels()
+    levels[10] = bad
+    with pytest.raises(TypeError):
+        linearity.dnl(levels)
+
+
+def test_flat_levels_raise():
+    with pytest.raises(ValueError):
+        linearity.dnl([0.0] * 1023)
+
+
+def test_levels_that_are_not_a_sequence_raise():
+    with pytest.raises(TypeError):
+        linearity.dnl(None)
