@@ -1,5 +1,5 @@
 """Bit-true model of the top-plate-sampled SSC and MCS capacitor DAC."""
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 SIDES = ("p", "n")
 
@@ -8,13 +8,16 @@ SIDES = ("p", "n")
 class Array:
     """Capacitances in farads. p and n map each bottom-plate group (msb, b7 .. b0, term) to its
     capacitance to the top plate of that half, and parasitic_p, parasitic_n and coupling are the
-    top plates to ground and to each other."""
+    top plates to ground and to each other. cross_p maps groups of the N half to their
+    capacitance to topp, and cross_n the P groups to topn."""
     p: dict
     n: dict
     parasitic_p: float = 0.0
     parasitic_n: float = 0.0
     coupling: float = 0.0
     vref: float = 1.0
+    cross_p: dict = field(default_factory=dict)
+    cross_n: dict = field(default_factory=dict)
 
     def __post_init__(self):
         expected = set(group_names(self.bits))
@@ -22,6 +25,8 @@ class Array:
             if set(self.groups(side)) != expected:
                 raise ValueError(f"half {side} has groups {sorted(self.groups(side))}, "
                                  f"expected {sorted(expected)}")
+            if not set(self.cross(side)) <= expected:
+                raise ValueError(f"cross coupling of {side} names {sorted(self.cross(side))}")
 
     @property
     def bits(self):
@@ -34,11 +39,19 @@ class Array:
     def groups(self, side):
         return self.p if side == "p" else self.n
 
+    def cross(self, side):
+        return self.cross_p if side == "p" else self.cross_n
+
     def parasitic(self, side):
         return self.parasitic_p if side == "p" else self.parasitic_n
 
     def total(self, side):
-        return sum(self.groups(side).values()) + self.parasitic(side) + self.coupling
+        return (sum(self.groups(side).values()) + sum(self.cross(side).values())
+                + self.parasitic(side) + self.coupling)
+
+
+def other(side):
+    return "n" if side == "p" else "p"
 
 
 def group_names(bits):
@@ -83,9 +96,9 @@ class Comparator:
         return self.difference(bit, topp, topn) > 0
 
 
-# Charge on each top plate:
-#   Q = sum_g C_g (V_top - V_g) + Cp V_top + Cx (V_top - V_other)
-# conserved from the moment the switches open.
+# Charge on each top plate, conserved from the moment the switches open:
+#   Q = sum_g C_g (V_top - V_g) + sum_g X_g (V_top - V_g,other) + Cp V_top + Cx (V_top - V_other)
+# with C_g the own groups and X_g the other half's groups (cross).
 
 def track_plates(array):
     plates = {}
@@ -95,17 +108,21 @@ def track_plates(array):
     return plates
 
 
-def charge(array, side, top, other, plates):
-    groups = array.groups(side)
-    return (sum(c * (top - plates[side][name]) for name, c in groups.items())
-            + array.parasitic(side) * top + array.coupling * (top - other))
+def bottom_drive(array, side, plates):
+    """sum_g C_g V_g + sum_g X_g V_g,other, the bottom plates' pull on one top plate."""
+    own = sum(c * plates[side][name] for name, c in array.groups(side).items())
+    cross = sum(c * plates[other(side)][name] for name, c in array.cross(side).items())
+    return own + cross
+
+
+def charge(array, side, top, opposite, plates):
+    return (array.total(side) * top - array.coupling * opposite
+            - bottom_drive(array, side, plates))
 
 
 def top_plates(array, charges, plates):
     """Solve both charge equations for the top-plate voltages, given the bottom plates."""
-    drive = {side: charges[side] + sum(c * plates[side][name]
-                                       for name, c in array.groups(side).items())
-             for side in SIDES}
+    drive = {side: charges[side] + bottom_drive(array, side, plates) for side in SIDES}
     a, b, x = array.total("p"), array.total("n"), array.coupling
     det = a * b - x * x
     topp = (b * drive["p"] + x * drive["n"]) / det

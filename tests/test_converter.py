@@ -138,3 +138,24 @@ def test_malformed_arrays_are_refused():
         converter.Array({k: v for k, v in groups.items() if k != "b3"}, dict(groups))
     with pytest.raises(ValueError):
         converter.from_units([UNIT] * 511, [UNIT] * 512)
+
+
+def test_cross_coupling_to_a_plate_that_moves_alike_is_an_own_capacitance():
+    # Both termination plates go VREF to VCM at the second step and stay, so topp sees the
+    # N termination exactly as it would see more of its own.
+    extra = 2e-15
+    array = mismatched_array(seed=11)
+    grown = dict(array.p)
+    grown["term"] += extra
+    own = converter.Array(grown, array.n, array.parasitic_p, array.parasitic_n, array.coupling)
+    cross = converter.Array(array.p, array.n, array.parasitic_p, array.parasitic_n,
+                            array.coupling, cross_p={"term": extra})
+    assert converter.transition_levels(cross) == pytest.approx(
+        converter.transition_levels(own), abs=1e-12)
+
+
+def test_cross_coupling_to_an_opposite_plate_moves_the_levels():
+    array = converter.ideal_array(unit=UNIT)
+    cross = converter.Array(array.p, array.n, cross_p={"b7": 2e-15})
+    moved = converter.transition_levels(cross)
+    assert abs(moved[640 - 1] - (640 - 512) * LSB) > 1e-4 * LSB
