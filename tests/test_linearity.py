@@ -1,4 +1,9 @@
 import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy
 import pytest
@@ -149,3 +154,74 @@ def test_flat_levels_raise():
 def test_levels_that_are_not_a_sequence_raise():
     with pytest.raises(TypeError):
         linearity.dnl(None)
+
+
+# linearity bench on a lumped array of known capacitances
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "cdac_lumped.sp"
+FEMTO = 1e-15
+
+
+def run_bench(folder, netlist):
+    header = folder / "header.spice"
+    header.write_text("* no models: the lumped array holds plain capacitors\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VREF="1.0")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "linearity.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+def lumped_array():
+    groups = converter.ideal_array(unit=10 * FEMTO).p
+    heavy = dict(groups, b3=95 * FEMTO)
+    return converter.Array(groups, heavy, parasitic_p=11 * FEMTO, parasitic_n=14 * FEMTO,
+                           coupling=1 * FEMTO, cross_p={"b5": 0.5 * FEMTO})
+
+
+def test_bench_measures_the_lumped_array(tmp_path):
+    run = run_bench(tmp_path, CASE)
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    expected = linearity.dnl(converter.transition_levels(lumped_array()))
+    assert printed["cp_topp_ff"] == pytest.approx(11, abs=1e-4)
+    assert printed["cp_topn_ff"] == pytest.approx(14, abs=1e-4)
+    assert printed["c_msb_p_ff"] == pytest.approx(2560, abs=1e-3)
+    # The heavy N b3 leaves the N MSB 1.5 units short of the rest of its half, so code 512 is lost.
+    assert expected.missing_codes == 1
+    assert printed["dnl_max_lsb"] == pytest.approx(expected.dnl_max, abs=1e-4)
+    assert printed["missing_codes"] == expected.missing_codes
+
+
+def test_bench_catches_swapped_msb_wiring(tmp_path):
+    swapped = tmp_path / "swapped.sp"
+    text = CASE.read_text()
+    text = text.replace("topp p_msb 2560f", "topp p_msb 1280f").replace(
+        "topp p_b7 1280f", "topp p_b7 2560f")
+    swapped.write_text(text)
+    run = run_bench(tmp_path, swapped)
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    assert printed["dnl_max_lsb"] > 100
+    assert printed["missing_codes"] >= 1
+
+
+def test_bench_fails_when_the_simulation_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text(CASE.read_text().replace(".subckt cdac_array", ".subckt other_array"))
+    run = run_bench(tmp_path, broken)
+    assert run.returncode != 0
+    assert "dnl_max_lsb" not in run.stdout
+
+
+def test_bench_fails_on_an_open_group(tmp_path):
+    open_group = tmp_path / "open.sp"
+    open_group.write_text(CASE.read_text().replace("Cn_b1 topn n_b1 20f", ""))
+    run = run_bench(tmp_path, open_group)
+    assert run.returncode != 0
+    assert "n_b1" in run.stderr
