@@ -134,7 +134,16 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     values = simulate(folder)
     array = array_from(values, vref)
-    result = linearity.dnl(converter.transition_levels(array), bits=BITS)
+    levels = converter.transition_levels(array)
+    result = linearity.dnl(levels, bits=BITS)
+
+    # per-code table for the datasheet plots
+    rows = ["code,level_v,dnl_lsb"]
+    for code, level in enumerate(levels, start=1):
+        dnl = f"{result.dnl[code - 1]:.6f}" if code <= len(result.dnl) else ""
+        rows.append(f"{code},{level:.9e},{dnl}")
+    (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
+
     report(array, values, result)
 
 

@@ -96,9 +96,9 @@ class Comparator:
         return self.difference(bit, topp, topn) > 0
 
 
-# Charge on each top plate, conserved from the moment the switches open:
+# The charge on each top plate is conserved from the moment the switches open,
 #   Q = sum_g C_g (V_top - V_g) + sum_g X_g (V_top - V_g,other) + Cp V_top + Cx (V_top - V_other)
-# with C_g the own groups and X_g the other half's groups (cross).
+# where C_g are the groups of its own half and X_g the cross coupling to the other half.
 
 def track_plates(array):
     plates = {}
@@ -165,18 +165,17 @@ def sequence(array, vinp, vinn, decide):
     def higher_first(p_higher):
         return ("p", "n") if p_higher else ("n", "p")
 
-    # clock 3: sampled input
+    # decision on the sampled input (clock 3)
     higher, lower = higher_first(decision(3, array.bits - 1))
 
-    # clock 4: spread second capacitor
-    for name in array.groups(higher):
-        if name != "msb":
-            plates[higher][name] = array.vcm
-            plates[lower][name] = array.vcm
+    # spread-second-capacitor step (clock 4)
+    for name in group_names(array.bits)[1:]:
+        plates[higher][name] = array.vcm
+        plates[lower][name] = array.vcm
     plates[lower]["msb"] = array.vref
     previous = decision(4, array.bits - 2)
 
-    # merged-capacitor steps, termination left at VCM
+    # merged-capacitor steps, termination stays at VCM
     for clock, bit in enumerate(range(array.bits - 3, -1, -1), start=5):
         higher, lower = higher_first(previous)
         plates[higher][f"b{bit}"] = 0.0
