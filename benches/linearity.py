@@ -41,7 +41,7 @@ def deck(header, netlist):
 
     # One top plate at 1 V AC at a time, so the current in each held node's source is
     # j w C to that top plate, and the driven source's own current is the total.
-    for side, top in TOPS.items():
+    for top in TOPS.values():
         lines += [f"alter v_{top} acmag = 1",
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
         for node in HELD:
@@ -55,6 +55,8 @@ def deck(header, netlist):
 
 
 def simulate(folder):
+    # Twelve digits, because six resolve only 10 aF of a 2.7 pF group, which is 0.01 LSB at
+    # the MSB transition.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=12\n")
     (folder / "linearity.sp").write_text(deck(os.environ["SIGNOFF_HEADER"],
                                               os.environ["SIGNOFF_NETLIST"]))
