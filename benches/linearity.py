@@ -55,8 +55,8 @@ def deck(header, netlist):
 
 
 def simulate(folder):
-    # Twelve digits, because six resolve only 10 aF of a 2.7 pF group, which is 0.01 LSB at
-    # the MSB transition.
+    # Twelve digits, because six resolve only 10 aF of a 2.7 pF group and leave about
+    # 0.001 LSB of rounding in the DNL.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=12\n")
     (folder / "linearity.sp").write_text(deck(os.environ["SIGNOFF_HEADER"],
                                               os.environ["SIGNOFF_NETLIST"]))
