@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Draws cdac_array (circuits/cdac_array.sp) in IHP SG13G2 with gdstk.
+
+Writes build/gds/cdac_array.gds (never committed) and makes the picture
+doc/cdac_array_layout.png (committed) from the same shapes.
+
+Floor plan, x across, the comparator's axis at x = 0:
+
+    [P trunks][P dummy ring + 16 x 32 P units][channel: vss shield][N mirrored]
+
+Each half is its own common-centroid array of 512 units: unit (r, c) and its image
+(15 - r, 31 - c) belong to the same group, the groups spread by an ordered dither,
+b0 and the termination unit on the two cells beside the centre. A ring of dummy units
+(top and bottom plates shorted, on vss) surrounds each half. The N half is the mirror
+image of the P half about the axis.
+
+Top plates: a TopMetal1 strip over each row of units, the rows joined by a TopMetal2
+spine over the column next to the axis, and one short TopMetal2 strap at mid-height
+towards the axis, which ends 3 um short of the shield. No strap of one half runs
+beside the other's.
+
+Bottom plates: every unit has its own Metal5 plate, which leaves a 0.4 um slit to its
+neighbours, and a Metal4 bar under the slit on the axis side, so that a top-plate strip
+sees only its own half's bottom plates below it. The bar drops by Via3 onto its group's
+Metal3 track (one fixed slot a group in each row), and the tracks run out to one Metal2
+trunk a group on the outer side; all ten trunks are alike and end in the ports below
+the array.
+
+The shield is a substrate tie (p+ Activ) with Metal1 to TopMetal1 over it, along the
+axis, and joins the two dummy rings on Metal5 at the top and bottom rows.
+"""
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "cdac_array.gds"
+PNG = ROOT / "doc" / "cdac_array_layout.png"
+
+# layer numbers (datatype 0 drawing, 25 text) from the kit's libs.tech/klayout/tech/sg13g2.map
+ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+MIM, VMIM, TV1, TM1, TV2, TM2 = (36, 0), (129, 0), (125, 0), (126, 0), (133, 0), (134, 0)
+TEXT = 25
+
+# the array: 512 units a side in 16 rows of 32, unit cells of PX by PY um
+ROWS, COLS = 16, 32
+PX, PY = 5.0, 6.0
+MIM_X, MIM_Y = 1.2, 1.7           # lower left corner of the 2.6 x 2.6 um MIM in its cell
+UNIT = 2.6
+PLATE = (0.2, 0.2, PX - 0.2, PY - 0.2)   # Metal5 bottom plate: 0.4 um slits, MIM.c 1.0 um
+STRIP_Y = (MIM_Y + 0.04, MIM_Y + UNIT - 0.04)   # TopMetal1 row strip, as the kit's PCell draws it
+VMIM_AT = (0.46, 1.72)            # 0.42 um Vmim, 2 x 2 a unit, as the kit's PCell draws them
+BAR_X = (PX - 1.0, PX + 0.4)      # Metal4 bar under the slit on the axis side
+BAR_Y = (0.25, PY - 0.25)
+SLOT0, SLOT_PITCH, TRACK_W = 0.45, 0.54, 0.30   # Metal3 track slots in a row
+GAP = 8.0                         # axis to the inner edge of a half's dummy ring
+TRUNK_W, TRUNK_PITCH = 0.40, 0.80
+STRAP_END = 5.0                   # the TopMetal2 strap ends this far from the axis
+SPINE_X = (COLS - 1) * PX + 3.8   # centre of the TopMetal2 spine, in the half's own x
+
+GROUPS = ["msb"] + [f"b{bit}" for bit in range(7, -1, -1)] + ["term"]
+COUNT = {"msb": 256, **{f"b{bit}": 1 << bit for bit in range(8)}, "term": 1}
+
+BAYER8 = [[0, 32, 8, 40, 2, 34, 10, 42], [48, 16, 56, 24, 50, 18, 58, 26],
+          [12, 44, 4, 36, 14, 46, 6, 38], [60, 28, 52, 20, 62, 30, 54, 22],
+          [3, 35, 11, 43, 1, 33, 9, 41], [51, 19, 59, 27, 49, 17, 57, 25],
+          [15, 47, 7, 39, 13, 45, 5, 37], [63, 31, 55, 23, 61, 29, 53, 21]]
+
+
+def assignment():
+    """{(row, col): group} for one half, point-symmetric about the half's centre."""
+    centre = (ROWS // 2 - 1, COLS // 2 - 1)
+    image = lambda r, c: (ROWS - 1 - r, COLS - 1 - c)
+    cells = [(r, c) for r in range(ROWS // 2) for c in range(COLS) if (r, c) != centre]
+    tile_rank = [0, 2, 3, 1]
+    cells.sort(key=lambda rc: BAYER8[rc[0] % 8][rc[1] % 8] * 4 + tile_rank[rc[1] // 8])
+    group_of, at = {}, 0
+    for name in GROUPS[:-2]:
+        for cell in cells[at:at + COUNT[name] // 2]:
+            group_of[cell] = group_of[image(*cell)] = name
+        at += COUNT[name] // 2
+    group_of[centre], group_of[image(*centre)] = "b0", "term"
+    assert at == len(cells) and len(group_of) == ROWS * COLS
+    return group_of
+
+
+class Half:
+    """Draws one half in its own coordinates (axis side at large x) and maps them to the chip."""
+
+    def __init__(self, cell, side):
+        self.cell, self.side = cell, side
+        self.mirror = side == "n"
+        self.inner = (COLS + 1) * PX + GAP   # the half's own x of the axis
+
+    def x(self, local):
+        return local - self.inner if not self.mirror else self.inner - local
+
+    def rect(self, layer, x0, y0, x1, y1):
+        a, b = sorted((self.x(x0), self.x(x1)))
+        self.cell.add(gdstk.rectangle((a, y0), (b, y1), layer=layer[0], datatype=layer[1]))
+
+    def via(self, layer, cx, cy, size):
+        self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def label(self, layer, text, lx, y):
+        self.cell.add(gdstk.Label(text, (self.x(lx), y), layer=layer[0], texttype=TEXT))
+
+    def draw(self, group_of):
+        top = f"top{self.side}"
+        # active units
+        for (r, c), group in group_of.items():
+            x0, y0 = c * PX, r * PY
+            self.unit(x0, y0)
+            self.rect(M4, x0 + BAR_X[0], y0 + BAR_Y[0], x0 + BAR_X[1], y0 + BAR_Y[1])
+            for dy in (-0.5, 0.5):
+                self.via(V4, x0 + PX - 0.6, y0 + PY / 2 + dy, 0.19)
+            self.via(V3, x0 + PX - 0.3, y0 + self.slot(group), 0.19)
+        # top plates: a TopMetal1 strip a row, TopVia2 onto the spine, the strap
+        for r in range(ROWS):
+            y0 = r * PY
+            self.rect(TM1, 0.2, y0 + STRIP_Y[0], COLS * PX + 0.2, y0 + STRIP_Y[1])
+            self.via(TV2, SPINE_X, y0 + PY / 2, 0.9)
+        self.rect(TM2, SPINE_X - 1.0, PY / 2 - 1.0, SPINE_X + 1.0, (ROWS - 1) * PY + PY / 2 + 1.0)
+        mid = ROWS // 2 * PY
+        self.rect(TM2, SPINE_X - 1.0, mid - 1.0, self.inner - STRAP_END, mid + 1.0)
+        self.label(TM2, top, self.inner - STRAP_END - 1.0, mid)
+        # bottom plates: Metal3 tracks out to the Metal2 trunks, which end in the ports
+        trunk = {g: -PX - 1.0 - k * TRUNK_PITCH for k, g in enumerate(GROUPS)}
+        port_y = -PY - 3.0
+        for r in range(ROWS):
+            for group in GROUPS:
+                cols = [c for c in range(COLS) if group_of[(r, c)] == group]
+                if not cols:
+                    continue
+                y = r * PY + self.slot(group)
+                self.rect(M3, trunk[group] - 0.25, y - TRACK_W / 2, max(cols) * PX + PX - 0.3 + 0.25, y + TRACK_W / 2)
+                self.via(V2, trunk[group], y, 0.19)
+        for group, tx in trunk.items():
+            self.rect(M2, tx - TRUNK_W / 2, port_y, tx + TRUNK_W / 2, (ROWS - 1) * PY + PY - 0.2)
+            self.label(M2, f"{self.side}_{group}", tx, port_y + 0.3)
+        self.dummies()
+
+    @staticmethod
+    def slot(group):
+        return SLOT0 + GROUPS.index(group) * SLOT_PITCH
+
+    def unit(self, x0, y0):
+        self.rect(MIM, x0 + MIM_X, y0 + MIM_Y, x0 + MIM_X + UNIT, y0 + MIM_Y + UNIT)
+        for vx in VMIM_AT:
+            for vy in VMIM_AT:
+                self.rect(VMIM, x0 + MIM_X + vx, y0 + MIM_Y + vy, x0 + MIM_X + vx + 0.42, y0 + MIM_Y + vy + 0.42)
+        self.rect(M5, x0 + PLATE[0], y0 + PLATE[1], x0 + PLATE[2], y0 + PLATE[3])
+
+    def dummies(self):
+        """The ring of dummy units: one Metal5 ring, each top plate shorted to it through a
+        TopMetal1 pad and a TopVia1 on the ring's outer side."""
+        x_lo, x_hi, y_lo, y_hi = -PX, (COLS + 1) * PX, -PY, (ROWS + 1) * PY
+        ring = [(x_lo + 0.2, y_lo + 0.2, x_hi - 0.2, -0.2), (x_lo + 0.2, ROWS * PY + 0.2, x_hi - 0.2, y_hi - 0.2),
+                (x_lo + 0.2, -0.2, -0.2, ROWS * PY + 0.2), (COLS * PX + 0.2, -0.2, x_hi - 0.2, ROWS * PY + 0.2)]
+        for box in ring:
+            self.rect(M5, *box)
+        cells = [(r, c) for r in (-1, ROWS) for c in range(-1, COLS + 1)] + \
+                [(r, c) for r in range(ROWS) for c in (-1, COLS)]
+        for r, c in cells:
+            x0, y0 = c * PX, r * PY
+            self.rect(MIM, x0 + MIM_X, y0 + MIM_Y, x0 + MIM_X + UNIT, y0 + MIM_Y + UNIT)
+            mx, my = x0 + MIM_X + UNIT / 2, y0 + MIM_Y + UNIT / 2   # MIM centre
+            edge = UNIT / 2 - 0.36 - 0.21      # Vmim centre from the MIM centre, 0.36 inside the MIM
+            out = UNIT / 2 + 0.48 + 0.21       # TopVia1 centre, 0.48 outside the MIM
+            if r in (-1, ROWS):
+                s = -1 if r == -1 else 1
+                vx, vy, tx, ty = mx, my + s * edge, mx, my + s * out
+            else:
+                s = -1 if c == -1 else 1
+                vx, vy, tx, ty = mx + s * edge, my, mx + s * out, my
+            self.via(VMIM, vx, vy, 0.42)
+            self.via(TV1, tx, ty, 0.42)
+            # TopMetal1 0.42 um beyond both vias along the pad, 1.64 um wide across it
+            along, across = 0.63, 0.82
+            mx_, my_ = (along, across) if r not in (-1, ROWS) else (across, along)
+            self.rect(TM1, min(vx, tx) - mx_, min(vy, ty) - my_, max(vx, tx) + mx_, max(vy, ty) + my_)
+
+
+def shield(cell):
+    """vss along the axis: p+ substrate tie, Metal1 to Metal5 and TopMetal1, and the Metal5
+    bridges to both dummy rings in the bottom and top rows."""
+    y0, y1 = -PY + 0.2, (ROWS + 1) * PY - 0.2
+    rect = lambda layer, x0, ya, x1, yb: cell.add(gdstk.rectangle((x0, ya), (x1, yb), layer=layer[0], datatype=layer[1]))
+    rect(ACTIV, -0.4, y0 + 0.5, 0.4, y1 - 0.5)
+    rect(PSD, -0.7, y0 + 0.2, 0.7, y1 - 0.2)
+    y = y0 + 0.7
+    while y + 0.16 <= y1 - 0.7:
+        rect(CONT, -0.08, y, 0.08, y + 0.16)
+        y += 0.5
+    for layer in (M1, M2, M3, M4):
+        rect(layer, -1.0, y0, 1.0, y1)
+    rect(M5, -2.0, y0, 2.0, y1)
+    rect(TM1, -1.5, y0, 1.5, y1)
+    for via in (V1, V2, V3, V4):
+        y = y0 + 0.5
+        while y + 0.19 <= y1 - 0.5:
+            for x in (-0.6, 0.6):
+                rect(via, x - 0.095, y, x + 0.095, y + 0.19)
+            y += 1.0
+    y = y0 + 1.0
+    while y + 0.42 <= y1 - 1.0:
+        rect(TV1, -0.21, y, 0.21, y + 0.42)
+        y += 2.0
+    edge = GAP + 0.2
+    for ya, yb in ((-PY + 0.2, -0.2), (ROWS * PY + 0.2, (ROWS + 1) * PY - 0.2)):
+        rect(M5, -edge, ya, edge, yb)
+    cell.add(gdstk.Label("vss", (0.0, y1 - 1.0), layer=TM1[0], texttype=TEXT))
+
+
+def build():
+    lib = gdstk.Library("cdac_array", unit=1e-6, precision=1e-9)
+    cell = lib.new_cell("cdac_array")
+    group_of = assignment()
+    for side in ("p", "n"):
+        Half(cell, side).draw(group_of)
+    shield(cell)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(GDS)
+    return cell
+
+
+COLOURS = {M2: "#4a90d9", M3: "#2ca02c", M4: "#9467bd", M5: "#8c564b", MIM: "#ff7f0e",
+           TM1: "#d62728", TM2: "#e3c000", ACTIV: "#17becf"}
+
+
+def picture(cell, path=PNG):
+    """A small picture of the layout for review (doc/cdac_array_layout.png)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    fig, ax = plt.subplots(figsize=(12, 4.2), dpi=100)
+    for layer, colour in COLOURS.items():
+        polys = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+        alpha = 0.9 if layer in (TM2, MIM) else 0.45
+        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha, label=f"{layer[0]}/{layer[1]}"))
+    for label in cell.labels:
+        if label.text.startswith("top") or label.text in ("vss", "p_msb", "n_msb", "p_term", "n_term"):
+            ax.annotate(label.text, label.origin, fontsize=7, ha="center", va="top" if "_" in label.text else "bottom")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    ax.set_xlim(x0 - 2, x1 + 2)
+    ax.set_ylim(y0 - 4, y1 + 2)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.set_title("cdac_array: P half (left) and N half (right), dummy rings, vss shield on the axis")
+    names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 bars", M5: "Metal5 bottom plates",
+             MIM: "MIM", TM1: "TopMetal1", TM2: "TopMetal2 spine, strap", ACTIV: "substrate tie"}
+    handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in names]
+    ax.legend(handles, names.values(), fontsize=6, loc="upper right", ncol=4, framealpha=0.9)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def main():
+    cell = build()
+    picture(cell)
+    print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
