@@ -5,12 +5,6 @@ from pathlib import Path
 UNIT = "w=2.6u l=2.6u"
 GROUPS = [("msb", 256)] + [(f"b{bit}", 1 << bit) for bit in range(7, -1, -1)] + [("term", 1)]
 
-# estimated wire loads of the schematic, before the array is drawn
-TOP_PLATE_FF = 11.0
-TOP_COUPLING_FF = 1.0
-BOTTOM_PER_UNIT_FF = 0.5
-BOTTOM_ROUTE_FF = 5.0
-
 
 def half(side):
     top = f"top{side}"
@@ -20,8 +14,6 @@ def half(side):
         lines.append(f"* {plate}: {count} units")
         for index in range(count):
             lines.append(f"XC{side}_{name}_{index} {top} {plate} cap_cmim {UNIT}")
-        load = BOTTOM_ROUTE_FF + BOTTOM_PER_UNIT_FF * count
-        lines.append(f"XCw{side}_{name} {plate} vss cparasitic c={load:g}f")
     return lines
 
 
@@ -37,15 +29,8 @@ def main():
         "* unit cap_cmim 2.6 x 2.6 um, about 10.6 fF: sigma about 0.4 % for the DNL row",
         "* 512 units a side, 5.4 pF: kT/C 45 uV rms differential at 125 C",
         "",
-        f"* estimated top-plate wiring {TOP_PLATE_FF:g} fF a side and {TOP_COUPLING_FF:g} fF topp to topn: the array's",
-        "* share of the 27 fF Cp + 2 Cx budget, which leaves 14 fF for the switch and the comparator.",
-        "* Inside the array the top-plate grid sits over the driven bottom plates, so only the",
-        "* strap to the comparator (about 150 um of TopMetal1 over the grounded shield) loads it.",
-        f"XCwtopp topp vss cparasitic c={TOP_PLATE_FF:g}f",
-        f"XCwtopn topn vss cparasitic c={TOP_PLATE_FF:g}f",
-        f"XCwtopx topp topn cparasitic c={TOP_COUPLING_FF:g}f",
-        "",
-        f"* bottom plates: {BOTTOM_PER_UNIT_FF:g} fF a unit to substrate plus {BOTTOM_ROUTE_FF:g} fF of route a group",
+        "* drawn by layout/cdac_array.py: the wiring's capacitance comes from its extraction,",
+        "* so this netlist holds the units alone (the schematic for LVS)",
         "",
     ]
     lines += half("p") + [""] + half("n")
