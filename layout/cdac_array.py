@@ -237,7 +237,7 @@ def picture(cell, path=PNG):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    fig, ax = plt.subplots(figsize=(12, 4.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(12, 4.6), dpi=100)
     for layer, colour in COLOURS.items():
         polys = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
         alpha = 0.9 if layer in (TM2, MIM) else 0.45
@@ -254,7 +254,7 @@ def picture(cell, path=PNG):
     names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 bars", M5: "Metal5 bottom plates",
              MIM: "MIM", TM1: "TopMetal1", TM2: "TopMetal2 spine, strap", ACTIV: "substrate tie"}
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in names]
-    ax.legend(handles, names.values(), fontsize=6, loc="upper right", ncol=4, framealpha=0.9)
+    ax.legend(handles, names.values(), fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=8, frameon=False)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=100)
