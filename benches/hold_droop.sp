@@ -1,11 +1,17 @@
-bootstrap_switch hold droop, input at 0 V, top plate lifted to 0.5 V
+bootstrap_switch hold droop over one clock at three top-plate levels
 
-* supply and input
+* The top plate samples the input at the plate level, and the input then moves to the
+* far end of the range. That is the worst input for each plate, because Ms1 then leaks
+* into the midpoint and widens the voltage across Ms2.
+.param plate=0
+.param level={plate < 0.25 ? 1.0 : 0}
+
+* supply and input, stepping 2 ns after the opening edge
 Vdd vdd 0 {vdd}
-Vsrc src 0 0
+Vsrc src 0 pwl(0 {plate} 129.5n {plate} 129.7n {level})
 Rsrc src vin 1k
 
-* common mode, 0.5 V through the divider's 10 kohm and 20 pF
+* common mode, 0.5 V through the divider's 10 kohm and 22.5 pF
 Vcmsrc cmsrc 0 0.5
 Rcm cmsrc vcm 10k
 XCcm1 vcm 0 cap_cmim w=58u l=58u
@@ -19,25 +25,26 @@ Xbuf sample smp vdd 0 sg13g2_buf_2
 
 Xdut vin top sample vcm vdd 0 bootstrap_switch
 
-* top plate, 4 x 1.355 pF to the bottom plate, plus wiring
-XCt1 top bot cap_cmim w=30u l=30u
-XCt2 top bot cap_cmim w=30u l=30u
-XCt3 top bot cap_cmim w=30u l=30u
-XCt4 top bot cap_cmim w=30u l=30u
+* top plate, 4 x 1.355 pF, plus wiring
+XCt1 top 0 cap_cmim w=30u l=30u
+XCt2 top 0 cap_cmim w=30u l=30u
+XCt3 top 0 cap_cmim w=30u l=30u
+XCt4 top 0 cap_cmim w=30u l=30u
 XCwtop top 0 cparasitic c=25f
 
-* bottom plate steps up 0.5 V 5 ns after the switch opens
-Vbot bot 0 pwl(0 0 132.3n 0 132.5n 0.5)
+* the kicked gate node floats in hold, so the operating point at -40 C needs a shunt
+* on every node; 1e12 ohm draws under 1 pA
+.option rshunt=1e12
 
 .control
 set num_threads=1
 save top
-tran 0.1n 1.7u
+tran 0.1n 280n
 
-* from 20 ns after the step to the ends of the fast (393 ns) and slow (1.57 us) holds
-meas tran top_start find v(top) at=152.5n
-meas tran top_fast find v(top) at=520.3n
-meas tran top_slow find v(top) at=1697.3n
+* one fast and one slow clock from 5 ns after the opening edge, once the gate is settled
+meas tran top_start find v(top) at=132.3n
+meas tran top_fast find v(top) at=168.0n
+meas tran top_slow find v(top) at=275.2n
 let droop_fast_mv = abs(top_fast - top_start) * 1e3
 let droop_slow_mv = abs(top_slow - top_start) * 1e3
 echo "droop_fast_mv = $&droop_fast_mv"

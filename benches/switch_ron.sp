@@ -32,6 +32,10 @@ XCt3 top 0 cap_cmim w=30u l=30u
 XCt4 top 0 cap_cmim w=30u l=30u
 XCwtop top 0 cparasitic c=25f
 
+* the kicked gate node floats in hold, so the operating point at -40 C needs a shunt
+* on every node; 1e12 ohm draws under 1 pA
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save vin out i(vforce) top

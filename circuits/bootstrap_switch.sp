@@ -6,21 +6,45 @@
 * delay table Wn 1u, Wp 2u, L 0.13u: 38 ps into 10 fF at tt
 XMi1n sb sample vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi1p sb sample vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* sd sinks the gate discharge: switch table ss_cold L 0.13u, 850 ohm.um at 0 V
-XMi2n sd sb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMi2p sd sb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 210 ohm in series with Mq
+XMi2n sd sb q vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pmos switch table ss_cold L 0.13u: 2.88 kohm.um at 1.0 V, sd up in about 50 ps
+XMi2p sd sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * se rises late on purpose: the midpoint tie and the capacitor reset must wait until
 * the gate is down, or they pull on the top plate through the closing switch
 * gm/ID table pmos ff_hot L 1.0u, gm/ID 5: 4.96 uA/um, so about 1 ns into 6 fF
 XMi3n se sd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi3p se sd vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* gate held below ground in hold
+* With the top plate near 0 V, Ms2 at Vgs 0 leaks 5 nA/um from the midpoint at 125 C
+* (gm/ID table ff_hot L 0.13u, gm/ID 20: 0.42 uA/um at 0.22 V). Once the gate is down,
+* Mq lets go of q and the falling sh pulls q, sd and the gate to about -0.12 V, where
+* the same table gives 0.5 nA/um. q then floats, so every PMOS that leaks into it is small.
+* sf swings down to q, not vss, so that Mq stays off with q below ground
+* delay table Wn 1u, L 0.13u: 38 ps into 10 fF at tt
+XMi4n sf se q vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pmos switch table ss_cold L 0.13u: 2.88 kohm.um at 1.0 V, sf up in 0.1 ns in track
+XMi4p sf se vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* two more stages, so that q is kicked only after Mq is off
+* delay table Wn 1u, L 0.13u at a third of the width: about 0.1 ns each at ss_cold
+XMi5n si sf vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMi5p si sf vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMi6n sh si vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi6p sh si vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 210 ohm in series with Mi2n
+XMq q sf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 0.18 pF into 1.0 pF and about 0.15 pF on q, sd and the gate: a kick of 0.12 VDD
+XCk sh q cap_cmim w=11u l=11u
+* holds the kick against about 70 nA of PMOS leakage at ff_hot, 0.1 V/us
+XCres q vss cap_cmim w=26u l=26u
+
 * bootstrap capacitor and its charging path
-* 1.0 pF against about 100 fF on the gate net keeps Vgs near 0.9 VDD
-XCb cbt cbb cap_cmim w=26u l=26u
+* 1.33 pF against about 100 fF on the gate net keeps Vgs near 0.92 VDD
+XCb cbt cbb cap_cmim w=30u l=30u
 * pmos switch table ss_cold L 0.13u: 2.88 kohm.um at 1.0 V, 3 ns to refill Cb in hold
 XMchg vdd g cbt cbt sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 0.4 ns with Cb
+* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 0.5 ns with Cb
 XMcbb cbb se vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * gate drive
@@ -44,30 +68,43 @@ XMp2 p g cbb vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 0.2 kohm into the gate load
 XMin cbb g vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * gate pull-down, cascoded so that no oxide sees vin + VDD
-* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, gate down in about 0.2 ns
-XMoffc g vdd sd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Moffc is twice as wide as Mi2n and Mq in series, so sd follows the falling gate
+* and the drain-source voltage stays under 1.6 V while it conducts.
+* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 106 ohm, gate down in about 0.3 ns
+XMoffc g vdd sd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * series pair and midpoint tie
-* switch table ss_cold L 0.13u: 850 ohm.um at 0 V. Body bias and charge sharing take
-* it to about 1.4 kohm.um at 1.0 V in, so 18u gives 155 ohm for the pair.
-* L 0.13u over 0.18u: gm/ID table ff_hot, gm/ID 20, 0.42 against 0.64 uA/um, so less
-* off-current into vcm, and less channel charge for the same resistance
-XMs1 mid g vin vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XMs2 vout g mid vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+* Ms2 alone loads the top plate in hold, at about 0.66 fF per um of width, so it is
+* the narrow one. Body bias and charge sharing take the switch table's 850 ohm.um
+* (ss_cold L 0.13u, 0 V) to about 1.4 kohm.um at 1.0 V in: 47 ohm for Ms1, 140 for Ms2.
+* L 0.13u: the gm/ID table at ff_hot, gm/ID 20, gives 0.42 uA/um against 0.64 at
+* 0.18u, so less off-current and less channel charge for the same resistance.
+* Ms1 turns off about 0.1 ns after Ms2, so its larger channel charge goes to the
+* midpoint and the input rather than the top plate (rppd 260 ohm/sq: 3 kohm
+* against about 35 fF of gate).
+XRg1 g g1 vss rppd w=0.5u l=5.5u
+XMs1 mid g1 vin vss sg13_lv_nmos w=30u l=0.13u ng=4 as=7.95p ad=5.70p ps=47.12u pd=31.52u
+XMs2 vout g mid vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.40p ad=1.90p ps=21.36u pd=10.76u
 * switch table ff_hot L 0.13u: 1.76 kohm.um at 0.5 V, under 0.1 mV from the leakage of Ms1
 XMmid mid se vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads, Metal2 at 0.1 fF/um
-* gate net 80 um
+* gate net 80 um, Ms1 gates 20 um
 XCwg g vss cparasitic c=8f
+XCwg1 g1 vss cparasitic c=2f
 * capacitor plates 40 um each
 XCwcbt cbt vss cparasitic c=4f
 XCwcbb cbb vss cparasitic c=4f
 * midpoint 30 um
 XCwmid mid vss cparasitic c=3f
+* q joins two capacitors and three devices, 50 um
+XCwq q vss cparasitic c=5f
 * local nets 20 um
 XCwp p vss cparasitic c=2f
 XCwsb sb vss cparasitic c=2f
 XCwsd sd vss cparasitic c=2f
 XCwse se vss cparasitic c=2f
+XCwsf sf vss cparasitic c=2f
+XCwsi si vss cparasitic c=2f
+XCwsh sh vss cparasitic c=2f
 .ends bootstrap_switch
