@@ -4,9 +4,9 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array conversion waves check clean
+.PHONY: all cosim tables array layout layout-rules conversion waves linearity check clean
 
-all: cosim array tables
+all: cosim array tables layout
 
 cosim: $(COSIM)/sar_ctrl_cosim.so
 
@@ -25,14 +25,28 @@ array: circuits/cdac_array.sp
 circuits/cdac_array.sp: circuits/gen_cdac_array.py
 	$(PYTHON) circuits/gen_cdac_array.py
 
+# the drawn array and its picture
+layout: build/gds/cdac_array.gds
+
+build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py
+	$(PYTHON) layout/cdac_array.py
+
+# the project's own measure of LU.b and the wide-metal spacing rules on the drawn array
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/gds/cdac_array.gds
+
 tables: build/sizing/gmid.csv
 
 build/sizing/gmid.csv: sizing/tables.py
 	$(PYTHON) sizing/tables.py
 
-# one conversion of each of the eight DC inputs at tt, codes printed
-conversion: cosim array
-	signoff sim signoff/adc.toml dc_codes --corner tt --at dc_code=7,129,255,511,512,768,895,1016
+# one conversion of each of the eight DC inputs at tt, a line each
+conversion: cosim array layout
+	$(PYTHON) tools/conversion.py
+
+# DNL and missing codes of 100 mismatch seeds at tt, from the model on the array
+linearity: layout
+	signoff sim signoff/adc.toml linearity --corner tt --samples 100
 
 # waveforms of a conversion pair at tt for review, as build/plots/waves_tt.png
 waves: cosim array
@@ -42,6 +56,7 @@ waves: cosim array
 # the whole sign-off run, the project's tests and the open items
 check: all
 	@status=0; \
+	$(MAKE) --no-print-directory layout-rules || status=1; \
 	for config in signoff/*.toml; do \
 		case "$$config" in *.limits.toml) continue ;; esac; \
 		name=$$(basename $$config .toml); \

@@ -1,10 +1,11 @@
 * conversion testbench body: the IP driven as in the datasheet's bench conditions
-* the including deck sets tclk, slow_level, clk_delay, t_reset and dc_code, and any .ic
+* the including deck sets tclk, slow_level, clk_delay, t_reset and dc_code, and includes
+* charged.inc where the references start charged
 
 .param lsb = {2 * vref / 1024}
 .param vdiff = {(dc_code - 511.5) * lsb}
 .param t_second = {t_reset + 14.25 * tclk}
-.param t_stop = {t_reset + 28.75 * tclk}
+.param t_stop = {t_reset + 27.7 * tclk}
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -45,15 +46,19 @@ Xldv ldv valid vdd 0 sg13g2_buf_1
 * read the second conversion's code while dout holds it
 .csparam t_stop = {t_stop}
 .csparam t_step = {min(tclk / 35, 2n)}
-.csparam t_read = {t_reset + 28.45 * tclk}
+.csparam t_read = {t_reset + 27.6 * tclk}
 .csparam t_second = {t_second}
 .csparam t_second_end = {t_second + 14 * tclk}
+* one whole period of the sequence, from the first conversion's output clock to the second's
+.csparam t_cycle = {t_reset + 13.25 * tclk}
+.csparam t_cycle_end = {t_reset + 27.25 * tclk}
 .csparam t_start = {t_reset}
 .csparam period = {tclk}
 .csparam half = {vdd / 2}
 .csparam vdd_level = {vdd}
 .csparam vref_level = {vref}
 .csparam code_target = {dc_code}
+.csparam vin_diff = {vdiff}
 
 .control
 set num_threads=1
@@ -79,6 +84,8 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
 end
 let code = floor(code + 0.5)
 let error_lsb = floor(code - code_target + 0.5)
+echo "vin_diff_v = $&vin_diff"
+echo "code_expected = $&code_target"
 echo "code = $&code"
 echo "valid_clock = $&valid_clock"
 echo "error_lsb = $&error_lsb"

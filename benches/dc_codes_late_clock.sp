@@ -4,10 +4,10 @@
 .param tclk = {1 / 28e6}
 .param slow_level = 0
 .param clk_delay = 100p
-.param t_reset = {5.75 * tclk}
+.param t_reset = {1.75 * tclk}
 .param dc_code = 895
 
-.ic v(vref)={vref} v(xadc.vcm)={vref / 2}
+.include benches/charged.inc
 .include circuits/adc_core.sp
 .include benches/conversion.inc
 

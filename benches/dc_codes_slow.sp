@@ -2,11 +2,9 @@
 .param tclk = {1 / 7e6}
 .param slow_level = {vdd}
 .param clk_delay = 100p
-.param t_reset = {5.75 * tclk}
+.param t_reset = {1.75 * tclk}
 
-* start with the references at their DC levels: the top plates float in hold, so the
-* operating point has no solution, and the reset time settles the rest
-.ic v(vref)={vref} v(xadc.vcm)={vref / 2}
+.include benches/charged.inc
 .include circuits/adc_core.sp
 .include benches/conversion.inc
 .end

@@ -277,8 +277,21 @@ foreach k 18 28
   end
 end
 
-* break-before-make: from the last gate of the opening switch fully off
-* to the first gate of the closing switch starting on
+* break-before-make: from the opening switch's last gate drive falling through 0.3 V to the
+* closing switch's first gate drive rising through it
+* Each drive is taken against the device's own source, the lower terminal of an NMOS and the
+* higher of a PMOS, because a gate near its rail can still be off (a VREF PMOS with its gate at
+* 0.9 V) or already on. 0.3 V is the kit's threshold at ff_hot less a margin, from the gm/ID
+* table (ff_hot, L 0.13u, gm/ID 15 at |Vgs| 0.34 V and 0.29 V).
+let von = 0.3
+foreach i 8 7 6 5 4 3 2 1 0
+  let dr_$i = v(vref_pin) - rg_$i
+  let ds_$i = sg_$i
+  let low_$i = (p_$i + v(vcm_pin) - abs(p_$i - v(vcm_pin)))/2
+  let high_$i = (p_$i + v(vcm_pin) + abs(p_$i - v(vcm_pin)))/2
+  let dcn_$i = cn_$i - low_$i
+  let dcp_$i = high_$i - cp_$i
+end
 let dead = 1
 foreach i 8 7 6 5 4 3 2 1 0
   foreach move 1 2 3 4
@@ -300,57 +313,63 @@ foreach i 8 7 6 5 4 3 2 1 0
     let t_cp = -1
     let t_cn = -1
     if $move eq 1
-      meas tran t_off when rg_$i=$&high rise=1 from=$&ts
-      meas tran t_cp when cp_$i=$&high fall=1 from=$&ts
-      meas tran t_cn when cn_$i=$&low rise=1 from=$&ts
+      meas tran t_off when dr_$i=$&von fall=1 from=$&ts
+      meas tran t_cp when dcp_$i=$&von rise=1 from=$&ts
+      meas tran t_cn when dcn_$i=$&von rise=1 from=$&ts
       let t_on = t_cp
       if t_cn < t_on
         let t_on = t_cn
       end
     end
     if $move eq 3
-      meas tran t_off when sg_$i=$&low fall=1 from=$&ts
-      meas tran t_on when rg_$i=$&high fall=1 from=$&ts
+      meas tran t_off when ds_$i=$&von fall=1 from=$&ts
+      meas tran t_on when dr_$i=$&von rise=1 from=$&ts
     end
     if $move eq 2 or $move eq 4
-      meas tran t_cp when cp_$i=$&high rise=1 from=$&ts
-      meas tran t_cn when cn_$i=$&low fall=1 from=$&ts
+      meas tran t_cp when dcp_$i=$&von fall=1 from=$&ts
+      meas tran t_cn when dcn_$i=$&von fall=1 from=$&ts
       let t_off = t_cp
       if t_cn > t_off
         let t_off = t_cn
       end
     end
     if $move eq 2
-      meas tran t_on when sg_$i=$&low rise=1 from=$&ts
+      meas tran t_on when ds_$i=$&von rise=1 from=$&ts
     end
     if $move eq 4
-      meas tran t_on when rg_$i=$&high fall=1 from=$&ts
+      meas tran t_on when dr_$i=$&von rise=1 from=$&ts
     end
     if t_off <= 0 or t_on <= 0
       let valid = 0
     end
-    if t_on - t_off < dead
-      let dead = t_on - t_off
+    let gap = t_on - t_off
+    echo "move $move input $i: dead time $&gap"
+    if gap < dead
+      let dead = gap
     end
   end
 end
+let dr_msb = v(vref_pin) - v(xdut.xmsb.ref_gate)
+let ds_msb = v(xdut.xmsb.vss_gate)
 foreach k 18 28
   let ts = tzero + $k*tper
   let t_off = -1
   let t_on = -1
   if $k eq 18
-    meas tran t_off when v(xdut.xmsb.vss_gate)=$&low fall=1 from=$&ts
-    meas tran t_on when v(xdut.xmsb.ref_gate)=$&high fall=1 from=$&ts
+    meas tran t_off when ds_msb=$&von fall=1 from=$&ts
+    meas tran t_on when dr_msb=$&von rise=1 from=$&ts
   end
   if $k eq 28
-    meas tran t_off when v(xdut.xmsb.ref_gate)=$&high rise=1 from=$&ts
-    meas tran t_on when v(xdut.xmsb.vss_gate)=$&low rise=1 from=$&ts
+    meas tran t_off when dr_msb=$&von fall=1 from=$&ts
+    meas tran t_on when ds_msb=$&von rise=1 from=$&ts
   end
   if t_off <= 0 or t_on <= 0
     let valid = 0
   end
-  if t_on - t_off < dead
-    let dead = t_on - t_off
+  let gap = t_on - t_off
+  echo "msb edge $k: dead time $&gap"
+  if gap < dead
+    let dead = gap
   end
 end
 

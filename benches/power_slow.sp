@@ -1,18 +1,18 @@
-* power_slow: supply and reference power over one whole slow-mode conversion at mid-scale
+* power_slow: supply and reference power over one whole slow-mode conversion period at mid-scale
 .param tclk = {1 / 7e6}
 .param slow_level = {vdd}
 .param clk_delay = 100p
-.param t_reset = {5.75 * tclk}
+.param t_reset = {1.75 * tclk}
 .param dc_code = 512
 
-.ic v(vref)={vref} v(xadc.vcm)={vref / 2}
+.include benches/charged.inc
 .include circuits/adc_core.sp
 .include benches/conversion.inc
 
 * the controller runs in d_cosim and draws nothing, so this is the analog part alone
 .control
-meas tran supply_current avg i(vdd) from=$&t_second to=$&t_second_end
-meas tran reference_current avg i(vrefsrc) from=$&t_second to=$&t_second_end
+meas tran supply_current avg i(vdd) from=$&t_cycle to=$&t_cycle_end
+meas tran reference_current avg i(vrefsrc) from=$&t_cycle to=$&t_cycle_end
 let power_analog_uw = -(supply_current * vdd_level + reference_current * vref_level) * 1e6
 echo "power_analog_uw = $&power_analog_uw"
 .endc

@@ -2,10 +2,10 @@
 .param tclk = {1 / 28e6}
 .param slow_level = 0
 .param clk_delay = 100p
-.param t_reset = {5.75 * tclk}
+.param t_reset = {1.75 * tclk}
 .param dc_code = 768
 
-.ic v(vref)={vref} v(xadc.vcm)={vref / 2}
+.include benches/charged.inc
 
 .control
 save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a)

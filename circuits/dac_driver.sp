@@ -1,12 +1,14 @@
 * dac_driver: one side's bottom-plate drivers for the capacitor DAC
 
-* Three-level bit driver (VREF, VCM, ground) with local break-before-make.
-* Each switch's enable waits for the other switches' gates, read through sense inverters
-* whose thresholds are skewed so that a gate only reads as off once it has nearly reached its rail.
+* Three-level bit driver (VREF, VCM, ground): VREF when up, ground when dn, VCM when neither.
+* Break-before-make comes from skew, not from an interlock. Every gate driver turns its switch
+* off through a strong device and on through a weak one, and no switch turns on fewer stages
+* after an input edge than the switch it replaces turns off. The ground gate is one stage
+* behind the VCM gates, and the VCM PMOS gate one behind the NMOS gate, for that reason.
 * The VCM gate is sized at ss_cold over VCM = 0.50 to 0.65 V. With Wp = 2 Wn the pair is
 * worst at 0.60 V, where neither device has more than 0.2 V of overdrive.
 .subckt dac_bit_driver up dn plate vref vcm vdd vss
-+ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u cgate=4f
++ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u cgate=4f
 
 * fingered junctions as the kit computes them (outer 0.34 um, shared 0.38 um)
 .param fn={wcmn/ngcmn} fp={wcmp/ngcmp}
@@ -19,73 +21,41 @@
 .param psp={ngcmp==1 ? 2*(wcmp+0.34u) : 2*(fp*(1+ngcmp/2)+0.68u+(ngcmp-2)*0.19u)}
 .param pdp={ngcmp==1 ? 2*(wcmp+0.34u) : (fp+0.38u)*ngcmp}
 
-* input inverters
-* delay table ss_cold: 42 ps into 5 fF at Wn 1 um; the logic runs at 0.3 um on 1 to 3 fF nodes
-XMupn up_n up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMupp up_n up vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* VREF gate, off fast and on slow
+* The largest VREF switch (6 um) is about 5 fF with Miller: delay table ss_cold, 42 ps into
+* 5 fF at Wp 2 um, so 1 um turns it off in about 60 ps. The weak NMOS at L 3u (switch table
+* tt, 3.12 kohm.um at L 1.0u, three times that here) is 31 kohm, about 80 ps of RC on the
+* smallest gate before VREF - |Vtp| is reached.
+XMrgp ref_gate up vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrgn ref_gate up vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* dn inverter
+* delay table ss_cold: 42 ps into 5 fF at Wn 1 um, one gate of 0.6 um here
 XMdnn dn_n dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdnp dn_n dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* VREF enable: NOR of up_n, VCM sense, ground sense
-* three PMOS in series at 1 um pull up like one 0.33 um device
-XMren1 ref_en up_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMren2 ref_en vcm_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMren3 ref_en vss_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrep1 ref_s1 up_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrep2 ref_s2 vcm_on ref_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrep3 ref_en vss_on ref_s2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ground gate, off fast and on slow
+* the ground NMOS is at most 1.5 um, under 1 fF; the weak PMOS (switch table tt, L 1.0u,
+* 17 kohm.um at 1.0 V) is 57 kohm
+XMsgn vss_gate dn_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMsgp vss_gate dn_n vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* VREF gate driver
-* the largest VREF switch (6 um) is about 5 fF with Miller, 55 ps at ss_cold from the delay table
-XMrgn ref_gate ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrgp ref_gate ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VCM NMOS gate: NOR of up and dn, off through the parallel NMOS, on through the weak pair
+* wdrv follows the gate load: b7 has 58 fF on the NMOS gate (Cgg 3.6 fF/um at L 0.5u), and
+* the delay table gives 154 ps into 50 fF at Wn 1 um, so b7 takes Wn 2 um to turn off
+XMcnn1 vcm_gate_n up vss vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
+XMcnn2 vcm_gate_n dn vss vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
+XMcnp1 cn_s up vdd vdd sg13_lv_pmos w={won} l={lon} as={won*0.34u} ad={won*0.34u} ps={2*(won+0.34u)} pd={2*(won+0.34u)}
+XMcnp2 vcm_gate_n dn cn_s vdd sg13_lv_pmos w={won} l={lon} as={won*0.34u} ad={won*0.34u} ps={2*(won+0.34u)} pd={2*(won+0.34u)}
 
-* VREF sense, threshold skewed high
-* The weak NMOS lets ref_on fall only once ref_gate is near VDD, when the VREF PMOS is off.
-XMron ref_on ref_gate vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrop ref_on ref_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* ground gate: NOR of dn_n, VCM sense, VREF sense
-* drives the ground NMOS (at most 1.5 um, under 1 fF) directly
-XMsen1 vss_gate dn_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsen2 vss_gate vcm_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsen3 vss_gate ref_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsep1 vss_s1 dn_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsep2 vss_s2 vcm_on vss_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsep3 vss_gate ref_on vss_s2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ground sense, threshold skewed low
-XMsin vss_off vss_gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMsip vss_off vss_gate vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMson vss_on vss_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsop vss_on vss_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* VCM enable: NOR of up, dn, VREF sense, ground sense
-* four PMOS in series at 1.2 um pull up like one 0.3 um device, as strong as one NMOS
-XMcen1 vcm_en up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcen2 vcm_en dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcen3 vcm_en ref_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcen4 vcm_en vss_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcep1 vcm_s1 up vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMcep2 vcm_s2 dn vcm_s1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMcep3 vcm_s3 ref_on vcm_s2 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMcep4 vcm_en vss_on vcm_s3 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* VCM gate drivers, PMOS gate first
-* The NMOS gate switches one stage after the PMOS gate, so it is the last to fall
-* and the only one the sense needs to watch.
-* wdrv follows the gate load: b7 has 58 fF on the NMOS gate (Cgg 3.6 fF/um at L 0.5u),
-* and the delay table gives 154 ps into 50 fF at Wn 1 um, so b7 takes Wn 2 um.
-XMcpn vcm_gate_p vcm_en vss vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
-XMcpp vcm_gate_p vcm_en vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u as={2*wdrv*0.34u} ad={2*wdrv*0.34u} ps={2*(2*wdrv+0.34u)} pd={2*(2*wdrv+0.34u)}
-XMcnn vcm_gate_n vcm_gate_p vss vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
-XMcnp vcm_gate_n vcm_gate_p vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u as={2*wdrv*0.34u} ad={2*wdrv*0.34u} ps={2*(2*wdrv+0.34u)} pd={2*(2*wdrv+0.34u)}
-
-* VCM sense, threshold skewed low
-XMcin vcm_off vcm_gate_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMcip vcm_off vcm_gate_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcon vcm_on vcm_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcop vcm_on vcm_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* VCM PMOS gate, off through the strong PMOS, on through the weak NMOS
+* The two NMOS followers lift the gate to VDD - Vtn as soon as up or dn rises, one stage
+* before the inverter does. With the plate near VCM that already turns the PMOS off, before
+* the weak NMOS of the VREF gate or the weak PMOS of the ground gate can turn theirs on.
+XMcpf1 vcm_gate_p up vdd vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
+XMcpf2 vcm_gate_p dn vdd vss sg13_lv_nmos w={wdrv} l=0.13u as={wdrv*0.34u} ad={wdrv*0.34u} ps={2*(wdrv+0.34u)} pd={2*(wdrv+0.34u)}
+XMcpp vcm_gate_p vcm_gate_n vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u as={2*wdrv*0.34u} ad={2*wdrv*0.34u} ps={2*(2*wdrv+0.34u)} pd={2*(2*wdrv+0.34u)}
+XMcpn vcm_gate_p vcm_gate_n vss vss sg13_lv_nmos w={won} l={lon} as={won*0.34u} ad={won*0.34u} ps={2*(won+0.34u)} pd={2*(won+0.34u)}
 
 * switches
 XMref plate ref_gate vref vdd sg13_lv_pmos w={wref} l=0.13u as={wref*0.34u} ad={wref*0.34u} ps={2*(wref+0.34u)} pd={2*(wref+0.34u)}
@@ -94,55 +64,28 @@ XMcmn plate vcm_gate_n vcm vss sg13_lv_nmos w={wcmn} l=0.5u ng={ngcmn} as={asn} 
 XMcmp plate vcm_gate_p vcm vdd sg13_lv_pmos w={wcmp} l=0.18u ng={ngcmp} as={asp} ad={adp} ps={psp} pd={pdp}
 
 * wire loads: 5 um of Metal1 per logic net, the gate straps over the fingers per cgate
-XCwupn up_n vss cparasitic c=0.5f
 XCwdnn dn_n vss cparasitic c=0.5f
-XCwren ref_en vss cparasitic c=0.5f
-XCwron ref_on vss cparasitic c=0.5f
-XCwcen vcm_en vss cparasitic c=0.5f
-XCwsof vss_off vss cparasitic c=0.5f
-XCwson vss_on vss cparasitic c=0.5f
-XCwcof vcm_off vss cparasitic c=0.5f
-XCwcon vcm_on vss cparasitic c=0.5f
+XCwcns cn_s vss cparasitic c=0.2f
 XCwrg ref_gate vss cparasitic c=1f
 XCwsg vss_gate vss cparasitic c=1f
 XCwcgp vcm_gate_p vss cparasitic c={cgate}
 XCwcgn vcm_gate_n vss cparasitic c={cgate}
 .ends dac_bit_driver
 
-* Two-level MSB driver (VREF, ground) with break-before-make.
+* Two-level MSB driver (VREF, ground), break-before-make from the same skew.
 .subckt dac_msb_driver msb plate vref vdd vss
 
-* input inverter, as in the bit drivers: delay table ss_cold, 42 ps into 5 fF at Wn 1 um;
-* msb_n drives two gates of at most 1 um, so 0.3 um NMOS and 0.6 um PMOS serve
-XMmsn msb_n msb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMmsp msb_n msb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* VREF gate for 12 um of PMOS (about 20 fF with Miller)
+* delay table ss_cold: 80 ps into 20 fF at Wp 2 um turns it off; the weak NMOS (switch
+* table tt, L 1.0u, 3.12 kohm.um) at 0.5 um is 6.2 kohm, about 0.1 ns to VREF - |Vtp|
+XMrgp ref_gate msb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrgn ref_gate msb vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* VREF enable: NOR of msb_n, ground sense
-XMren1 ref_en msb_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMren2 ref_en vss_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrep1 ref_s1 msb_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrep2 ref_en vss_on ref_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* VREF gate driver for 12 um of PMOS (about 20 fF with Miller)
-* delay table ss_cold: 80 ps into 20 fF at Wn 1 um
-XMrgn ref_gate ref_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrgp ref_gate ref_en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* VREF sense, threshold skewed high
-XMron ref_on ref_gate vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrop ref_on ref_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* ground gate: NOR of msb, VREF sense
-XMsen1 vss_gate msb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsen2 vss_gate ref_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsep1 vss_s1 msb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsep2 vss_gate ref_on vss_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ground sense, threshold skewed low
-XMsin vss_off vss_gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMsip vss_off vss_gate vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMson vss_on vss_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsop vss_on vss_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* ground gate for 4 um of NMOS (about 3 fF)
+* delay table ss_cold: 42 ps into 5 fF at Wn 1 um turns it off; the weak PMOS (switch table
+* tt, L 1.0u, 17 kohm.um at 1.0 V) at 0.3 um is 57 kohm
+XMsgn vss_gate msb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsgp vss_gate msb vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * switches on 256 units, 1.35 pF in series with the rest (1.49 pF at cap wcs)
 * The VREF PMOS is sized for slew, not resistance. At step 2 on the lower side it lifts the
@@ -156,11 +99,6 @@ XMref plate ref_gate vref vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p 
 XMss plate vss_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * wire loads: 5 um of Metal1 per logic net
-XCwmsn msb_n vss cparasitic c=0.5f
-XCwren ref_en vss cparasitic c=0.5f
-XCwsof vss_off vss cparasitic c=0.5f
-XCwson vss_on vss cparasitic c=0.5f
-XCwron ref_on vss cparasitic c=0.5f
 XCwrg ref_gate vss cparasitic c=1f
 XCwsg vss_gate vss cparasitic c=1f
 .ends dac_msb_driver
@@ -180,29 +118,29 @@ Xmsb msb b_msb vref vdd vss dac_msb_driver
 
 * b7, 128 units, 1.11 pF: VCM 944 ohm (tau 1.05 ns), VREF 480 ohm, ground 567 ohm
 Xbit7 up8 dn8 b7 vref vcm vdd vss dac_bit_driver
-+ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u cgate=4f
++ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u cgate=4f
 * b6, 64 units, 0.65 pF: VCM 1.5 kohm (tau 0.98 ns)
 Xbit6 up7 dn7 b6 vref vcm vdd vss dac_bit_driver
-+ wcmn=10u ngcmn=2 wcmp=20u ngcmp=4 wref=3u wss=0.75u wdrv=1.2u cgate=2f
++ wcmn=10u ngcmn=2 wcmp=20u ngcmp=4 wref=3u wss=0.75u wdrv=1.2u won=0.6u lon=0.13u cgate=2f
 * b5, 32 units, 0.35 pF: VCM 3.0 kohm (tau 1.05 ns)
 Xbit5 up6 dn6 b5 vref vcm vdd vss dac_bit_driver
-+ wcmn=5u ngcmn=1 wcmp=10u ngcmp=2 wref=1.5u wss=0.4u wdrv=0.6u cgate=1f
++ wcmn=5u ngcmn=1 wcmp=10u ngcmp=2 wref=1.5u wss=0.4u wdrv=0.6u won=0.3u lon=0.18u cgate=1f
 * b4, 16 units, 0.17 pF: VCM 5.0 kohm (tau 0.88 ns)
 Xbit4 up5 dn5 b4 vref vcm vdd vss dac_bit_driver
-+ wcmn=3u ngcmn=1 wcmp=6u ngcmp=2 wref=0.8u wss=0.3u wdrv=0.4u cgate=1f
++ wcmn=3u ngcmn=1 wcmp=6u ngcmp=2 wref=0.8u wss=0.3u wdrv=0.4u won=0.3u lon=0.5u cgate=1f
 * b3, 8 units, 87 fF: VCM 10 kohm (tau 0.88 ns), VREF 7.2 kohm (tau 0.63 ns)
 Xbit3 up4 dn4 b3 vref vcm vdd vss dac_bit_driver
-+ wcmn=1.5u ngcmn=1 wcmp=3u ngcmp=1 wref=0.4u wss=0.3u wdrv=0.3u cgate=0.5f
++ wcmn=1.5u ngcmn=1 wcmp=3u ngcmp=1 wref=0.4u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
 * b2, 4 units, 46 fF: VCM 19 kohm (tau 0.87 ns)
 Xbit2 up3 dn3 b2 vref vcm vdd vss dac_bit_driver
-+ wcmn=0.8u ngcmn=1 wcmp=1.6u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u cgate=0.5f
++ wcmn=0.8u ngcmn=1 wcmp=1.6u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
 * b1, b0 and term at the floor, 23 and 12 fF: VCM 30 kohm (tau 0.70 and 0.35 ns)
 Xbit1 up2 dn2 b1 vref vcm vdd vss dac_bit_driver
-+ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u cgate=0.5f
++ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
 Xbit0 up1 dn1 b0 vref vcm vdd vss dac_bit_driver
-+ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u cgate=0.5f
++ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
 Xterm up0 dn0 term vref vcm vdd vss dac_bit_driver
-+ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u cgate=0.5f
++ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
 
 * wire loads: 50 um of Metal2 from each driver to the array edge
 XCwmsb b_msb vss cparasitic c=5f

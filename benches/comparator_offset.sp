@@ -1,0 +1,77 @@
+* comparator_offset: input-referred offset by bisection on the decision, slow and fast mode
+
+* Each step is one evaluation of 40 ns from a fresh start, so no decision remembers the
+* last. Fourteen steps over +-32 mV resolve 4 uV, far below the mismatch being measured.
+
+.param tstart=5n vcm=0.5
+.csparam supply={vdd} tend={tstart + 40n} common={vcm}
+
+vdd vdd 0 {vdd}
+
+* inputs on the DAC top-plate load
+vinp inp_src 0 {vcm}
+vinn inn_src 0 {vcm}
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+XCinp inp 0 cap_cmim w=60u l=60u
+XCinn inn 0 cap_cmim w=60u l=60u
+
+* one evaluation: the clock falls at tstart
+vclk clk_src 0 pwl(0 {vdd} {tstart} {vdd} {tstart + 200p} 0)
+Rclk clk_src clk 100
+Xgate clk_n clk vdd vdd 0 sg13g2_nor2b_1
+Xclkbuf clkc clk_n vdd 0 sg13g2_buf_4
+
+* speed pin from a kit buffer
+vslow slow_src 0 {vdd}
+Rslow slow_src slow_in 100
+Xslowbuf slow slow_in vdd 0 sg13g2_buf_1
+
+Xdut inp inn clkc slow outp outn vdd 0 comparator
+
+* decision latch load
+Xinvp set_n outp vdd 0 sg13g2_inv_1
+Xinvn reset_n outn vdd 0 sg13g2_inv_1
+Xlatchq q set_n q_n vdd 0 sg13g2_nand2_1
+Xlatchqn q_n reset_n q vdd 0 sg13g2_nand2_1
+
+.ic v(inp)={vcm} v(inn)={vcm} v(xcinp.1)={vcm} v(xcinn.1)={vcm}
+
+.control
+set num_threads=1
+save outp outn
+foreach fast 0 1
+  if $fast = 1
+    alter vslow dc=0
+  end
+  set low = -32m
+  set high = 32m
+  repeat 14
+    let middle = ($low + $high)/2
+    let plus = common + middle/2
+    let minus = common - middle/2
+    alter vinp dc = $&plus
+    alter vinn dc = $&minus
+    tran 20p $&tend uic
+    meas tran outp_end find v(outp) at=$&tend
+    meas tran outn_end find v(outn) at=$&tend
+    let decided = abs(outp_end - outn_end) gt supply/2
+    if decided = 0
+      echo "comparator_offset: no decision at $&middle V"
+      quit
+    end
+    if outp_end gt outn_end
+      set high = "$&middle"
+    else
+      set low = "$&middle"
+    end
+  end
+  let offset_mv = ($low + $high)/2*1e3
+  if $fast = 0
+    echo "offset_slow_mv = $&offset_mv"
+  else
+    echo "offset_fast_mv = $&offset_mv"
+  end
+end
+.endc
+.end
