@@ -32,8 +32,8 @@ XCt3 top 0 cap_cmim w=30u l=30u
 XCt4 top 0 cap_cmim w=30u l=30u
 XCwtop top 0 cparasitic c=25f
 
-* the kicked gate node floats in hold, so the operating point at -40 C needs a shunt
-* on every node; 1e12 ohm draws under 1 pA
+* In hold the gate's q net floats but for leakage, and at -40 C and 1.32 V the
+* operating point fails without a shunt. 1e12 ohm on every node draws under 1 pA.
 .option rshunt=1e12
 
 .control

@@ -21,6 +21,10 @@ Xbuf sample smp vdd 0 sg13g2_buf_2
 Vprobe top 0 dc 0.5 ac 1
 Xdut vin top sample vcm vdd 0 bootstrap_switch
 
+* In hold the gate's q net floats but for leakage, and at -40 C and 1.32 V the
+* operating point fails without a shunt. 1e12 ohm on every node draws under 1 pA.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

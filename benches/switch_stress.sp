@@ -29,8 +29,8 @@ XCwtop top 0 cparasitic c=25f
 * the kit checks its own limits and logs each step past them
 .param SWSOA=1
 
-* the kicked gate node floats in hold, so the operating point at -40 C needs a shunt
-* on every node; 1e12 ohm draws under 1 pA
+* In hold the gate's q net floats but for leakage, and at -40 C and 1.32 V the
+* operating point fails without a shunt. 1e12 ohm on every node draws under 1 pA.
 .option rshunt=1e12
 
 .control
