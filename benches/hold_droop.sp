@@ -38,7 +38,7 @@ XCwtop top 0 cparasitic c=25f
 
 .control
 set num_threads=1
-save top
+save top vin
 tran 0.1n 280n
 
 * one fast and one slow clock from 5 ns after the opening edge, once the gate is settled
@@ -49,6 +49,11 @@ let droop_fast_mv = abs(top_fast - top_start) * 1e3
 let droop_slow_mv = abs(top_slow - top_start) * 1e3
 echo "droop_fast_mv = $&droop_fast_mv"
 echo "droop_slow_mv = $&droop_slow_mv"
+
+* sampling pedestal, for the record
+meas tran vin_track find v(vin) at=126n
+let pedestal_mv = (top_start - vin_track) * 1e3
+echo "pedestal_mv = $&pedestal_mv"
 .endc
 
 .end
