@@ -10,24 +10,28 @@ Floor plan, x across, the comparator's axis at x = 0:
 
 Each half is its own common-centroid array of 512 units: unit (r, c) and its image
 (15 - r, 31 - c) belong to the same group, the groups spread by an ordered dither,
-b0 and the termination unit on the two cells beside the centre. A ring of dummy units
-(top and bottom plates shorted, on vss) surrounds each half. The N half is the mirror
-image of the P half about the axis.
+b0 and the termination unit on the two cells beside the centre. A ring of dummy units at
+the units' pitch surrounds each half. The N half is the mirror image of the P half about
+the axis.
 
-Top plates: a TopMetal1 strip over each row of units, the rows joined by a TopMetal2
-spine over the column next to the axis, and one short TopMetal2 strap at mid-height
-towards the axis, which ends 3 um short of the shield. No strap of one half runs
-beside the other's.
+Top plates: a TopMetal1 strip over each row of units, from the first unit's MIM to the
+last one's, the rows joined by a TopMetal2 spine over the column next to the axis, and
+one short TopMetal2 strap at mid-height towards the axis, which ends 3 um short of the
+shield. No strap of one half runs beside the other's.
 
 Bottom plates: every unit has its own Metal5 plate, which leaves a 0.4 um slit to its
-neighbours, and a Metal4 bar under the slit on the axis side, so that a top-plate strip
-sees only its own half's bottom plates below it. The bar drops by Via3 onto its group's
-Metal3 track (one fixed slot a group in each row), and the tracks run out to one Metal2
-trunk a group on the outer side; all ten trunks are alike and end in the ports below
-the array.
+neighbours, and a Metal4 leg under the slit on the axis side and another under the slit
+below. The leg drops by Via3 onto its group's Metal3 track (one fixed slot a group in each
+row), and the tracks run out to one Metal2 trunk a group on the outer side; all ten trunks
+are alike and end in the ports below the array.
+
+Each dummy sits on a plate of its own, joined on Metal4 to the edge unit beside it (a
+corner dummy to the corner unit), and its top plate is shorted to that plate, so LVS drops
+it. Nothing on vss lies within Magic's 8 um coupling reach (sidehalo) of a top plate
+except the shield, and the legs keep the substrate out of sight below the slits.
 
 The shield is a substrate tie (p+ Activ) with Metal1 to TopMetal1 over it, along the
-axis, and joins the two dummy rings on Metal5 at the top and bottom rows.
+axis.
 """
 import sys
 from pathlib import Path
@@ -51,14 +55,15 @@ MIM_X, MIM_Y = 1.2, 1.7           # lower left corner of the 2.6 x 2.6 um MIM in
 UNIT = 2.6
 PLATE = (0.2, 0.2, PX - 0.2, PY - 0.2)   # Metal5 bottom plate: 0.4 um slits, MIM.c 1.0 um
 STRIP_Y = (MIM_Y + 0.04, MIM_Y + UNIT - 0.04)   # TopMetal1 row strip, as the kit's PCell draws it
+STRIP_X = (MIM_X + 0.04, (COLS - 1) * PX + MIM_X + UNIT - 0.04)   # ends over the first and last units
 VMIM_AT = (0.46, 1.72)            # 0.42 um Vmim, 2 x 2 a unit, as the kit's PCell draws them
-BAR_X = (PX - 1.0, PX + 0.4)      # Metal4 bar under the slit on the axis side
-BAR_Y = (0.25, PY - 0.25)
+BAR_X = (PX - 1.0, PX + 0.4)      # Metal4 leg under the slit on the axis side
+LEG_W = 0.5                       # Metal4 leg under the slit below
 SLOT0, SLOT_PITCH, TRACK_W = 0.45, 0.54, 0.30   # Metal3 track slots in a row
 GAP = 8.0                         # axis to the inner edge of a half's dummy ring
 TRUNK_W, TRUNK_PITCH = 0.40, 0.80
 STRAP_END = 5.0                   # the TopMetal2 strap ends this far from the axis
-SPINE_X = (COLS - 1) * PX + 3.8   # centre of the TopMetal2 spine, in the half's own x
+SPINE_X = (COLS - 1) * PX + MIM_X + UNIT / 2
 
 GROUPS = ["msb"] + [f"b{bit}" for bit in range(7, -1, -1)] + ["term"]
 COUNT = {"msb": 256, **{f"b{bit}": 1 << bit for bit in range(8)}, "term": 1}
@@ -113,14 +118,12 @@ class Half:
         for (r, c), group in group_of.items():
             x0, y0 = c * PX, r * PY
             self.unit(x0, y0)
-            self.rect(M4, x0 + BAR_X[0], y0 + BAR_Y[0], x0 + BAR_X[1], y0 + BAR_Y[1])
-            for dy in (-0.5, 0.5):
-                self.via(V4, x0 + PX - 0.6, y0 + PY / 2 + dy, 0.19)
+            self.plate(r, c)
             self.via(V3, x0 + PX - 0.3, y0 + self.slot(group), 0.19)
         # top plates: a TopMetal1 strip a row, TopVia2 onto the spine, the strap
         for r in range(ROWS):
             y0 = r * PY
-            self.rect(TM1, 0.2, y0 + STRIP_Y[0], COLS * PX + 0.2, y0 + STRIP_Y[1])
+            self.rect(TM1, STRIP_X[0], y0 + STRIP_Y[0], STRIP_X[1], y0 + STRIP_Y[1])
             self.via(TV2, SPINE_X, y0 + PY / 2, 0.9)
         self.rect(TM2, SPINE_X - 1.0, PY / 2 - 1.0, SPINE_X + 1.0, (ROWS - 1) * PY + PY / 2 + 1.0)
         mid = ROWS // 2 * PY
@@ -151,19 +154,35 @@ class Half:
         for vx in VMIM_AT:
             for vy in VMIM_AT:
                 self.rect(VMIM, x0 + MIM_X + vx, y0 + MIM_Y + vy, x0 + MIM_X + vx + 0.42, y0 + MIM_Y + vy + 0.42)
+
+    def plate(self, r, c):
+        """Metal5 plate and Metal4 legs of cell (r, c), a unit or a dummy. A dummy belongs to
+        the edge unit beside it, and the legs of cells of one owner are joined."""
+        x0, y0 = c * PX, r * PY
+        owner = lambda rr, cc: (min(max(rr, 0), ROWS - 1), min(max(cc, 0), COLS - 1))
+        mine = owner(r, c)
         self.rect(M5, x0 + PLATE[0], y0 + PLATE[1], x0 + PLATE[2], y0 + PLATE[3])
+        for dy in (-0.5, 0.5):
+            self.via(V4, x0 + PX - 0.6, y0 + PY / 2 + dy, 0.19)
+        # Metal4 under the slits on the axis side and below, so that no top plate sees the
+        # substrate through them
+        bottom = y0 - LEG_W / 2 if r > -1 else y0 + 0.25
+        top = y0 + PY - LEG_W / 2 - (0.0 if r < ROWS and owner(r + 1, c) == mine else 0.25)
+        self.rect(M4, x0 + BAR_X[0], bottom, x0 + BAR_X[1], top)
+        if r > -1:
+            if c == -1:
+                left = x0 + 0.25
+            else:
+                left = x0 + BAR_X[1] - PX + (0.0 if owner(r, c - 1) == mine else 0.22)
+            self.rect(M4, left, bottom, x0 + BAR_X[1], bottom + LEG_W)
 
     def dummies(self):
-        """The ring of dummy units: one Metal5 ring, each top plate shorted to it through a
+        """The ring of dummy units. Each top plate is shorted to its own plate through a
         TopMetal1 pad and a TopVia1 on the ring's outer side."""
-        x_lo, x_hi, y_lo, y_hi = -PX, (COLS + 1) * PX, -PY, (ROWS + 1) * PY
-        ring = [(x_lo + 0.2, y_lo + 0.2, x_hi - 0.2, -0.2), (x_lo + 0.2, ROWS * PY + 0.2, x_hi - 0.2, y_hi - 0.2),
-                (x_lo + 0.2, -0.2, -0.2, ROWS * PY + 0.2), (COLS * PX + 0.2, -0.2, x_hi - 0.2, ROWS * PY + 0.2)]
-        for box in ring:
-            self.rect(M5, *box)
         cells = [(r, c) for r in (-1, ROWS) for c in range(-1, COLS + 1)] + \
                 [(r, c) for r in range(ROWS) for c in (-1, COLS)]
         for r, c in cells:
+            self.plate(r, c)
             x0, y0 = c * PX, r * PY
             self.rect(MIM, x0 + MIM_X, y0 + MIM_Y, x0 + MIM_X + UNIT, y0 + MIM_Y + UNIT)
             mx, my = x0 + MIM_X + UNIT / 2, y0 + MIM_Y + UNIT / 2   # MIM centre
@@ -184,8 +203,7 @@ class Half:
 
 
 def shield(cell):
-    """vss along the axis: p+ substrate tie, Metal1 to Metal5 and TopMetal1, and the Metal5
-    bridges to both dummy rings in the bottom and top rows."""
+    """vss along the axis: p+ substrate tie, Metal1 to Metal5 and TopMetal1."""
     y0, y1 = -PY + 0.2, (ROWS + 1) * PY - 0.2
     rect = lambda layer, x0, ya, x1, yb: cell.add(gdstk.rectangle((x0, ya), (x1, yb), layer=layer[0], datatype=layer[1]))
     rect(ACTIV, -0.4, y0 + 0.5, 0.4, y1 - 0.5)
@@ -208,9 +226,6 @@ def shield(cell):
     while y + 0.42 <= y1 - 1.0:
         rect(TV1, -0.21, y, 0.21, y + 0.42)
         y += 2.0
-    edge = GAP + 0.2
-    for ya, yb in ((-PY + 0.2, -0.2), (ROWS * PY + 0.2, (ROWS + 1) * PY - 0.2)):
-        rect(M5, -edge, ya, edge, yb)
     cell.add(gdstk.Label("vss", (0.0, y1 - 1.0), layer=TM1[0], texttype=TEXT))
 
 
@@ -251,7 +266,7 @@ def picture(cell, path=PNG):
     ax.set_aspect("equal")
     ax.set_xlabel("um")
     ax.set_title("cdac_array: P half (left) and N half (right), dummy rings, vss shield on the axis")
-    names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 bars", M5: "Metal5 bottom plates",
+    names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 legs", M5: "Metal5 bottom plates",
              MIM: "MIM", TM1: "TopMetal1", TM2: "TopMetal2 spine, strap", ACTIV: "substrate tie"}
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in names]
     ax.legend(handles, names.values(), fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=8, frameon=False)
