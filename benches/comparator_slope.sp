@@ -77,6 +77,8 @@ let cnode_fast = $cnode_1
 let slope_ratio = slope_slow/slope_fast
 let cap_ratio = cnode_fast/cnode_slow
 let quotient = slope_ratio/cap_ratio
+* the slow-mode capacitor itself, so that one left floating cannot pass as a ratio of 1
+let slow_cap = cnode_slow - cnode_fast
 echo "slope_slow_v_ns = $&slope_slow"
 echo "slope_fast_v_ns = $&slope_fast"
 echo "cnode_slow_ff = $&cnode_slow"
@@ -84,5 +86,6 @@ echo "cnode_fast_ff = $&cnode_fast"
 echo "slope_ratio = $&slope_ratio"
 echo "cap_ratio = $&cap_ratio"
 echo "slope_over_cap = $&quotient"
+echo "slow_cap_ff = $&slow_cap"
 .endc
 .end

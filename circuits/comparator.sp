@@ -10,11 +10,12 @@ XMclkp clkb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * first stage
 * tail: switch table tt L 0.13u, 699 ohm.um at 0 V, so 175 ohm keeps the common source near vss
 XMtail1 tail1 clkc vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* pair: gm/ID table tt L 0.13u at Vgs 0.50 V, gm/ID 15 and 5.3 uA/um, so 42 uA a side at the start
-* of integration; Cgg 0.26 fF/um holds the input near 7 fF with overlap and junction
-* at ss_cold and 0.45 V the same point is gm/ID 37 at 0.09 uA/um, which is why slow mode is slow there
-XMinp first_p inp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMinn first_n inn tail1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* pair: gm/ID table tt L 0.26u at Vgs 0.41 V, gm/ID 15 and 5.0 uA/um, so 40 uA a side at the
+* start of integration. L 0.26u over 0.13u because the kit's threshold falls with length: at
+* ss_cold gm/ID 15 sits at Vgs 0.53 V against 0.62 V, so the pair still conducts at a 0.45 V
+* common mode, and the 2 nm length mismatch of the kit moves a longer device less.
+XMinp first_p inp tail1 vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMinn first_n inn tail1 vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * reset: pmos switch table tt L 0.13u, 2.64 kohm.um at 1.0 V, 5.3 kohm on 13 fF is 70 ps
 XMresetp first_p clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMresetn first_n clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
