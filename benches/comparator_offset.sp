@@ -1,10 +1,10 @@
 * comparator_offset: input-referred offset by bisection on the decision, slow and fast mode
 
-* Each step is one evaluation of 40 ns from a fresh start, so no decision remembers the
-* last. Fourteen steps over +-32 mV resolve 4 uV, far below the mismatch being measured.
+* Each step is one evaluation of 20 ns from a fresh start, so no decision remembers the
+* last. Ten steps over +-48 mV resolve 0.1 mV, far below the mismatch being measured.
 
 .param tstart=5n vcm=0.5
-.csparam supply={vdd} tend={tstart + 40n} common={vcm}
+.csparam supply={vdd} tend={tstart + 20n} common={vcm}
 
 vdd vdd 0 {vdd}
 
@@ -44,15 +44,15 @@ foreach fast 0 1
   if $fast = 1
     alter vslow dc=0
   end
-  set low = -32m
-  set high = 32m
-  repeat 14
+  set low = -48m
+  set high = 48m
+  repeat 10
     let middle = ($low + $high)/2
     let plus = common + middle/2
     let minus = common - middle/2
     alter vinp dc = $&plus
     alter vinn dc = $&minus
-    tran 20p $&tend uic
+    tran 50p $&tend uic
     meas tran outp_end find v(outp) at=$&tend
     meas tran outn_end find v(outn) at=$&tend
     let decided = abs(outp_end - outn_end) gt supply/2
