@@ -68,7 +68,7 @@ XMp2 p g cbb vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 0.2 kohm into the gate load
 XMin cbb g vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * gate pull-down, cascoded so that no oxide sees vin + VDD
-* Moffc is twice as wide as Mi2n and Mq in series, so sd follows the falling gate
+* Moffc is twice as wide as Mi2n or Mq, which sit in series below it, so sd follows the falling gate
 * and the drain-source voltage stays under 1.6 V while it conducts.
 * switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 106 ohm, gate down in about 0.3 ns
 XMoffc g vdd sd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
