@@ -44,6 +44,7 @@ let moffc_on = (v(vdd) - v(xdut.sd)) gt 0.35
 let moffc_vds_on_max_v = vecmax(abs(v(xdut.g) - v(xdut.sd)) * moffc_on)
 
 * pairs tied together in the netlist are left out
+* measures typed out by benches/gen_switch_stress.py
 * mi1n: sb sample vss vss
 let mi1n_vgs_max_v = largest(v(sample), 0)
 let mi1n_vgd_max_v = largest(v(sample), v(xdut.sb))
@@ -499,6 +500,7 @@ echo "mmid_vgb_max_v = $&mmid_vgb_max_v"
 echo "mmid_vds_max_v = $&mmid_vds_max_v"
 echo "mmid_vdb_max_v = $&mmid_vdb_max_v"
 echo "mmid_vsb_max_v = $&mmid_vsb_max_v"
+* end of the measures typed out by benches/gen_switch_stress.py
 echo "moffc_vds_on_max_v = $&moffc_vds_on_max_v"
 echo "stress_max_v = $&stress_max_v"
 .endc
