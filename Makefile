@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array layout layout-rules conversion waves linearity check clean
+.PHONY: all cosim tables array layout layout-rules conversion waves linearity vcm-ripple check clean
 
 all: cosim array tables layout
 
@@ -48,8 +48,12 @@ conversion: cosim array layout
 linearity: layout
 	signoff sim signoff/adc.toml linearity --corner tt --samples 100
 
+# VCM at the start of six back-to-back conversions at tt against its steady ripple
+vcm-ripple: cosim layout
+	signoff sim signoff/adc.toml vcm_ripple --corner tt
+
 # waveforms of a conversion pair at tt for review, as build/plots/waves_tt.png
-waves: cosim array
+waves: cosim layout
 	signoff sim signoff/adc.toml waves --corner tt
 	$(PYTHON) tools/plot_waves.py build/signoff/adc.sim.waves/spec/waves/tt/waves.txt build/plots/waves_tt.png
 

@@ -11,9 +11,19 @@ Whole circuit
 No operating point for the whole circuit
    The first dc_codes run at tt stopped with "Transient op failed, timestep too small" and
    NaN on every node. In reset the switches are open, so both top plates float between
-   capacitors and the DC problem has no unique solution. We now start the transient with
-   ``uic`` and set VREF and VCM to their DC levels with ``.ic``. The 5.75 clocks of reset
-   settle the rest, and the start-up bench covers the case where nothing is initialised.
+   capacitors and the DC problem has no unique solution. We start the transient with
+   ``uic``. The whole-circuit decks include ``benches/charged.inc``, which sets VREF and VCM
+   on their nets and on the inner node of each decoupling capacitor (see below), and the
+   start-up bench covers the case where nothing is charged.
+
+References not charged by their .ic (review finding 18)
+   The decks first set only ``v(vref)`` and ``v(xadc.vcm)``. The kit's ``cap_cmim`` holds its
+   capacitor behind a 55 mohm resistor, so with ``uic`` every decoupling capacitor started
+   empty and pulled its net down at once: in the waves bench VREF was 0.03 V and VCM 0.01 V
+   at 2 ps, and VCM was still 0.41 V through the first hold. ``charged.inc`` now sets the
+   inner nodes (``v(xadc.xvcm.xcvcm1.1)`` and so on) too, and the reset before the first
+   conversion went from 5.75 to 1.75 clocks. The VCM ripple bench (``make vcm-ripple``)
+   shows how close VCM is to its steady ripple when the judged conversion starts.
 
 Controller outputs above bit 31 read wrongly
    ngspice's Verilator shim tests each output bit with ``1 << i`` on a plain int, so in a
@@ -23,19 +33,47 @@ Controller outputs above bit 31 read wrongly
    same ``Vlng`` class). The wrapper now has one input vector and two output vectors of 22
    and 30 bits, and the Makefile stops if vlnggen does not keep them in that order.
 
-Whole-circuit run time
-   The first dc_codes run (tt, code 768) took 350 CPU-seconds against a budget of 180. Two
-   causes: ``tran 0.1n`` also caps the step at 0.1 ns, and XSPICE silently drops ``trtol``
-   to 1 whenever A devices are present. With the print step at a 35th of a clock and
-   ``set xtrtol=7`` the same run took 160 CPU-seconds and gave the same code (771). The
-   matrix load dominates: of 26 s spent on three clocks, 7 s went to the 1024 unit
-   capacitors and the rest to the PSP transistors (1,181 in the whole circuit now, counted
-   in the flattened netlist of a dc_codes run, with 1,034 capacitors). With the blocks as
-   they stand now, one dc_codes run alone at tt (code 895) took 181 CPU-seconds on the
-   machine of the CI run of commit 39acdcc and 211 on the machine of 2026-12-24 (commit
-   0041ef1): over the budget, which stays open as ``run_time_budget`` in the pending list.
-   That run made 27,563 Newton iterations over 5,815 accepted and 1,786 rejected time
-   points, at about 7 ms of device load each.
+Whole-circuit run time (review finding 12)
+   With 1,181 PSP devices a dc_codes run took 181 CPU-seconds at tt (code 1016, run on
+   2026-12-25 beside the new version below, so on the same loaded machine). Nearly all of
+   it is device load: a profile of the first 0.5 us (``rusage all``) spent 49.7 of 56.7 s in
+   matrix load over 8,784 Newton iterations, and the bit drivers held 832 of the devices.
+   Half of the 1,969 time points of that window fall within 1.8 ns after a rising clock
+   edge and a quarter after a falling one, so the edges set the step count, not the
+   largest step.
+
+Side-wide break window (tried and dropped)
+   The first lean driver held every switch of a side off for a fixed window after each
+   rising edge, from an rppd and cap_cmim delay, and gated each bit's three gates with it
+   (22 devices a bit, 222 a side). The devices fell by a third, but every clock edge now
+   opened and reclosed every switch of both sides. Over the same 0.5 us window the run took
+   15,478 Newton iterations against 8,784 and 2,918 accepted time points against 1,969, and
+   the same 61 s. We went back to drivers in which only the moving bit switches.
+
+Skewed bit drivers
+   Each gate of a bit driver now turns its switch off through a strong device and on
+   through a weak one, with no interlock. Inputs come from the kit's buf_1 as before. The
+   ground gate is one stage behind the VCM gates, and two NMOS followers lift the VCM PMOS
+   gate as soon as up or dn rises, so no switch turns on fewer stages after an edge than
+   the switch it replaces turns off. A bit driver has 18 devices (44 before), the MSB
+   driver 6 (20), and a side 168 (416).
+
+   The first version, with the VREF gate's weak NMOS at L 1 um and no followers, overlapped
+   by up to 89 ps on the VCM to VREF move at tt, because the VCM PMOS gate rose one stage
+   after the VREF gate began to fall. With the followers the overlap was 30 ps at ss_cold,
+   and with the weak NMOS at L 3 um the smallest dead time in ``driver_step`` is 110 ps at
+   tt, 51 ps at ss_cold and 102 ps at ff_hot. The bench now counts dead time from the
+   opening switch's gate drive falling through 0.3 V to the closing switch's rising
+   through it, each gate taken against the device's own source. The earlier count, from
+   10 % to 90 % of the gate swing, called a VREF PMOS with its gate at 1.08 V "on", though
+   it stays off until its gate is below about 0.6 V. The second step on the driver bench
+   settles in 4.58, 5.59 and 3.81 ns at tt, ss_cold and ff_hot (4.43, 5.60 and 3.46 ns
+   before).
+
+   With these drivers and the shorter reset (1.75 clocks before the first conversion, the
+   code read 27.6 clocks after reset), a dc_codes run at tt made 5,092 time points against
+   5,752, and took 100 CPU-seconds alone and 107 with the machine loaded. ``.ci/run`` now
+   prints the CPU time of the whole run beside each bench's time.
 
 Run time against accuracy (listed case)
    Three more cuts were tried on copies of that deck, each alone, on 2026-12-24: a reset of
@@ -53,6 +91,12 @@ Run time against accuracy (listed case)
    the figures at 1e-4 stand. The tolerance is part of the accuracy of every code figure;
    the run-time budget stays unmet rather than bought with it. What is left is fewer
    devices a run (the routed controller will add some) or fewer runs in CI.
+
+Start-up from the shortest reset
+   The start-up bench held rst_n low for 5 us, at a 1 ns step, and took up to 628 s of wall
+   time. The datasheet allows a reset of 1 us after the supply is up (VCM charges with a
+   time constant of about 0.2 us), and the bench now holds it exactly that long, which is
+   also the harder case. The first valid conversion comes out 2 LSB high at ff_hot.
 
 Bootstrapped switch
 -------------------
@@ -82,6 +126,54 @@ Gain error at the ends of the range
    side plus 2 fF between the halves, close to the whole 27 fF budget on its own. It now
    carries its share of that budget (11 fF and 1 fF), which the drawn array must meet in its
    extraction row.
+
+Droop with the top plate near 0 V (review finding 13)
+   With the plate near ground Ms2 sits at Vgs 0 with 0.5 V across it, and it leaked 0.91 mV
+   in a fast clock and 3.5 mV in a slow one at ff_hot (``hold_droop`` with the plate at 0 V).
+   Sizing cannot fix it, because on-resistance and leakage per um trade almost one for one.
+   The gate is now pulled about 0.12 V below ground in hold. Once Mq has let go of q, a
+   falling edge two inverters later kicks q, sd and the gate through a 0.18 pF capacitor
+   into 1 pF. The droop is now 0.04 and 0.19 mV with the plate at 0 V, and under 0.013 mV at
+   0.5 and 1.0 V. At ff_hot the gate drifts back up and crosses 0 V about 1.9 us after the
+   opening edge, just after the end of a slow conversion.
+
+Pull-down released too early
+   When Mq was weak, or was driven straight from se, it turned off before the gate was down.
+   q then rose to 0.2 to 0.4 V, pulled se back through sd, and left the gate near 0.3 V in
+   hold, so the switch stayed partly on. Mq is now as strong as Mi2n. Its gate swings down
+   to q, and the kick comes two stages later.
+
+Operating point at -40 C
+   The q net floats in hold but for leakage. At ss, -40 C, 1.32 V the operating point
+   failed, and with some sizes it also failed at ss_cold. The switch benches carry
+   ``rshunt=1e12``, which draws under 1 pA. The whole-circuit decks start with ``uic``.
+
+Pull-down cascode over 1.6 V (review finding 14)
+   sd fell in 30 ps while the gate was still at 2.2 V, which put 1.67 to 1.70 V across Moffc
+   while it conducted. Doubling Moffc to 8 um makes sd follow the gate, and the peak is now
+   1.52 V at ff_hot (``switch_stress``). What the boosted gate itself imposes (gate to bulk
+   of Ms1, Ms2, Min and Mp2, 2.20 to 2.23 V, and Moffc's drain junction, 2.23 V) is listed
+   in the pending list as ``switch_boosted_node``, and the crossing ss, 1.32 V, -40 C, where
+   Moffc reaches 1.695 V, as ``switch_stress_crossing``.
+
+Top-plate load of the switch (review finding 15)
+   Ms2's drain added 11.0 fF against the switch's 8 fF share. Ms2 went to 10 um (ng 2, with
+   the drain in the middle) and Ms1 to 30 um to keep the on-resistance, which gives 6.6 to
+   6.7 fF (``switch_load``) and 178 ohm at ss_cold (``switch_ron``).
+
+Injection after the resizing
+   The larger Ms1 passed its channel charge to the plate, and the pedestal spread at tt grew
+   from 0.3 to 1.0 mV. A 3 kohm rppd in Ms1's gate lets Ms2 close first, which brings the
+   spread to 0.18 mV and the pedestal itself from -6.4 to -2.8 mV at tt.
+
+Input dip at the opening edge (listed case)
+   At a 1.0 V input the kick lifts Mtop's gate only to about 1.5 V against 2.2 V on Cb, so
+   Mtop conducts while the gate falls and the input dips 0.4 V through Min. At ff_hot this
+   leaves a pedestal spread of 2.2 mV (1.3 mV before the resizing), listed as
+   ``switch_injection_ff_hot``. A larger kick (4.2 um) put 1.64 V on Mp1c's drain, other
+   lengths of the gate resistor gave results that jumped with length, a series charging
+   device did not help, and moving Mchg onto Ms1's delayed gate put -42.9 mV on the
+   pedestal at ss_cold.
 
 Bottom-plate drivers
 --------------------
@@ -122,17 +214,79 @@ Slope ratio bent by the output
    slow-mode slope. The window is now 0.9 to 0.7 of vdd, where the quotient lies between
    0.956 and 0.995 at the corners.
 
-Slow mode at the lowest common mode (listed case)
-   At 0.45 V common mode, ss_cold and -40 C, slow mode takes 14.9 ns to decide (fast mode
-   2.7 ns), because the NMOS input pair is in subthreshold. It still decides well inside the
-   71 ns evaluation phase, but it misses the 8 ns figure, so the row
-   ``decision_time_low_cm`` keeps the case open. A fix needs more first-stage current or
-   another input pair, at a cost in input capacitance.
+Slow mode at the lowest common mode
+   At 0.45 V common mode, ss_cold and -40 C, slow mode took 14.9 ns to decide (fast mode
+   2.7 ns), because the input pair at L 0.13 um was in subthreshold there. Four attempts,
+   each on the comparator bench at that point: a 12 um pair, 8.21 ns; integration
+   capacitors of 5.5 x 5.5 um, 10.19 ns; a tail of 8 um, 14.67 ns; the pair at L 0.26 um,
+   1.97 ns. The kit's threshold falls with length (the gm/ID table puts gm/ID 15 at 0.53 V
+   at L 0.26 um and 0.62 V at L 0.13 um, ss_cold), so the last one mends the case. It costs
+   1.4 fF of top-plate load, and the noise estimate at ff_hot is 0.36 and 0.23 mV in fast
+   and slow mode.
+
+Offset with the kit's mismatch (review finding 16)
+   The review estimated 5.4 mV of offset sigma from the threshold coefficient alone. Over 30
+   seeds at tt the comparator as first built gave 13.3 mV in fast mode and 12.5 mV in slow
+   mode, with offsets up to 31 mV. The kit also draws a 2 nm length error for every device,
+   not scaled by area, and at L 0.13 um that moves the threshold as much as the area term
+   does. At L 0.26 um (above) 10 seeds gave 11.6 and 7.8 mV, and with mismatch on the pair
+   alone 6.0 and 5.7 mV, so the rest comes from the latch and the hold devices at minimum
+   length. The figures of record are those of the ``comparator_offset`` rows over 30 seeds
+   at each corner.
 
 Input capacitance after a decision (listed case)
    The input pair goes into triode once the first stage has discharged, which lifts the input
    capacitance from 7.3 fF in reset to 10 to 12.8 fF. The DAC moves while the comparator is
    in reset, so the 7.3 fF figure is the one that attenuates the steps.
+
+Drawn array
+-----------
+
+Top plates too close to vss
+   The first drawn array (each half 16 x 32 units at a 5 x 6 um pitch, a vss dummy ring, a
+   vss shield on the axis) passed DRC and LVS but loaded each top plate with 31.35 fF
+   (``array_coupling``), against the array's 12 fF share of the budget. A fit over several
+   array sizes gave about 0.75 fF a row, 0.39 fF a column and 0.012 fF a unit, nearly all of
+   it the edge: 14.3 fF to the dummy ring and 17.0 fF to the substrate. Each dummy now has
+   its own Metal5 plate joined on Metal4 to the edge unit beside it, with its top plate
+   shorted to that plate (so LVS drops it), Metal4 legs close every slit between plates, and
+   the TopMetal1 strips end over the first and last units' MIMs. The load is now 11.55 fF a
+   side at every corner, and the edge units of the MSB and b7 groups gain about 0.065 fF
+   each, a weight shift of 0.077 LSB at most.
+
+Narrower strips raised the load
+   Taking the TopMetal1 strips from 2.52 to 1.64 um raised the load from 16.1 to 21.0 fF, and
+   the number of Vmims made no difference. Magic has no coupling rule between TopMetal1 and
+   the MIM electrode, so the fringe over uncovered MIM stays on the substrate. The kit's
+   2.52 um strip is kept.
+
+Dummy plates merged with the edge units failed M5.f
+   Plates wider than 5 um over runs above 10 um need 0.6 um of space, and the merged plates
+   had 0.4 um slits. Every dummy has its own 4.6 x 5.6 um plate instead.
+
+Bottom plates heavier than estimated
+   The extraction puts 2.18 pF of wiring and coupling on each MSB plate and 1.29 pF on b7,
+   mostly between the groups' plates and tracks, against 0.5 fF a unit and 5 fF of route in
+   the schematic estimate. The second step settles in 9.63 ns at tt on the extracted array
+   (``dac_settle``) against 4.74 ns on the schematic one, inside the 15 ns row.
+
+Linearity bench
+---------------
+
+Capacitances read with too few digits
+   The first deck printed each capacitance with ``echo``, which rounds to six digits and so
+   resolves only 10 aF of a 2.7 pF group. Each value is now a vector printed with
+   ``print``, with ``numdgt=12`` in a ``.spiceinit`` that the bench writes into its run
+   folder. In an AC plot the frequency vector is complex, so the capacitance is divided by
+   its real part.
+
+A test array that lost a code
+   The lumped test array was given an N b3 group 1.5 units heavy, and was expected to show
+   about 0.75 LSB of DNL with every code present. It lost code 512 instead, because that
+   half's non-MSB groups then outweigh its MSB by 1.5 units, which pulls the mid-scale
+   levels together by about 1.5 LSB. The case is kept, with its answer taken from the
+   converter on the same array built by hand. A top-plate parasitic that differs between
+   the halves adds no DNL in the model, only ratio errors inside a half do.
 
 Whole circuit, continued
 ------------------------
@@ -146,18 +300,22 @@ Slow-mode conversion stopped with "timestep too small"
    trapezoidal method converted code 7 to 1, so gear stays.
 
 Start-up and late-clock runs are long
-   The start-up bench spends 5 us in reset at a 1 ns step and took 444 to 464 s of wall time
+   The start-up bench spent 5 us in reset at a 1 ns step and took 444 to 464 s of wall time
    in the first sign-off run, and the late-clock bench runs two whole conversions (385 to
-   410 s). Both are over the 3-minute budget of a whole-circuit run, and both are run at
-   two or three corners only. In the CI run of commit 42470ab they took up to 628 s and
-   521 s; the budget stands open as ``run_time_budget`` in the pending list.
+   410 s). In the CI run of commit 42470ab they took up to 628 s and 521 s. The start-up
+   bench now holds the shortest reset the datasheet allows (above), and the late-clock row
+   runs at ss_cold and ff_hot only, where the comparator's reset is fastest and its
+   decisions latest.
 
 Corner crossings
 ----------------
 
-The shortest bench of each block was run once outside CI at two crossings of the ranges:
-ff, 1.08 V, 125 C with resistors and capacitors at wcs, and ss, 1.32 V, -40 C with both at bcs.
-The switch, driver and comparator figures are in their own sections above.
+The shortest bench of each block, and dc_codes at codes 7 and 1016, were run once outside CI at
+two crossings of the ranges: ff, 1.08 V, 125 C with resistors and capacitors at wcs, and ss,
+1.32 V, -40 C with both at bcs (``signoff sim`` on a scratch copy of ``signoff/adc.toml`` with
+the two corners added, 2026-12-25, on the drawn and extracted array). Every figure below meets
+its row except two, which are listed in the pending list: the top-plate load, which misses at
+every corner, and the switch stress at ss, 1.32 V, -40 C (``switch_stress_crossing``).
 
 .. list-table::
    :header-rows: 1
@@ -165,24 +323,33 @@ The switch, driver and comparator figures are in their own sections above.
    * - Bench
      - ff, 1.08 V, 125 C, wcs
      - ss, 1.32 V, -40 C, bcs
-   * - vcm_level: VCM, R_th, VREF drop
-     - 0.4994 V, 9.85 kohm, 1.27 mV
-     - 0.4992 V, 7.84 kohm, 1.60 mV
-   * - dac_settle: second step to 0.5 LSB
-     - 4.53 ns
-     - 5.00 ns
-   * - hold_droop: fast and slow hold
-     - 0.0008 and 0.0034 mV
-     - 0.0002 and 0.0008 mV
-   * - switch_ron: worst on-resistance
-     - 136 ohm
-     - 89 ohm
-   * - driver_step: second step to 1 mV
-     - 4.12 ns
-     - 4.72 ns
    * - dc_codes at codes 7 and 1016
      - -3 and +3 LSB
      - -4 and +4 LSB
-   * - comparator: slow-mode decision at 1 mV
-     - at most 4.50 ns at every supply crossing
-     - 4.50 ns, the worst of the supply crossings
+   * - dac_settle: second step to 0.5 LSB
+     - 8.54 ns
+     - 10.96 ns
+   * - driver_step: second step to 1 mV, least dead time
+     - 4.44 ns, 141 ps
+     - 4.80 ns, 77 ps
+   * - hold_droop: worst of the three plate levels, fast and slow clock
+     - 0.040 and 0.168 mV
+     - 0.0001 and 0.0001 mV
+   * - switch_ron: worst on-resistance
+     - 160 ohm
+     - 104 ohm
+   * - switch_load and top_plate_load
+     - 6.62 fF, 28.10 fF
+     - 6.75 fF, 27.95 fF
+   * - switch_stress: largest pair outside the boosted node
+     - 1.594 V
+     - 1.677 V (Moffc while it conducts)
+   * - comparator: slowest decision at 1 mV, 0.45 and 0.5 V, -40 and 125 C
+     - 0.69 ns
+     - 2.01 ns
+   * - comparator_noise: fast and slow mode
+     - 0.342 and 0.235 mV
+     - 0.240 and 0.130 mV
+   * - vcm_level: VCM, R_th, VREF drop
+     - 0.4994 V, 9.85 kohm, 1.27 mV
+     - 0.4992 V, 7.84 kohm, 1.60 mV

@@ -34,9 +34,9 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - serious
      - T-switch: two series devices with the midpoint tied to VCM in hold. The droop budget
        is 0.5 LSB in both modes.
-     - Bench ``hold_droop`` at ff_hot, rows ``hold_droop_fast`` and ``hold_droop_slow``
-       (at most 0.98 mV). The model's droop term and the transistor-level sine at ff_hot
-       are not built yet.
+     - Bench ``hold_droop`` at ff_hot with the plate at 0, 0.5 and 1.0 V, rows
+       ``hold_droop_fast`` and ``hold_droop_slow`` (at most 0.98 mV over one clock). The
+       model's droop term and the transistor-level sine at ff_hot are not built yet.
    * - 3
      - Codes 4 and 1019: the output clamps at 0 and 1023, so an outward error at the ends
        cannot show, and a 2 % gain error passes the accuracy row there.
@@ -50,16 +50,17 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - serious
      - Each half is its own common-centroid sub-array, mirrored, with a grounded shield
        between. The budget is Cp + 2 Cx at most 27 fF a side.
-     - The estimated loads in ``cdac_array`` hold the budget now. The drawn array, its
-       extraction row and its analog configuration are not built yet.
+     - The analog configuration ``signoff/cdac_array.toml``: DRC, LVS and the row
+       ``array_top_plate_load`` (Cp + 2 Cx of the extraction, at most 12 fF, the array's
+       share). Rows ``dc_error`` at codes 129 and 895 and ``top_plate_load`` on the extracted
+       array.
    * - 5
      - CI run time: the benches as first planned came to 350 to 400 CPU-minutes.
      - serious
      - A run-time budget, short fault benches, VCM and VREF initialised, the model's
        agreement taken from the dc_codes run itself.
      - Each bench was timed once at tt (see the design notes), and ``.ci/run`` prints its
-       wall time and each bench's time. The whole-circuit runs are over their 3-minute
-       budget, listed as ``run_time_budget`` in the pending list.
+       wall time, its CPU time and each bench's time. See finding 12.
    * - 6
      - The controller runs in Verilator and draws no supply current, so power "on
        transistors" leaves out up to 60 of about 120 uW.
@@ -88,8 +89,9 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
        charge, and the first conversion would convert stale charge and still raise ``valid``.
      - moderate
      - Reset holds the switch open, and the first conversion after reset raises no ``valid``.
-     - Bench ``startup``: every capacitor empty, rst_n low for 5 us, row ``startup_error``
-       on the first valid conversion at ss_cold and ff_hot.
+     - Bench ``startup``: every capacitor empty, rst_n low for 1 us (the shortest reset
+       the datasheet allows), row ``startup_error`` on the first valid conversion at ss_cold
+       and ff_hot.
    * - 10
      - Slow mode at ss_cold: a switch in series between the first-stage output and the extra
        capacitor has Vgs near Vth, so the capacitor never loads the output.
@@ -102,3 +104,84 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - minor
      - Units corrected.
      - ``tests/test_budget.py`` checks the budget against LSB^2/12 = 0.318 mV^2.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed by running its CI on a clean clone, reading every netlist
+and bench, running block benches at tt, ss_cold and ff_hot, and trying the README as a new
+user would. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - CI on a 2-core machine: 158 CPU-minutes of runs, about 200 CPU-s a whole-circuit run,
+       most of it the 832 devices of the bit drivers.
+     - serious
+     - Skewed bit drivers of 18 devices (44 before), a reset of 1.75 clocks with the
+       references charged, a start-up reset of 1 us, the late-clock row at two corners.
+     - ``.ci/run`` prints the CPU time of the whole run and each bench's time. A dc_codes
+       run at tt took 100 CPU-s alone (design notes).
+   * - 13
+     - ff_hot, code 7: the top plate sits near 0 V through D9, and Ms2 at Vgs 0 lifts it
+       0.65 mV in a fast clock and 2.84 mV in a slow one. The droop bench held the plate at
+       0.5 V.
+     - serious
+     - The switch gate is held about 0.12 V below ground in hold.
+     - ``hold_droop`` with the plate at 0, 0.5 and 1.0 V over one fast and one slow clock at
+       ff_hot; row ``slow_mode_ff_hot`` at codes 7 and 1016.
+   * - 14
+     - 1.0 V input at ff_hot, 1.32 V: the boosted gate reaches 2.21 V, and Moffc sees 1.70 V
+       drain to source while it conducts.
+     - serious
+     - Moffc doubled so that sd follows the gate. What the boosted gate imposes is listed.
+     - ``switch_stress`` with ``SWSOA`` = 1, rows ``switch_stress`` and
+       ``switch_pulldown_vds``; listed cases ``switch_boosted_node`` and
+       ``switch_stress_crossing``.
+   * - 15
+     - Code 1016 at tt: top-plate load 32.3 fF a side against 27 fF.
+     - serious
+     - Ms2 narrowed (switch 6.6 fF), the drawn array's edge kept out of reach of vss
+       (11.5 fF).
+     - Rows ``top_plate_load`` (whole load, extracted array), ``switch_load`` and
+       ``array_top_plate_load``.
+   * - 16
+     - The comparator's offset with mismatch was never measured.
+     - serious
+     - Pair at L 0.26 um. The untrimmed DC error budget with the offset is in the design
+       notes.
+     - ``comparator_offset`` over 30 seeds at each corner, rows on its sigma and mean in both
+       modes.
+   * - 17
+     - A slow-mode capacitor that never connects leaves ``slow_slope_ratio`` at 1.
+     - moderate
+     - The capacitance itself is held to its design value.
+     - Row ``slow_mode_capacitance`` on ``comparator_slope``.
+   * - 18
+     - ``.ic`` on VREF and VCM left the kit's capacitors empty behind their series resistor.
+     - moderate
+     - The inner node of each decoupling capacitor is set too, and VCM starts at its level
+       in steady operation.
+     - ``benches/charged.inc``; ``vcm_ripple`` (``make vcm-ripple``), recorded in the design
+       notes.
+   * - 19
+     - The comparator's decision fans out from the latch to the bit register and to the up
+       and down registers.
+     - moderate
+     - One capture flop.
+     - Not built yet: the controller's bench.
+   * - 20
+     - ``make conversion`` printed raw figures and failed on the unmeasured model row after
+       three silent minutes.
+     - minor
+     - A table of input, expected code, code and error, with the expected time printed
+       first, and exit 0 when every code is produced.
+     - ``tools/conversion.py``, the README's first command.
+

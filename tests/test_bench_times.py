@@ -47,3 +47,22 @@ def test_a_log_without_its_deck_fails(tmp_path):
     (tmp_path / "spec" / "dc_codes" / "tt" / "run.sp").unlink()
     with pytest.raises(SystemExit):
         bench_times.bench_times(tmp_path / "report.json")
+
+
+def test_a_command_bench_is_timed_from_its_command_line(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    folder = tmp_path / "spec" / "linearity" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 benches/linearity.py\n")
+    (folder / "command.log").write_text("dnl_max_lsb = 0.2\n")
+    os.utime(folder / "command.log.cmd", (1000, 1000))
+    os.utime(folder / "command.log", (1003, 1003))
+    _, runs = bench_times.bench_times(tmp_path / "report.json")
+    assert runs["linearity"] == [3]
+
+
+def test_a_folder_with_no_log_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    (tmp_path / "spec" / "dc_codes" / "tt").mkdir(parents=True)
+    with pytest.raises(SystemExit):
+        bench_times.bench_times(tmp_path / "report.json")

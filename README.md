@@ -10,7 +10,9 @@ The capacitor DAC samples on its top plates and switches with the spread-second-
 sequence, so the first decision costs no energy and the MSB capacitors never touch VCM.
 Merged-capacitor switching resolves the last eight bits. Every analog block is a hand-written
 ngspice subcircuit on sg13_lv MOS, cap_cmim and rppd, and the controller is synthesisable
-SystemVerilog that runs inside ngspice through d_cosim and Verilator.
+SystemVerilog that runs inside ngspice through d_cosim and Verilator. The capacitor array is
+drawn (two mirrored common-centroid halves with their dummy rings and a grounded shield
+between them), and every bench that holds it simulates its extraction.
 
 ```
  vinp ─[bootstrap_switch]─┬─ topp ──────────────┐
@@ -68,11 +70,15 @@ SIGNOFF OPEN means that everything that failed is on the open list `signoff/pend
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller library and converts the eight DC inputs at tt, printing each code |
-| `make check` | builds everything, runs `signoff run` on each configuration, the unit tests, and prints the open items |
+| `make conversion` | converts the eight DC inputs at tt on the whole circuit and prints a line for each: input, expected code, code and error (about 2 to 3 minutes on 8 cores) |
+| `make layout` | draws the capacitor array into `build/gds/cdac_array.gds` and its picture into `doc/cdac_array_layout.png` |
+| `make linearity` | DNL and missing codes of 100 mismatch seeds at tt, from the bit-true model on the extracted array |
+| `make vcm-ripple` | VCM at the start of six back-to-back conversions at tt, against its steady ripple |
 | `make waves` | reruns a conversion pair at tt with the top plates, VCM, VREF and clocks saved, and plots them to `build/plots/waves_tt.png` |
+| `make check` | builds everything, runs the layout rule checks, `signoff run` on each configuration and the unit tests, and prints the open items |
 
-`bash .ci/run` installs the Python packages and runs `make check`, which is what CI does.
+`bash .ci/run` installs the Python packages and runs `make check`, which is what CI does. It
+prints each bench's run count and time, and at the end the CPU time of the whole run.
 
 ## Ports
 
@@ -105,15 +111,17 @@ evaluates while it is low. The first conversion after reset raises no `valid`.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and `adc_core`, which joins them with the kit cells and the controller |
+| layout/ | the gdstk script that draws `cdac_array`, and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
 | rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | sizing/ | the gm/ID, switch and delay tables, built from the kit (`tables.md` is generated) |
-| model/ | the converter's budget model |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| model/ | the bit-true converter, the DNL routine and the noise budget |
+| signoff/ | the sign-off configurations (`adc.toml` for every row, `cdac_array.toml` for the drawn array), the locked limits and the open items |
 | doc/ | design review findings and design notes |
 | tests/ | unit tests and planted faults |
 
-`circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, and `sizing/tables.md`
-by `sizing/tables.py`. The long bracketed bridge lists of `circuits/adc_core.sp` were first
+`circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, `sizing/tables.md` by
+`sizing/tables.py`, `doc/cdac_array_layout.png` by `layout/cdac_array.py`, and the block of
+per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.py`. The long bracketed bridge lists of `circuits/adc_core.sp` were first
 typed out by a one-off script that is not kept, and the file has been edited by hand since.
 Every other circuit is hand-written.
