@@ -22,8 +22,14 @@ References not charged by their .ic (review finding 18)
    empty and pulled its net down at once: in the waves bench VREF was 0.03 V and VCM 0.01 V
    at 2 ps, and VCM was still 0.41 V through the first hold. ``charged.inc`` now sets the
    inner nodes (``v(xadc.xvcm.xcvcm1.1)`` and so on) too, and the reset before the first
-   conversion went from 5.75 to 1.75 clocks. The VCM ripple bench (``make vcm-ripple``)
-   shows how close VCM is to its steady ripple when the judged conversion starts.
+   conversion went from 5.75 to 1.75 clocks. In operation VCM does not sit at VREF/2: each
+   fast conversion returns about 2.7 pC to it, and with a 0.2 us time constant against a
+   0.5 us period it stands 41 mV higher at the start of each conversion. Started at VREF/2,
+   VCM was still 2.42 mV below its steady level when the judged second conversion began
+   (``make vcm-ripple``, at tt, six conversions, against the sixth). The fast-mode decks now
+   start it at VREF/2 + 41 mV, and it is 0.67 mV below its steady level there, 0.04 mV at the
+   third conversion. The slow-mode period is ten time constants, so those decks start it at
+   VREF/2.
 
 Controller outputs above bit 31 read wrongly
    ngspice's Verilator shim tests each output bit with ``1 << i`` on a plain int, so in a
