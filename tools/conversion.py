@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 CODES = [7, 129, 255, 511, 512, 768, 895, 1016]
-CPU_MINUTES_PER_RUN = 1.6
+CPU_MINUTES_PER_RUN = 1.8
 OUT = Path("build/conversion")
 FIGURE = re.compile(r"^(vin_diff_v|code_expected|code|error_lsb)\s*=\s*(\S+)", re.M)
 
@@ -15,9 +15,9 @@ FIGURE = re.compile(r"^(vin_diff_v|code_expected|code|error_lsb)\s*=\s*(\S+)", r
 def main():
     cores = os.cpu_count() or 1
     waves = -(-len(CODES) // cores)
+    minutes = max(1, round(waves * CPU_MINUTES_PER_RUN))
     print(f"Converting {len(CODES)} DC inputs at tt, fast mode, one ngspice run each on {cores} cores: "
-          f"about {waves * CPU_MINUTES_PER_RUN:.0f} to {waves * CPU_MINUTES_PER_RUN * 1.5:.0f} minutes.",
-          flush=True)
+          f"about {minutes} minutes.", flush=True)
     command = ["signoff", "sim", "signoff/adc.toml", "dc_codes", "--corner", "tt", "--out", str(OUT),
                "--at", "dc_code=" + ",".join(str(code) for code in CODES)]
     # the rows of the model are not measured yet, so signoff's own exit status says nothing here
