@@ -226,19 +226,35 @@ Slow mode at the lowest common mode
    each on the comparator bench at that point: a 12 um pair, 8.21 ns; integration
    capacitors of 5.5 x 5.5 um, 10.19 ns; a tail of 8 um, 14.67 ns; the pair at L 0.26 um,
    1.97 ns. The kit's threshold falls with length (the gm/ID table puts gm/ID 15 at 0.53 V
-   at L 0.26 um and 0.62 V at L 0.13 um, ss_cold), so the last one mends the case. It costs
-   1.4 fF of top-plate load, and the noise estimate at ff_hot is 0.36 and 0.23 mV in fast
-   and slow mode.
+   at L 0.26 um and 0.62 V at L 0.13 um, ss_cold), so the last one mends the case. It cost
+   1.4 fF of top-plate load, which took the whole load to 27.86 fF at tt. With the pair
+   narrowed to 7 um and the latch and hold devices at L 0.26 um as well, the load is 26.67,
+   26.83 and 26.99 fF at tt, ss_cold and ff_hot (``top_plate_load``), the low common mode
+   decides in 3.09 ns, and the noise estimate at ff_hot is 0.32 and 0.20 mV in fast and slow
+   mode.
 
 Offset with the kit's mismatch (review finding 16)
    The review estimated 5.4 mV of offset sigma from the threshold coefficient alone. Over 30
    seeds at tt the comparator as first built gave 13.3 mV in fast mode and 12.5 mV in slow
    mode, with offsets up to 31 mV. The kit also draws a 2 nm length error for every device,
    not scaled by area, and at L 0.13 um that moves the threshold as much as the area term
-   does. At L 0.26 um (above) 10 seeds gave 11.6 and 7.8 mV, and with mismatch on the pair
-   alone 6.0 and 5.7 mV, so the rest comes from the latch and the hold devices at minimum
-   length. The figures of record are those of the ``comparator_offset`` rows over 30 seeds
-   at each corner.
+   does. With the pair at L 0.26 um (above) 10 seeds gave 11.6 and 7.8 mV, and with
+   mismatch on the pair alone 6.0 and 5.7 mV, so much of the rest came from the latch and
+   the hold devices at minimum length. With those at L 0.26 um too and the pair at 7 um, 30
+   seeds at tt give 9.37 and 8.08 mV. The figures of record are those of the
+   ``comparator_offset`` rows over 30 seeds at each corner.
+
+Untrimmed DC error budget with the offset
+   The accuracy row is judged with nominal devices, where the offset is 0.002 mV and the
+   error is gain error alone: -3 to +3 LSB at codes 7 and 1016 at tt and ss_cold and -4 to
+   +4 at ff_hot. The offset adds the same shift to every code of a part. We hold its sigma to
+   12 mV (6.1 LSB) in both modes, a row of our own over 30 seeds at each corner, so that the
+   untrimmed DC error of a part at the end codes stays within 4 + 3 x 6.1, about 22 LSB, at
+   three sigma, and within 10 LSB at one sigma. A user who needs the 5 LSB of the accuracy
+   row on every part must remove the offset in the system, for example from one conversion
+   of a shorted input. An offset small enough to leave that budget at three sigma, about
+   0.7 mV, would need a pair and latch many times larger, whose input capacitance the
+   27 fF top-plate budget cannot carry.
 
 Input capacitance after a decision (listed case)
    The input pair goes into triode once the first stage has discharged, which lifts the input
@@ -319,9 +335,9 @@ Corner crossings
 The shortest bench of each block, and dc_codes at codes 7 and 1016, were run once outside CI at
 two crossings of the ranges: ff, 1.08 V, 125 C with resistors and capacitors at wcs, and ss,
 1.32 V, -40 C with both at bcs (``signoff sim`` on a scratch copy of ``signoff/adc.toml`` with
-the two corners added, 2026-12-25, on the drawn and extracted array). Every figure below meets
-its row except two, which are listed in the pending list: the top-plate load, which misses at
-every corner, and the switch stress at ss, 1.32 V, -40 C (``switch_stress_crossing``).
+the two corners added, 2026-12-25, on the drawn and extracted array; the comparator rows and
+the top-plate load were rerun on the final comparator). Every figure below meets its row but
+the switch stress at ss, 1.32 V, -40 C, which is listed as ``switch_stress_crossing``.
 
 .. list-table::
    :header-rows: 1
@@ -345,17 +361,17 @@ every corner, and the switch stress at ss, 1.32 V, -40 C (``switch_stress_crossi
      - 160 ohm
      - 104 ohm
    * - switch_load and top_plate_load
-     - 6.62 fF, 28.10 fF
-     - 6.75 fF, 27.95 fF
+     - 6.62 fF, 26.87 fF
+     - 6.75 fF, 26.79 fF
    * - switch_stress: largest pair outside the boosted node
      - 1.594 V
      - 1.677 V (Moffc while it conducts)
    * - comparator: slowest decision at 1 mV, 0.45 and 0.5 V, -40 and 125 C
-     - 0.69 ns
-     - 2.01 ns
+     - 1.05 ns
+     - 3.04 ns
    * - comparator_noise: fast and slow mode
-     - 0.342 and 0.235 mV
-     - 0.240 and 0.130 mV
+     - 0.302 and 0.206 mV
+     - 0.212 and 0.117 mV
    * - vcm_level: VCM, R_th, VREF drop
      - 0.4994 V, 9.85 kohm, 1.27 mV
      - 0.4992 V, 7.84 kohm, 1.60 mV
