@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""The project's own measurement of two groups of SG13G2 layout rules on a GDS file.
-
-    python3 layout/rules.py FILE.gds [--cell NAME]
-
-LU.b  every part of an N+ Activ area outside an NWell lies within 20 um of a substrate
-      tie (p+ Activ outside an NWell). N+ Activ is Activ and nSD, where nSD is
-      NOT (pSD OR nSD:block) OR nSD:drawing (layout rules, section 4.2).
-Wide-metal spacing, between a line wider than W and any Metal of its layer, where
-their facing edges run in parallel over more than L:
-      M1.e  Metal1 0.22 um, W 0.3 um, L 1 um      M1.f  Metal1 0.6 um, W 10 um, L 10 um
-      Mn.e  Metal2 to Metal5 0.24 um, W 0.39, L 1  Mn.f  Metal2 to Metal5 0.6 um, W 10, L 10
-      TM2.bR TopMetal2 5 um, W 5 um, L 50 um
-A line is wider than W where a square of side W does not reach through it: the wide part
-is the layer shrunk by W/2 and grown back by W/2, as the kit's KLayout deck does.
-Only Manhattan edges are measured; others are counted and named in a note.
-
-Exit status: 0 when every rule holds, 1 with a line for each violation (rule, spacing,
-run and place), 2 when the file is missing or can't be read as GDS.
-Layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map.
-"""
+"""Measures the SG13G2 rules LU.b and the wide-metal spacings on a GDS file."""
 import argparse
 import bisect
 import sys
@@ -30,9 +11,13 @@ ACTIV, NWELL, PSD, NSD, NSD_BLOCK = (1, 0), (31, 0), (14, 0), (7, 0), (7, 21)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
           "Metal5": (67, 0), "TopMetal2": (134, 0)}
 # (rule, wider than W, parallel run over L, spacing at least S), in um
+# A line is wider than W where a W square does not pass through it: the layer shrunk by W/2
+# and grown back, as the kit's KLayout deck does. Only Manhattan edges are measured.
 WIDE_RULES = {"Metal1": [("M1.e", 0.30, 1.0, 0.22), ("M1.f", 10.0, 10.0, 0.60)],
               **{f"Metal{n}": [("Mn.e", 0.39, 1.0, 0.24), ("Mn.f", 10.0, 10.0, 0.60)] for n in range(2, 6)},
               "TopMetal2": [("TM2.bR", 5.0, 50.0, 5.00)]}
+# LU.b: N+ Activ (Activ and nSD, nSD being NOT (pSD OR nSD:block) OR nSD:drawing, layout
+# rules section 4.2) outside an NWell lies within 20 um of p+ Activ outside an NWell
 LU_B_UM = 20.0
 EPS = 1e-4
 
@@ -183,6 +168,7 @@ def top_cell(library, name):
     return tops[0]
 
 
+# exit status 0 when every rule holds, 1 with a line a violation, 2 for an unreadable file
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
