@@ -15,9 +15,16 @@ the units' pitch surrounds each half. The N half is the mirror image of the P ha
 the axis.
 
 Top plates: a TopMetal1 strip over each row of units, from the first unit's MIM to the
-last one's, the rows joined by a TopMetal2 spine over the column next to the axis, and
-one short TopMetal2 strap at mid-height towards the axis, which ends 3 um short of the
+last one's, the rows joined by one TopMetal1 bridge in each gap between rows, and one
+short TopMetal2 strap at mid-height towards the axis, which ends 3 um short of the
 shield. No strap of one half runs beside the other's.
+
+Magic gives the substrate the part of an edge's fringe that reaches past its 8 um halo,
+whatever lies below, unless the edge faces another shape on its own layer. An edge of
+the top plate that faces nothing costs about 20 aF/um on TopMetal1 and 22 aF/um on
+TopMetal2, so we join the rows with bridges (two 3.5 um edges a gap) rather than a
+TopMetal2 spine (two 92 um edges). Each bridge couples to the plates of the two units it
+crosses, so the bridges are placed on units of the groups in proportion to their sizes.
 
 Bottom plates: every unit has its own Metal5 plate, which leaves a 0.4 um slit to its
 neighbours, and a Metal4 leg under the slit on the axis side and another under the slit
@@ -63,7 +70,14 @@ SLOT0, SLOT_PITCH, TRACK_W = 0.45, 0.54, 0.30   # Metal3 track slots in a row
 GAP = 8.0                         # axis to the inner edge of a half's dummy ring
 TRUNK_W, TRUNK_PITCH = 0.40, 0.80
 STRAP_END = 5.0                   # the TopMetal2 strap ends this far from the axis
-SPINE_X = (COLS - 1) * PX + MIM_X + UNIT / 2
+LAST_MIM_X = (COLS - 1) * PX + MIM_X + UNIT / 2
+BRIDGE_W = 1.64                   # TM1.a
+STRAP_BRIDGE_W = 1.9              # 0.9 um TopVia2 and TV2.c
+
+# bridge columns, gap g between rows g and g + 1: each joins an msb unit to one of b7
+# (seven times), b6 (four), b5 (two), b4 and b3. The gap-7 bridge carries the strap.
+BRIDGE_COLS = (27, 4, 19, 8, 25, 6, 17, 31, 10, 23, 2, 17, 30, 9, 23)
+BRIDGE_SHARE = {"msb": 15, "b7": 7, "b6": 4, "b5": 2, "b4": 1, "b3": 1}
 
 GROUPS = ["msb"] + [f"b{bit}" for bit in range(7, -1, -1)] + ["term"]
 COUNT = {"msb": 256, **{f"b{bit}": 1 << bit for bit in range(8)}, "term": 1}
@@ -89,6 +103,15 @@ def assignment():
     group_of[centre], group_of[image(*centre)] = "b0", "term"
     assert at == len(cells) and len(group_of) == ROWS * COLS
     return group_of
+
+
+def bridge_share(group_of):
+    """{group: units under a bridge}."""
+    share = {}
+    for gap, c in enumerate(BRIDGE_COLS):
+        for r in (gap, gap + 1):
+            share[group_of[(r, c)]] = share.get(group_of[(r, c)], 0) + 1
+    return share
 
 
 class Half:
@@ -120,14 +143,16 @@ class Half:
             self.unit(x0, y0)
             self.plate(r, c)
             self.via(V3, x0 + PX - 0.3, y0 + self.slot(group), 0.19)
-        # top plates: a TopMetal1 strip a row, TopVia2 onto the spine, the strap
+        # top plates: a TopMetal1 strip a row, the bridges, the strap
         for r in range(ROWS):
             y0 = r * PY
             self.rect(TM1, STRIP_X[0], y0 + STRIP_Y[0], STRIP_X[1], y0 + STRIP_Y[1])
-            self.via(TV2, SPINE_X, y0 + PY / 2, 0.9)
-        self.rect(TM2, SPINE_X - 1.0, PY / 2 - 1.0, SPINE_X + 1.0, (ROWS - 1) * PY + PY / 2 + 1.0)
+        for gap, c in enumerate(BRIDGE_COLS):
+            cx, w = c * PX + MIM_X + UNIT / 2, STRAP_BRIDGE_W if gap == ROWS // 2 - 1 else BRIDGE_W
+            self.rect(TM1, cx - w / 2, gap * PY + STRIP_Y[1] - 0.5, cx + w / 2, (gap + 1) * PY + STRIP_Y[0] + 0.5)
         mid = ROWS // 2 * PY
-        self.rect(TM2, SPINE_X - 1.0, mid - 1.0, self.inner - STRAP_END, mid + 1.0)
+        self.via(TV2, LAST_MIM_X, mid, 0.9)
+        self.rect(TM2, LAST_MIM_X - 1.0, mid - 1.0, self.inner - STRAP_END, mid + 1.0)
         self.label(TM2, top, self.inner - STRAP_END - 1.0, mid)
         # bottom plates: Metal3 tracks out to the Metal2 trunks, which end in the ports
         trunk = {g: -PX - 1.0 - k * TRUNK_PITCH for k, g in enumerate(GROUPS)}
@@ -233,6 +258,8 @@ def build():
     lib = gdstk.Library("cdac_array", unit=1e-6, precision=1e-9)
     cell = lib.new_cell("cdac_array")
     group_of = assignment()
+    assert bridge_share(group_of) == BRIDGE_SHARE
+    assert BRIDGE_COLS[ROWS // 2 - 1] == COLS - 1
     for side in ("p", "n"):
         Half(cell, side).draw(group_of)
     shield(cell)
@@ -267,7 +294,7 @@ def picture(cell, path=PNG):
     ax.set_xlabel("um")
     ax.set_title("cdac_array: P half (left) and N half (right), dummy rings, vss shield on the axis")
     names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 legs", M5: "Metal5 bottom plates",
-             MIM: "MIM", TM1: "TopMetal1", TM2: "TopMetal2 spine, strap", ACTIV: "substrate tie"}
+             MIM: "MIM", TM1: "TopMetal1", TM2: "TopMetal2 strap", ACTIV: "substrate tie"}
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in names]
     ax.legend(handles, names.values(), fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=8, frameon=False)
     fig.tight_layout()
