@@ -1,45 +1,5 @@
 #!/usr/bin/env python3
-"""Draws cdac_array (circuits/cdac_array.sp) in IHP SG13G2 with gdstk.
-
-Writes build/gds/cdac_array.gds (never committed) and makes the picture
-doc/cdac_array_layout.png (committed) from the same shapes.
-
-Floor plan, x across, the comparator's axis at x = 0:
-
-    [P trunks][P dummy ring + 16 x 32 P units][channel: vss shield][N mirrored]
-
-Each half is its own common-centroid array of 512 units: unit (r, c) and its image
-(15 - r, 31 - c) belong to the same group, the groups spread by an ordered dither,
-b0 and the termination unit on the two cells beside the centre. A ring of dummy units at
-the units' pitch surrounds each half. The N half is the mirror image of the P half about
-the axis.
-
-Top plates: a TopMetal1 strip over each row of units, from the first unit's MIM to the
-last one's, the rows joined by one TopMetal1 bridge in each gap between rows, and one
-short TopMetal2 strap at mid-height towards the axis, which ends 3 um short of the
-shield. No strap of one half runs beside the other's.
-
-Magic gives the substrate the part of an edge's fringe that reaches past its 8 um halo,
-whatever lies below, unless the edge faces another shape on its own layer. An edge of
-the top plate that faces nothing costs about 20 aF/um on TopMetal1 and 22 aF/um on
-TopMetal2, so we join the rows with bridges (two 3.5 um edges a gap) rather than a
-TopMetal2 spine (two 92 um edges). Each bridge couples to the plates of the two units it
-crosses, so the bridges are placed on units of the groups in proportion to their sizes.
-
-Bottom plates: every unit has its own Metal5 plate, which leaves a 0.4 um slit to its
-neighbours, and a Metal4 leg under the slit on the axis side and another under the slit
-below. The leg drops by Via3 onto its group's Metal3 track (one fixed slot a group in each
-row), and the tracks run out to one Metal2 trunk a group on the outer side; all ten trunks
-are alike and end in the ports below the array.
-
-Each dummy sits on a plate of its own, joined on Metal4 to the edge unit beside it (a
-corner dummy to the corner unit), and its top plate is shorted to that plate, so LVS drops
-it. Nothing on vss lies within Magic's 8 um coupling reach (sidehalo) of a top plate
-except the shield, and the legs keep the substrate out of sight below the slits.
-
-The shield is a substrate tie (p+ Activ) with Metal1 to TopMetal1 over it, along the
-axis.
-"""
+"""Draws cdac_array into build/gds/cdac_array.gds and makes doc/cdac_array_layout.png from it."""
 import sys
 from pathlib import Path
 
@@ -76,6 +36,9 @@ STRAP_BRIDGE_W = 1.9              # 0.9 um TopVia2 and TV2.c
 
 # bridge columns, gap g between rows g and g + 1: each joins an msb unit to one of b7
 # (seven times), b6 (four), b5 (two), b4 and b3. The gap-7 bridge carries the strap.
+# Magic gives the substrate the fringe of any top-plate edge that faces nothing on its own
+# layer, about 20 aF/um, so the rows are joined by short bridges and not by a long spine.
+# A bridge couples to the plates it crosses, so the bridges sit on the groups by size.
 BRIDGE_COLS = (27, 4, 19, 8, 25, 6, 17, 31, 10, 23, 2, 17, 30, 9, 23)
 BRIDGE_SHARE = {"msb": 15, "b7": 7, "b6": 4, "b5": 2, "b4": 1, "b3": 1}
 

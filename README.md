@@ -106,6 +106,26 @@ prints each bench's run count and time, and at the end the CPU time of the whole
 The DAC moves at each rising edge and settles while the clock is high, and the comparator
 evaluates while it is low. The first conversion after reset raises no `valid`.
 
+## Capacitor array layout
+
+Each half of `cdac_array` is its own common-centroid array of 16 x 32 units (2.6 x 2.6 um
+cap_cmim at a 5 x 6 um pitch): a unit and its point image belong to the same group, the groups
+are spread by an ordered dither, and b0 and the termination unit sit on the two cells beside the
+centre. The N half is the mirror image of the P half about the comparator's axis, where a
+grounded substrate-tie shield runs between them. A ring of dummy units at the same pitch
+surrounds each half. Each dummy sits on its own Metal5 plate, joined to the edge unit beside it
+with its top plate shorted to that plate, so that nothing on vss comes within the extractor's
+8 um reach of a top plate.
+
+Every unit has its own Metal5 bottom plate, with Metal4 under the slits between plates, and
+drops onto its group's Metal3 track. The tracks run out to ten alike Metal2 trunks on the outer
+side, which end in the ports below the array. The top plates are TopMetal1 strips over each
+row, joined by short TopMetal1 bridges between rows, and one TopMetal2 strap at mid-height
+runs to the axis. The two straps meet end to end, so no strap of one half runs beside the
+other's. The half measures about 186 x 111 um and the array 373 x 111 um.
+
+![cdac_array layout](doc/cdac_array_layout.png)
+
 ## Repository
 
 | Folder | Contents |
