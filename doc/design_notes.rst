@@ -272,9 +272,25 @@ Top plates too close to vss
    it the edge: 14.3 fF to the dummy ring and 17.0 fF to the substrate. Each dummy now has
    its own Metal5 plate joined on Metal4 to the edge unit beside it, with its top plate
    shorted to that plate (so LVS drops it), Metal4 legs close every slit between plates, and
-   the TopMetal1 strips end over the first and last units' MIMs. The load is now 11.55 fF a
-   side at every corner, and the edge units of the MSB and b7 groups gain about 0.065 fF
-   each, a weight shift of 0.077 LSB at most.
+   the TopMetal1 strips end over the first and last units' MIMs. That took the load to
+   11.55 fF a side at every corner, and the edge units of the MSB and b7 groups gained about
+   0.065 fF each, a weight shift of 0.077 LSB at most.
+
+Fringe of free edges goes to the substrate
+   Of the 11.55 fF left after the dummy change, about 4.0 fF was the TopMetal2 spine that
+   joined the rows (two free edges of 92 um), 0.56 fF the strap, 2 x 2.48 fF the outer long
+   edges of the first and last rows and about 2 fF the strip ends. Magic gives the substrate
+   the part of an edge's fringe that reaches past its 8 um halo whatever lies below, unless
+   the edge faces a shape on its own layer, about 20 aF/um on TopMetal1 and 22 aF/um on
+   TopMetal2. A test wire over a Metal5 sheet 20 um wider on every side still had 4.06 fF
+   per 100 um to the substrate, so shielding underneath does not help. The spine is now 15
+   short TopMetal1 bridges, one in each gap between rows, each joining an MSB unit to a unit
+   of b7 (seven times), b6 (four), b5 (two), b4 or b3. The load is 9.79 fF a side at every
+   corner, the largest weight error of a group 0.056 LSB (b7, 0.078 before), and the worst
+   DNL of 100 seeds at tt 0.244 LSB (0.290 before). The first bridges failed TV2.c, because
+   a 1.64 um bridge cannot enclose the strap's 0.9 um TopVia2 by 0.5 um, and a pad around
+   the via then failed TM1.b at its notches, so the bridge under the strap is drawn 1.9 um
+   wide.
 
 Narrower strips raised the load
    Taking the TopMetal1 strips from 2.52 to 1.64 um raised the load from 16.1 to 21.0 fF, and
