@@ -79,7 +79,11 @@ Skewed bit drivers
    With these drivers and the shorter reset (1.75 clocks before the first conversion, the
    code read 27.6 clocks after reset), a dc_codes run at tt made 5,092 time points against
    5,752, and took 100 CPU-seconds alone and 107 with the machine loaded. ``.ci/run`` now
-   prints the CPU time of the whole run beside each bench's time.
+   prints the CPU time of the whole run beside each bench's time. The CI run of commit
+   7902860 on a clean clone took 102 CPU-minutes in all (6,145 CPU-s, 158 CPU-minutes before)
+   and 908 s of wall time on 8 cores, with the array drawn and extracted, the 300 linearity
+   samples and the 90 offset samples in. Its 24 dc_codes runs took 2,645 s together and
+   122 s at the longest, eight at a time.
 
 Run time against accuracy (listed case)
    Three more cuts were tried on copies of that deck, each alone, on 2026-12-24: a reset of

@@ -127,8 +127,9 @@ user would. No requirement was eased.
      - serious
      - Skewed bit drivers of 18 devices (44 before), a reset of 1.75 clocks with the
        references charged, a start-up reset of 1 us, the late-clock row at two corners.
-     - ``.ci/run`` prints the CPU time of the whole run and each bench's time. A dc_codes
-       run at tt took 100 CPU-s alone (design notes).
+     - ``.ci/run`` prints the CPU time of the whole run and each bench's time: 102
+       CPU-minutes for the CI run of commit 7902860. A dc_codes run at tt took 100 CPU-s
+       alone (design notes).
    * - 13
      - ff_hot, code 7: the top plate sits near 0 V through D9, and Ms2 at Vgs 0 lifts it
        0.65 mV in a fast clock and 2.84 mV in a slow one. The droop bench held the plate at

@@ -26,40 +26,54 @@ between them), and every bench that holds it simulates its extraction.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 42470ab (`bash .ci/run`,
-which runs `signoff run signoff/adc.toml`; SIGNOFF OPEN, 33.2 minutes of wall time on 8
-cores, over the 30-minute aim: see `run_time_budget` in `signoff/pending`). Every figure is
-from the schematic: analog blocks as transistors with estimated junction areas and wire
-loads, the controller in d_cosim. Nothing is extracted yet, and the model does not exist
-yet.
+Figures from the CI run of 2026-12-25 on a clean clone of commit 7902860 (`bash .ci/run` with an
+empty HOME, which runs `signoff run` on both configurations). The whole-circuit and block
+benches hold every analog block as transistors with estimated junction areas and wire loads,
+the capacitor array as its Magic extraction (capacitance only), and the controller in d_cosim.
+The `cdac_array` configuration signs off (DRC, LVS, extraction and its coupling row), and
+`signoff/adc.toml` ends in SIGNOFF OPEN with every failing row in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -4 to +4 | -3 to +3 | -4 to +4 | met |
-| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -4 to +4 | | | met |
-| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.50 | 3.72 | 0.83 | met |
-| Second-step DAC settling to 0.5 LSB (schematic array) | ≤ 15 ns | 4.75 | 4.75 | 3.74 | met on the schematic, extracted array pending |
-| Power, fast mode, analog part only | ≤ 300 µW | 50.9 | | | pending: controller not counted |
-| Power, slow mode, analog part only (stretch) | ≤ 90 µW | 35.4 | | | printed, gates nothing: controller not counted |
-| Model agreement, SNDR, DNL, missing codes | | | | | pending: model not built |
+| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | met, extracted array |
+| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | met, extracted array |
+| DNL, worst of 100 seeds, from the bit-true model on the extracted array | ≤ 0.8 LSB | 0.244 | 0.234 | 0.255 | met |
+| Missing codes, 100 seeds | 0 | 0 | 0 | 0 | met |
+| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.02 | 1.63 | 0.69 | met, schematic |
+| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 9.62 | 11.29 | 8.07 | met, extracted array |
+| Power, fast mode, analog part only | ≤ 300 µW | 64.6 | | | pending: controller not counted |
+| Power, slow mode, analog part only (stretch) | ≤ 90 µW | 38.7 | | | printed, gates nothing: controller not counted |
+| Model agreement, SNDR | | | | | pending: model's error terms not built |
 | Controller bench, reset test, flow and slack | | | | | pending: not built |
 
 Rows of the project's own, from the design review and the budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code change with the controller clock 0.5 ns late | 0 LSB | 0 | 0 | 0 |
-| First valid conversion after start-up from empty capacitors | ±5 LSB | | +2 | +2 |
-| Hold droop, fast and slow hold, input at 0 V | ≤ 0.98 mV | | | 0.0010, 0.0041 |
-| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 106 | 155 | 100 |
-| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.985 | 0.995 |
-| Comparator decision at 0.45 V common mode, slow mode | ≤ 8 ns | 3.40 | 14.9 (unmet) | 1.43 |
-| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.286, 0.154 | 0.219, 0.105 | 0.345, 0.203 |
-| Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.43 | 5.60 | 3.46 |
+| Whole top-plate load per side in hold (switch, comparator, extracted array) | ≤ 27 fF | 24.91 | 25.07 | 25.23 |
+| Array alone, Cp + 2 Cx from the extraction (cdac_array configuration) | ≤ 12 fF | 9.79 | 9.79 | 9.79 |
+| Switch alone at the top plate in hold | ≤ 8 fF | 6.64 | 6.74 | 6.63 |
+| Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 12 mV | 9.37, 8.08 | 9.13, 8.26 | 9.88, 7.74 |
+| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | 2.83, 1.92 | 2.52, 2.05 | 3.22, 1.71 |
+| Code change with the controller clock 0.5 ns late | 0 LSB | | 0 | 0 |
+| First valid conversion after start-up from empty capacitors, 1 us reset | ±5 LSB | | +1 | +2 |
+| DC error, slow mode, codes 7 and 1016 | ±5 LSB | | | -4, +4 |
+| Hold droop over one clock, worst of the plate at 0, 0.5 and 1.0 V, fast and slow | ≤ 0.98 mV | | | 0.043, 0.187 |
+| Switch stress with SWSOA, largest pair apart from the boosted node, and Moffc while on | ≤ 1.6 V | | | 1.565, 1.524 |
+| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 124 | 178 | 119 |
+| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.969 | 1.002 |
+| Slow-mode capacitance on a first-stage output | 62 to 88 fF | | 79.9 | 66.1 |
+| Comparator decision at 0.45 V common mode, slow mode | ≤ 8 ns | 1.58 | 3.09 | 0.97 |
+| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.250, 0.155 | 0.212, 0.120 | 0.315, 0.203 |
+| Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.58 | 5.59 | 3.81 |
 | VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
 | Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
 
-Open items are listed in `signoff/pending`, which CI prints.
+The comparator offset of a part adds to the gain error above, untrimmed: the design notes give
+the budget. The run took 102 CPU-minutes (`.ci/run` counts the CPU time of every process it
+starts) and 15 minutes of wall time on 8 cores. Open items, and the cases listed with their
+figures (the switch's boosted node, its pedestal at ff_hot and its stress at one crossing of
+the ranges), are in `signoff/pending`, which CI prints.
 
 ## Getting started
 
