@@ -115,6 +115,10 @@ Xmsb msb b_msb vref vdd vss dac_msb_driver
 * VCM gate, switch table ss_cold at 0.60 V: nmos L 0.5u 40 kohm.um, pmos L 0.18u 48 kohm.um,
 * so 15.1 kohm per um of Wn with Wp = 2 Wn. VREF switch: pmos L 0.13u 2.88 kohm.um at 1.0 V.
 * Ground switch: nmos L 0.13u 850 ohm.um at 0 V.
+* won and lon set the weak pair that turns the VCM NMOS on, about 0.3 to 0.7 ns of RC on its
+* gate in every bit so that it comes on well after the other gates are off. Switch table tt,
+* pmos at 1.0 V: 2.64, 3.69, 8.96 and 17 kohm.um at L 0.13u, 0.18u, 0.5u and 1.0u, so b7's pair
+* of 1 um is 5.3 kohm on 62 fF, and b3's pair of 0.3 um at L 1u is 113 kohm on 6 fF.
 
 * b7, 128 units, 1.11 pF: VCM 944 ohm (tau 1.05 ns), VREF 480 ohm, ground 567 ohm
 Xbit7 up8 dn8 b7 vref vcm vdd vss dac_bit_driver
