@@ -4,7 +4,6 @@
 
 .param lsb = {2 * vref / 1024}
 .param vdiff = {(dc_code - 511.5) * lsb}
-.param t_second = {t_reset + 14.25 * tclk}
 .param t_stop = {t_reset + 27.7 * tclk}
 
 * supplies and reference
@@ -47,8 +46,6 @@ Xldv ldv valid vdd 0 sg13g2_buf_1
 .csparam t_stop = {t_stop}
 .csparam t_step = {min(tclk / 35, 2n)}
 .csparam t_read = {t_reset + 27.6 * tclk}
-.csparam t_second = {t_second}
-.csparam t_second_end = {t_second + 14 * tclk}
 * one whole period of the sequence, from the first conversion's output clock to the second's
 .csparam t_cycle = {t_reset + 13.25 * tclk}
 .csparam t_cycle_end = {t_reset + 27.25 * tclk}

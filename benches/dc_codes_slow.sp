@@ -4,8 +4,6 @@
 .param clk_delay = 100p
 .param t_reset = {1.75 * tclk}
 
-* a slow conversion period is ten of VCM's time constants, so it starts from VREF/2
-.param vcm_start = {vref / 2}
 .include benches/charged.inc
 .include circuits/adc_core.sp
 .include benches/conversion.inc

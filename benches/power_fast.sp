@@ -5,10 +5,6 @@
 .param t_reset = {1.75 * tclk}
 .param dc_code = 512
 
-* Every fast conversion returns about 2.7 pC to VCM, which recovers with a time constant of
-* 0.2 us against a 0.5 us period, so VCM stands 41 mV above VREF/2 at the start of each
-* conversion (vcm_ripple at tt)
-.param vcm_start = {vref / 2 + 41m}
 .include benches/charged.inc
 .include circuits/adc_core.sp
 .include benches/conversion.inc

@@ -5,8 +5,6 @@
 .param t_reset = {1.75 * tclk}
 .param dc_code = 512
 
-* a slow conversion period is ten of VCM's time constants, so it starts from VREF/2
-.param vcm_start = {vref / 2}
 .include benches/charged.inc
 .include circuits/adc_core.sp
 .include benches/conversion.inc

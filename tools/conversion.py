@@ -22,6 +22,7 @@ def main():
                "--at", "dc_code=" + ",".join(str(code) for code in CODES)]
     # the rows of the model are not measured yet, so signoff's own exit status says nothing here
     run = subprocess.run(command, capture_output=True, text=True)
+    OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "signoff.log").write_text(run.stdout + run.stderr)
 
     print(f"{'input (V)':>10} {'expected':>9} {'code':>6} {'error (LSB)':>12}")
