@@ -83,7 +83,8 @@ Skewed bit drivers
    7902860 on a clean clone took 102 CPU-minutes in all (6,145 CPU-s, 158 CPU-minutes before)
    and 908 s of wall time on 8 cores, with the array drawn and extracted, the 300 linearity
    samples and the 90 offset samples in. Its 24 dc_codes runs took 2,645 s together and
-   122 s at the longest, eight at a time.
+   122 s at the longest, eight at a time. The CI run of commit 7a1c0b7, with the same
+   figures and the machine otherwise idle, took 89 CPU-minutes and 800 s.
 
 Run time against accuracy (listed case)
    Three more cuts were tried on copies of that deck, each alone, on 2026-12-24: a reset of

@@ -26,7 +26,7 @@ between them), and every bench that holds it simulates its extraction.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 7902860 (`bash .ci/run` with an
+Figures from the CI run of 2026-12-25 on a clean clone of commit 7a1c0b7 (`bash .ci/run` with an
 empty HOME, which runs `signoff run` on both configurations). The whole-circuit and block
 benches hold every analog block as transistors with estimated junction areas and wire loads,
 the capacitor array as its Magic extraction (capacitance only), and the controller in d_cosim.
@@ -70,8 +70,9 @@ Rows of the project's own, from the design review and the budgets:
 | Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
 
 The comparator offset of a part adds to the gain error above, untrimmed: the design notes give
-the budget. The run took 102 CPU-minutes (`.ci/run` counts the CPU time of every process it
-starts) and 15 minutes of wall time on 8 cores. Open items, and the cases listed with their
+the budget. The run took 89 CPU-minutes (`.ci/run` counts the CPU time of every process it
+starts) and 13 minutes of wall time on 8 cores, and an earlier run of the same benches, on a
+machine busy with other work, 102 CPU-minutes. Open items, and the cases listed with their
 figures (the switch's boosted node, its pedestal at ff_hot and its stress at one crossing of
 the ranges), are in `signoff/pending`, which CI prints.
 
