@@ -132,11 +132,13 @@ def top_plates(array, charges, plates):
 
 @dataclass(frozen=True)
 class Step:
+    """One decision, with the top plates it saw and the bottom-plate levels it was taken on."""
     clock: int
     bit: int
     topp: float
     topn: float
     decision: bool
+    plates: dict = field(default_factory=dict, compare=False)
 
 
 @dataclass(frozen=True)
@@ -159,7 +161,8 @@ def sequence(array, vinp, vinn, decide):
     def decision(clock, bit):
         topp, topn = top_plates(array, charges, plates)
         result = bool(decide(bit, topp, topn))
-        steps.append(Step(clock, bit, topp, topn, result))
+        held = {side: dict(plates[side]) for side in SIDES}
+        steps.append(Step(clock, bit, topp, topn, result, held))
         return result
 
     def higher_first(p_higher):
