@@ -65,7 +65,7 @@ set num_threads=1
 set xtrtol=7
 
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
-save i(vdd) i(vrefsrc)
+save i(vdd) i(vrefsrc) v(vref) v(xadc.vcm)
 tran $&t_step $&t_stop uic
 
 * the first conversion after reset raises no valid, so the first valid edge is the second's
@@ -81,6 +81,12 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
 end
 let code = floor(code + 0.5)
 let error_lsb = floor(code - code_target + 0.5)
+
+* reference and common mode at the pins over the judged conversion, for the model
+meas tran vref_pin_v avg v(vref) from=$&t_cycle to=$&t_cycle_end
+meas tran vcm_v avg v(xadc.vcm) from=$&t_cycle to=$&t_cycle_end
+echo "vref_pin_v = $&vref_pin_v"
+echo "vcm_v = $&vcm_v"
 echo "vin_diff_v = $&vin_diff"
 echo "code_expected = $&code_target"
 echo "code = $&code"

@@ -50,6 +50,12 @@ let droop_slow_mv = abs(top_slow - top_start) * 1e3
 echo "droop_fast_mv = $&droop_fast_mv"
 echo "droop_slow_mv = $&droop_slow_mv"
 
+* signed drift, for the model
+let drift_fast_mv = (top_fast - top_start) * 1e3
+let drift_slow_mv = (top_slow - top_start) * 1e3
+echo "drift_fast_mv = $&drift_fast_mv"
+echo "drift_slow_mv = $&drift_slow_mv"
+
 * sampling pedestal, for the record
 meas tran vin_track find v(vin) at=126n
 let pedestal_mv = (top_start - vin_track) * 1e3

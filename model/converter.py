@@ -9,7 +9,8 @@ class Array:
     """Capacitances in farads. p and n map each bottom-plate group (msb, b7 .. b0, term) to its
     capacitance to the top plate of that half, and parasitic_p, parasitic_n and coupling are the
     top plates to ground and to each other. cross_p maps groups of the N half to their
-    capacitance to topp, and cross_n the P groups to topn."""
+    capacitance to topp, and cross_n the P groups to topn. VCM is VREF/2 unless vcm_level is
+    given."""
     p: dict
     n: dict
     parasitic_p: float = 0.0
@@ -18,6 +19,7 @@ class Array:
     vref: float = 1.0
     cross_p: dict = field(default_factory=dict)
     cross_n: dict = field(default_factory=dict)
+    vcm_level: float = None
 
     def __post_init__(self):
         expected = set(group_names(self.bits))
@@ -34,7 +36,7 @@ class Array:
 
     @property
     def vcm(self):
-        return self.vref / 2
+        return self.vref / 2 if self.vcm_level is None else self.vcm_level
 
     def groups(self, side):
         return self.p if side == "p" else self.n

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Model code, with noise off, for the input of one dc_codes run, minus the transistors' code."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import adc, blocks  # noqa: E402
+
+COMMON_MODE = 0.5
+
+
+def fail(message):
+    print(f"model_agreement: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def transistor_run(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        fail(f"no run.log in {folder}")
+    values = blocks.printed_values(log.read_text())
+    wanted = ["code", "vin_diff_v", "vref_pin_v", "vcm_v"]
+    absent = [name for name in wanted if name not in values]
+    if absent:
+        fail(f"the transient printed no {', '.join(absent)}")
+    return values
+
+
+def terms_of(array, load, run):
+    """The rest of the top-plate load beyond the array's own, with VREF and VCM at the pins.
+
+    The load bench gives Cp + 2 Cx a side for the assembled top plate, and Cx alone; the
+    array's own share of both, and its coupling to the other half's plates, come off them.
+    """
+    coupling = load["cx_ff"] * 1e-15
+    rest = {}
+    for side in ("p", "n"):
+        whole = load[f"load_{side}_ff"] * 1e-15
+        rest[side] = (whole - 2 * coupling - array.parasitic(side)
+                      - sum(array.cross(side).values()))
+    return adc.Terms(vref=run["vref_pin_v"], vcm=run["vcm_v"], load_p=rest["p"],
+                     load_n=rest["n"], coupling=coupling - array.coupling, ktc=False)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    run = transistor_run(folder)
+    try:
+        parts = blocks.Blocks.of_run(folder, subfolder="model")
+        array = blocks.measure_array(parts)
+        load = parts.run("top_plate_load", ["load_p_ff", "load_n_ff", "cx_ff"])
+    except blocks.BlockError as error:
+        fail(str(error))
+
+    terms = terms_of(array, load, run)
+    code = adc.convert(array, terms.quiet(), run["vin_diff_v"], COMMON_MODE)
+    print(f"model_code = {code}")
+    print(f"model_delta_lsb = {code - round(run['code'])}")
+
+
+if __name__ == "__main__":
+    main()
