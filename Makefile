@@ -28,7 +28,7 @@ circuits/cdac_array.sp: circuits/gen_cdac_array.py
 # the drawn array and its picture
 layout: build/gds/cdac_array.gds
 
-build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py
+build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py circuits/gen_cdac_array.py
 	$(PYTHON) layout/cdac_array.py
 
 # the project's own measure of LU.b and the wide-metal spacing rules on the drawn array

@@ -27,7 +27,6 @@ Rslow slow_src slow 100
 
 * the IP
 Xadc vinp vinn vref clk rst_n slow dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd 0 adc_core
-+ clk_delay={clk_delay}
 
 * output loads
 Xld9 ld9 dout9 vdd 0 sg13g2_buf_1

@@ -9,6 +9,7 @@
 
 .include benches/charged.inc
 .include circuits/adc_core.sp
+.include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
 
 .control

@@ -6,5 +6,6 @@
 
 .include benches/charged.inc
 .include circuits/adc_core.sp
+.include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
 .end

@@ -23,15 +23,6 @@ def fail(message):
     sys.exit(1)
 
 
-def rest_of_load(array, switch, comparator):
-    """Switch and comparator load a side, beyond the array's own: to ground, and between the
-    top plates. The comparator's figure is Cp + 2 Cx a side with its Cx given apart."""
-    coupling = comparator["cx_ff"] * 1e-15
-    rest = {side: (switch["c_out_ff"] + comparator[f"load_{side}_ff"]) * 1e-15 - 2 * coupling
-            for side in ("p", "n")}
-    return rest, coupling
-
-
 def closure(array, rest, coupling, whole):
     """Largest gap, over both sides, between the load the model sums from its parts and the
     load of the assembled top plate, in fF."""
@@ -96,7 +87,7 @@ def main():
     except blocks.BlockError as error:
         fail(str(error))
 
-    rest, coupling = rest_of_load(array, switch, comparator)
+    rest, coupling = adc.block_load(switch, comparator)
     print(f"load_closure_ff = {closure(array, rest, coupling, whole):.3f}")
 
     # VREF at the pin: the divider's own drop and the DAC's average charge through 50 ohm

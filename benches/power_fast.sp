@@ -7,6 +7,7 @@
 
 .include benches/charged.inc
 .include circuits/adc_core.sp
+.include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
 
 * the controller runs in d_cosim and draws nothing, so this is the analog part alone

@@ -6,5 +6,6 @@
 .param dc_code = 768
 
 .include circuits/adc_core.sp
+.include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
 .end

@@ -7,6 +7,7 @@
 
 .include benches/charged.inc
 .include circuits/adc_core.sp
+.include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
 
 * The conversion testbench stops after the second conversion. This run goes on to the sixth and

@@ -12,6 +12,7 @@ save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sa
 .endc
 
 .include circuits/adc_core.sp
+.include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
 
 .control

@@ -1,7 +1,6 @@
-* adc_core: analog blocks, kit cells at the logic boundary and the co-simulated controller
+* adc_core: analog blocks, kit cells at the logic boundary and the controller
 
 .subckt adc_core vinp vinn vref clk rst_n slow dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd vss
-+ params: clk_delay=100p
 
 * input switches, track while sample is high
 Xswp vinp topp sample vcm vdd vss bootstrap_switch
@@ -37,16 +36,18 @@ Xbufcn cmp_n_b cmp_n_a vdd vss sg13g2_buf_1
 * inputs of the logic
 Xbufrst rst_n_b rst_n vdd vss sg13g2_buf_1
 Xbufslow slow_b slow vdd vss sg13g2_buf_1
-Aclk [clk_buf] [clk_d] bridge_clk
-Ain [rst_n_b slow_b cmp_p_b cmp_n_b] [rst_n_d slow_d cmp_p_d cmp_n_d] bridge_in
 
-* controller
-Alogic [clk_d rst_n_d slow_d cmp_p_d cmp_n_d] [sample_d clkc_en_d slow_cmp_d p_msb_d p_up8_d p_up7_d p_up6_d p_up5_d p_up4_d p_up3_d p_up2_d p_up1_d p_up0_d p_dn8_d p_dn7_d p_dn6_d p_dn5_d p_dn4_d p_dn3_d p_dn2_d p_dn1_d p_dn0_d n_msb_d n_up8_d n_up7_d n_up6_d n_up5_d n_up4_d n_up3_d n_up2_d n_up1_d n_up0_d n_dn8_d n_dn7_d n_dn6_d n_dn5_d n_dn4_d n_dn3_d n_dn2_d n_dn1_d n_dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] sar_logic
+* controller, in d_cosim or as its routed gates, whichever the bench includes
+Xlogic clk_buf rst_n_b slow_b cmp_p_b cmp_n_b sample_x clkc_en_x slow_cmp_x p_msb_x p_up8_x p_up7_x p_up6_x p_up5_x
++ p_up4_x p_up3_x p_up2_x p_up1_x p_up0_x p_dn8_x p_dn7_x p_dn6_x p_dn5_x p_dn4_x p_dn3_x p_dn2_x
++ p_dn1_x p_dn0_x n_msb_x n_up8_x n_up7_x n_up6_x n_up5_x n_up4_x n_up3_x n_up2_x n_up1_x n_up0_x
++ n_dn8_x n_dn7_x n_dn6_x n_dn5_x n_dn4_x n_dn3_x n_dn2_x n_dn1_x n_dn0_x dout9_x dout8_x dout7_x
++ dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x valid_x
++ vdd vss sar_ctrl
 
 * outputs of the logic, each through a kit buffer
 * buf_1 drives one driver input (under 5 fF, 30 ps in the delay table); sample drives both
 * switches and 20 fF of wire, so it takes a buf_4
-Aout [sample_d clkc_en_d slow_cmp_d p_msb_d p_up8_d p_up7_d p_up6_d p_up5_d p_up4_d p_up3_d p_up2_d p_up1_d p_up0_d p_dn8_d p_dn7_d p_dn6_d p_dn5_d p_dn4_d p_dn3_d p_dn2_d p_dn1_d p_dn0_d n_msb_d n_up8_d n_up7_d n_up6_d n_up5_d n_up4_d n_up3_d n_up2_d n_up1_d n_up0_d n_dn8_d n_dn7_d n_dn6_d n_dn5_d n_dn4_d n_dn3_d n_dn2_d n_dn1_d n_dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] [sample_x clkc_en_x slow_cmp_x p_msb_x p_up8_x p_up7_x p_up6_x p_up5_x p_up4_x p_up3_x p_up2_x p_up1_x p_up0_x p_dn8_x p_dn7_x p_dn6_x p_dn5_x p_dn4_x p_dn3_x p_dn2_x p_dn1_x p_dn0_x n_msb_x n_up8_x n_up7_x n_up6_x n_up5_x n_up4_x n_up3_x n_up2_x n_up1_x n_up0_x n_dn8_x n_dn7_x n_dn6_x n_dn5_x n_dn4_x n_dn3_x n_dn2_x n_dn1_x n_dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x valid_x] bridge_out
 Xbufsample sample sample_x vdd vss sg13g2_buf_4
 Xbufclkc_en clkc_en_a clkc_en_x vdd vss sg13g2_buf_1
 Xbufslow_cmp slow_cmp_a slow_cmp_x vdd vss sg13g2_buf_1
@@ -100,11 +101,6 @@ Xbufdout1 dout1 dout1_x vdd vss sg13g2_buf_1
 Xbufdout0 dout0 dout0_x vdd vss sg13g2_buf_1
 Xbufvalid valid valid_x vdd vss sg13g2_buf_1
 
-* bridges: explicit 100 ps edges, thresholds at VDD/2
-.model bridge_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={clk_delay} fall_delay={clk_delay}
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=100p
 
 * estimated wire loads of the top level
 XCwclkc clkc vss cparasitic c=15f

@@ -42,8 +42,12 @@ STRAP_BRIDGE_W = 1.9              # 0.9 um TopVia2 and TV2.c
 BRIDGE_COLS = (27, 4, 19, 8, 25, 6, 17, 31, 10, 23, 2, 17, 30, 9, 23)
 BRIDGE_SHARE = {"msb": 15, "b7": 7, "b6": 4, "b5": 2, "b4": 1, "b3": 1}
 
-GROUPS = ["msb"] + [f"b{bit}" for bit in range(7, -1, -1)] + ["term"]
-COUNT = {"msb": 256, **{f"b{bit}": 1 << bit for bit in range(8)}, "term": 1}
+# groups and their unit counts, as the schematic has them
+sys.path.insert(0, str(ROOT / "circuits"))
+from gen_cdac_array import GROUPS as UNIT_GROUPS  # noqa: E402
+
+GROUPS = [name for name, _ in UNIT_GROUPS]
+COUNT = dict(UNIT_GROUPS)
 
 BAYER8 = [[0, 32, 8, 40, 2, 34, 10, 42], [48, 16, 56, 24, 50, 18, 58, 26],
           [12, 44, 4, 36, 14, 46, 6, 38], [60, 28, 52, 20, 62, 30, 54, 22],

@@ -39,6 +39,16 @@ class Terms:
         return replace(self, noise=0.0, ktc=False)
 
 
+def block_load(switch, comparator):
+    """Top-plate load a side beyond the array's own: the switch's output in hold and the
+    comparator's input in reset, in farads to ground, and the coupling between the top plates.
+    switch is its output capacitance, comparator its Cp + 2 Cx a side and its Cx (fF)."""
+    coupling = comparator["cx_ff"] * 1e-15
+    to_ground = {side: (switch["c_out_ff"] + comparator[f"load_{side}_ff"]) * 1e-15 - 2 * coupling
+                 for side in ("p", "n")}
+    return to_ground, coupling
+
+
 def loaded(array, terms):
     """The array as the converter sees it: its own capacitances, the rest of the top-plate load,
     VREF at the pin and VCM as measured."""
