@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array layout layout-rules conversion waves linearity vcm-ripple check clean
+.PHONY: all cosim tables array layout layout-rules conversion waves linearity vcm-ripple sine-ff-hot figures check clean
 
 all: cosim array tables layout
 
@@ -51,6 +51,15 @@ linearity: layout
 # VCM at the start of six back-to-back conversions at tt against its steady ripple
 vcm-ripple: cosim layout
 	signoff sim signoff/adc.toml vcm_ripple --corner tt
+
+# a 64-point sine at ff_hot on transistors, eight runs of eight conversions, and its spectrum
+sine-ff-hot: cosim layout
+	signoff sim signoff/adc.toml sine --corner ff_hot --at segment=0,1,2,3,4,5,6,7
+	$(PYTHON) tools/sine_spectrum.py build/signoff/adc.sim.sine/spec/sine build/plots/sine_ff_hot.png
+
+# the datasheet's curves from the last whole sign-off run, into doc/figures
+figures:
+	$(PYTHON) tools/datasheet_figures.py build/signoff/adc doc/figures
 
 # waveforms of a conversion pair at tt for review, as build/plots/waves_tt.png
 waves: cosim layout

@@ -6,40 +6,13 @@
 .param vdiff = {(dc_code - 511.5) * lsb}
 .param t_stop = {t_reset + 27.7 * tclk}
 
-* supplies and reference
-Vdd vdd 0 {vdd}
-Vrefsrc vref_src 0 {vref}
-Rref vref_src vref 50
-
 * inputs at the centre of the code, through 1 kohm
 Vinp inp_src 0 {0.5 + vdiff / 2}
 Vinn inn_src 0 {0.5 - vdiff / 2}
 Rinp inp_src vinp 1k
 Rinn inn_src vinn 1k
 
-* clock, reset and mode through 100 ohm with 200 ps edges
-Vclk clk_src 0 pulse(0 {vdd} {tclk} 200p 200p {tclk / 2 - 200p} {tclk})
-Rclk clk_src clk 100
-Vrst rst_src 0 pulse(0 {vdd} {t_reset} 200p 200p 1 2)
-Rrst rst_src rst_n 100
-Vslow slow_src 0 pulse(0 {slow_level} 0 200p 200p 1 2)
-Rslow slow_src slow 100
-
-* the IP
-Xadc vinp vinn vref clk rst_n slow dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd 0 adc_core
-
-* output loads
-Xld9 ld9 dout9 vdd 0 sg13g2_buf_1
-Xld8 ld8 dout8 vdd 0 sg13g2_buf_1
-Xld7 ld7 dout7 vdd 0 sg13g2_buf_1
-Xld6 ld6 dout6 vdd 0 sg13g2_buf_1
-Xld5 ld5 dout5 vdd 0 sg13g2_buf_1
-Xld4 ld4 dout4 vdd 0 sg13g2_buf_1
-Xld3 ld3 dout3 vdd 0 sg13g2_buf_1
-Xld2 ld2 dout2 vdd 0 sg13g2_buf_1
-Xld1 ld1 dout1 vdd 0 sg13g2_buf_1
-Xld0 ld0 dout0 vdd 0 sg13g2_buf_1
-Xldv ldv valid vdd 0 sg13g2_buf_1
+.include benches/drive.inc
 
 * read the second conversion's code while dout holds it
 .csparam t_stop = {t_stop}
