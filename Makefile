@@ -76,7 +76,7 @@ check: all
 		signoff run $$config || status=1; \
 		$(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || status=1; \
 	done; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q tests benches/logic || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -1,8 +1,10 @@
 // SAR controller for the spread-second-capacitor DAC.
 // A 14-state counter runs one conversion: three clocks of track, the first decision with no
 // DAC move, the spread-second-capacitor step, eight merged-capacitor steps and the output
-// clock. Each decision is taken from the comparator's set-reset latch at the rising edge after
-// the comparator evaluated, and the DAC is moved at that same edge.
+// clock. At the rising edge after each evaluation the comparator's latched decision is taken
+// into that step's own bit flop, the only register that samples it, and the DAC lines are
+// decoded from the bit flops and flags set at the same edge, so a late decision can never be
+// stored one way and move the DAC the other.
 
 module sar_ctrl (
     input  logic       clk,
@@ -28,6 +30,8 @@ module sar_ctrl (
     logic [3:0] step;
     logic [3:0] index;
     logic [9:1] bits;
+    logic [8:1] moved;
+    logic       track_plates;
     logic       first;
 
     // bit decided in the clock that just ended, and the driver moved for it
@@ -37,22 +41,17 @@ module sar_ctrl (
     logic decision;
     assign decision = cmp_p & ~cmp_n;
 
+    // sequencer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step     <= LAST;
-            bits     <= '0;
-            first    <= 1'b1;
-            sample   <= 1'b0;
-            clkc_en  <= 1'b0;
-            slow_cmp <= 1'b0;
-            p_msb    <= 1'b0;
-            n_msb    <= 1'b0;
-            p_up     <= '1;
-            n_up     <= '1;
-            p_dn     <= '0;
-            n_dn     <= '0;
-            dout     <= '0;
-            valid    <= 1'b0;
+            step         <= LAST;
+            track_plates <= 1'b1;
+            first        <= 1'b1;
+            sample       <= 1'b0;
+            clkc_en      <= 1'b0;
+            slow_cmp     <= 1'b0;
+            dout         <= '0;
+            valid        <= 1'b0;
         end else begin
             step  <= (step == LAST) ? 4'd0 : step + 4'd1;
             valid <= 1'b0;
@@ -60,15 +59,9 @@ module sar_ctrl (
             case (step)
                 // entering clock 0: track starts, plates reset, mode taken
                 LAST: begin
-                    sample   <= 1'b1;
-                    clkc_en  <= 1'b0;
-                    slow_cmp <= slow;
-                    p_msb    <= 1'b0;
-                    n_msb    <= 1'b0;
-                    p_up     <= '1;
-                    n_up     <= '1;
-                    p_dn     <= '0;
-                    n_dn     <= '0;
+                    sample       <= 1'b1;
+                    track_plates <= 1'b1;
+                    slow_cmp     <= slow;
                 end
 
                 // entering clock 3: hold, first decision on the sampled input
@@ -78,15 +71,9 @@ module sar_ctrl (
                 end
 
                 // entering clock 4: spread-second-capacitor step after D9
-                4'd3: begin
-                    bits[9] <= decision;
-                    p_up    <= '0;
-                    n_up    <= '0;
-                    p_msb   <= ~decision;
-                    n_msb   <= decision;
-                end
+                4'd3: track_plates <= 1'b0;
 
-                // entering clock 13: last decision, output registered
+                // entering clock 13: D0 moves nothing, so dout[0] is its bit flop
                 4'd12: begin
                     clkc_en <= 1'b0;
                     dout    <= {bits[9:1], decision};
@@ -94,21 +81,37 @@ module sar_ctrl (
                     first   <= 1'b0;
                 end
 
-                default: begin
-                    // entering clocks 5 to 12: merged-capacitor step
-                    if (step >= 4'd4 && step <= 4'd11) begin
-                        bits[index] <= decision;
-                        if (decision) begin
-                            p_dn[index] <= 1'b1;
-                            n_up[index] <= 1'b1;
-                        end else begin
-                            p_up[index] <= 1'b1;
-                            n_dn[index] <= 1'b1;
-                        end
-                    end
-                end
+                default: ;
             endcase
         end
     end
+
+    // bit register and merged-capacitor flags
+    // These flops have no reset because track_plates holds every DAC line from reset until
+    // they are cleared at clock 1, when it is still high and the clear cannot reach a line.
+    always_ff @(posedge clk) begin
+        if (step == 4'd0) begin
+            bits  <= '0;
+            moved <= '0;
+        end else if (step == 4'd3) begin
+            bits[9] <= decision;
+        end else if (step >= 4'd4 && step <= 4'd11) begin
+            bits[index]  <= decision;
+            moved[index] <= 1'b1;
+        end
+    end
+
+    // DAC lines
+    // A line that follows an inverted bit (p_msb, p_up, n_dn) can pulse for the skew between two
+    // flops at its step's edge when the decision is 1, because its bit falls as its flag rises.
+    // At every other edge the inputs of a line that change all move it the same way, or
+    // track_plates holds it.
+    assign p_msb = ~track_plates & ~bits[9];
+    assign n_msb = ~track_plates & bits[9];
+
+    assign p_up = {{8{track_plates}} | (moved & ~bits[8:1]), track_plates};
+    assign p_dn = {{8{~track_plates}} & bits[8:1], 1'b0};
+    assign n_up = {{8{track_plates}} | bits[8:1], track_plates};
+    assign n_dn = {{8{~track_plates}} & moved & ~bits[8:1], 1'b0};
 
 endmodule

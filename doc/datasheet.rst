@@ -1,0 +1,144 @@
+native_telemetry_adc datasheet
+==============================
+
+native_telemetry_adc is a 10-bit differential successive-approximation ADC hard block in IHP
+SG13G2 for on-die telemetry. It converts at 2 MS/s from a 28 MHz clock in fast mode, for supply
+droop sensors, and at 0.5 MS/s from a 7 MHz clock in slow mode, where its comparator integrates
+on a larger capacitance and is quieter, for thermal sensors. Every conversion takes fourteen
+clocks. It runs from 1.08 to 1.32 V over -40 to 125 C on sg13_lv devices, cap_cmim and rppd.
+Offset and gain are not trimmed.
+
+The input is sampled on the top plates of a capacitor DAC of 512 cap_cmim units a side. The
+DAC switches with the spread-second-capacitor sequence: the first decision is free, the second
+moves every non-MSB unit of both sides to VCM and the lower side's MSB to VREF, and
+merged-capacitor switching resolves the last eight bits.
+
+.. code-block:: text
+
+    vinp ─[bootstrap_switch]─┬─ topp ─────────────┐
+                             │ cdac_array (P, N)  │ comparator ── NAND2 latch ──┐
+    vinn ─[bootstrap_switch]─┼─ topn ─────────────┘   ▲ clkc, slow_cmp          │ cmp_p, cmp_n
+                             │        ▲ 2 x 10 bottom plates                    ▼
+                      dac_driver x2 ◄─┴──── msb/up/dn (kit buffers) ──────── sar_ctrl
+                             ▲ vref, vcm                                  ▲ clk, rst_n, slow
+    vref ─[vcm_divider: rppd divider, VCM and VREF decoupling]            └─► dout[9:0], valid
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vinp``, ``vinn``
+     - analog in
+     - Differential input, ±1.0 V around a 0.5 V common mode. Each side loads its source with
+       5.4 pF while it tracks (three clocks), and with the switch's 6.6 fF in hold.
+   * - ``vref``
+     - analog in
+     - 1.0 V reference. The block draws its VCM divider's current and the DAC's charge from
+       it, and holds its own decoupling behind the pin.
+   * - ``clk``
+     - in
+     - Conversion clock, 28 MHz in fast mode and 7 MHz in slow mode, 50 % duty cycle.
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, active low. It must be held for at least 1 us after the supply
+       and the reference are up, so that the bootstrap capacitors charge.
+   * - ``slow``
+     - in
+     - Mode select, high for slow mode. It is taken at the start of each conversion.
+   * - ``dout[9:0]``
+     - out
+     - Code of the last conversion, offset binary, held for fourteen clocks.
+   * - ``valid``
+     - out
+     - High for one clock when ``dout`` holds a new code.
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V.
+
+Operation
+---------
+
+The controller counts fourteen clocks per conversion. The input is tracked in clocks 0 to 2
+and sampled at the rising edge that starts clock 3. The comparator decides in the low half of
+each of clocks 3 to 12, and the DAC moves at the following rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Clock
+     - Action
+   * - 0 to 2
+     - Track. MSB bottom plates on ground, every other unit on VREF. ``slow`` is taken.
+   * - 3
+     - Hold. Decision D9 on the sampled input.
+   * - 4
+     - Spread-second-capacitor step, decision D8.
+   * - 5 to 12
+     - Merged-capacitor steps, decisions D7 to D0.
+   * - 13
+     - ``dout`` and ``valid`` are registered.
+
+``dout`` and ``valid`` change just after the rising edge that starts clock 13 and are read at
+the next rising edge, when ``valid`` is high. The code sampled at clock 3 of a conversion
+appears ten clocks later. The first conversion after reset raises no ``valid``.
+
+The transfer function is offset binary. With the differential input
+:math:`v_{in} = v_{inp} - v_{inn}` and :math:`\mathrm{LSB} = 2\,V_{REF}/1024` (1.953 mV at
+1.0 V), code *k* is centred on :math:`(k - 511.5)\,\mathrm{LSB}`. Code 0 covers every input
+below -511 LSB and code 1023 every input above +511 LSB.
+
+Electrical characteristics
+--------------------------
+
+FIGURES
+
+Curves
+------
+
+.. figure:: figures/dc_error.png
+
+   DC error of the eight inputs at every corner, fast mode.
+
+.. figure:: figures/dnl_worst_seed.png
+
+   DNL of the worst of the 100 mismatch samples at tt, from the model on the extracted array.
+
+.. figure:: figures/model_spectrum.png
+
+   Spectrum of a -0.5 dBFS sine from the model at tt, both modes.
+
+.. figure:: cdac_array_layout.png
+
+   The drawn capacitor array: two mirrored common-centroid halves with their dummy rings and
+   a grounded shield between them.
+
+Simulating adc_core outside signoff
+-----------------------------------
+
+``adc_core`` in ``circuits/adc_core.sp`` holds the analog blocks and the kit cells at the logic
+boundary. It instantiates the controller as ``sar_ctrl``, which comes from one of two files.
+
+1. Build the controller and the array: ``make cosim layout`` writes
+   ``build/cosim/sar_ctrl_cosim.so`` and ``build/gds/cdac_array.gds``; ``make flow`` writes
+   the routed controller's netlist, ``build/flow/sar_ctrl_gates.sp``.
+2. Load the kit: the ``.lib`` sections of ``cornerMOSlv.lib``, ``cornerRES.lib`` and
+   ``cornerCAP.lib`` for the corner, and the kit's ``sg13g2_stdcell.spice``. Put the kit's
+   OSDI models in the ``.spiceinit`` (``osdi`` lines for every file in
+   ``libs.tech/ngspice/osdi``), with ``set num_threads=1``.
+3. Include ``circuits/bootstrap_switch.sp``, ``comparator.sp``, ``dac_driver.sp``,
+   ``vcm_divider.sp`` and ``cdac_array.sp`` (the schematic array; signoff simulates the
+   extraction of the drawn one in its place), then ``circuits/adc_core.sp`` and either
+   ``circuits/sar_ctrl_cosim.sp`` (with ``$ROOT`` in its ``d_cosim`` line replaced by the
+   checkout's path, and a global ``.param clk_delay = 100p``) or
+   ``build/flow/sar_ctrl_gates.sp``.
+4. Define ``.param vdd`` and ``.param vref``, drive the pins as ``benches/drive.inc`` does,
+   and set the initial conditions of ``benches/charged.inc``, because the kit's capacitor
+   holds its charge on an inner node. Run with ``.option method=gear reltol=1e-4`` and
+   ``uic``.
