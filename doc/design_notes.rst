@@ -350,6 +350,75 @@ Start-up and late-clock runs are long
    runs at ss_cold and ff_hot only, where the comparator's reset is fastest and its
    decisions latest.
 
+Model
+-----
+
+The model (``model/adc.py``) is the bit-true converter with the whole top-plate load, VREF at
+the pin, the droop of every clock in hold, the comparator's offset and noise, kT/C and the
+settling residual. ``benches/model.py`` reruns the project's own bench decks on the netlists of
+its corner (``model/blocks.py``) and takes every parameter from them, and
+``benches/model_agreement.py`` does the same after each dc_codes run, with VREF and VCM averaged
+over that run's judged conversion.
+
+The whole circuit's operating point is not the hold state
+   The first cut of the agreement measured the top-plate load inside the dc_codes deck, with
+   an AC current into each top plate ahead of the transient. The operating point of the
+   whole circuit needed source stepping, and the top plates answered with large real parts
+   and unequal magnitudes (8.46 pF a side where 5.43 pF is expected), because the switches'
+   floating nodes settle anywhere without ``uic``. The load now comes from the
+   ``top_plate_load`` deck, run after the transient on the same corner's netlists.
+
+A start-up file of our own hid the kit's models
+   The block runs first wrote a ``.spiceinit`` into their folder, as the linearity bench
+   had. ngspice then skipped the start-up file that signoff points ``SPICE_USERINIT_DIR`` at,
+   which loads the kit's OSDI models, and every MOS deck stopped on "Unknown model type
+   psp103va". The folders now hold no start-up file, and the array deck sets its twelve
+   digits itself.
+
+Parts of the load against the whole
+   The model sums the load from the array's own capacitances, the switch's output in hold
+   and the comparator's inputs in reset. The row ``model_load_closure`` holds that sum to the
+   load of the assembled top plate within 1 fF. It is -0.000, -0.187 and -0.234 fF at tt,
+   ss_cold and ff_hot (``signoff sim signoff/adc.toml model``, on the extracted array). The
+   switch is measured with its input through 1 kohm and VCM through 10 kohm, and the whole
+   with both on ideal sources, which leaves the 0.2 fF at the extremes.
+
+Switching energy above merged-capacitor switching
+   The energy routine gives 1363.3 and 170.2 C·VREF² for conventional and merged-capacitor
+   switching, and 298.2 C·VREF² for our sequence on the ideal array. The second step costs
+   192 of it, because the lower side's MSB (256 units) goes from ground to VREF while its
+   top plate rises by VREF/4. The spread-second-capacitor paper gives 26.4 for its own scheme
+   (Table 1). The two counts have not been reconciled, and ours is the routine's, which an
+   independent enumeration of every code matches.
+
+A planted array slip that the generator refused
+   The first slip planted in the array generator swapped the unit counts of b5 and b4. The
+   layout script then stopped on its own check that the TopMetal1 bridges sit on the groups
+   planned for them, which is a crash and not a catch. The counts of b2 and b1 are swapped
+   instead, which draws cleanly. The layout rule of the Makefile did not depend on the
+   generator, so the GDS was not redrawn after the patch; it now does.
+
+Sine at ff_hot on transistors
+-----------------------------
+
+``make sine-ff-hot`` converts a -0.5 dBFS sine of 64 points in 23 cycles (718.75 kHz) on the
+whole circuit at ff_hot, in eight runs of eight conversions that each start from reset with
+the sine's phase carried on. The run of commit 547acab (2026-12-25) gave these codes, in
+order:
+
+.. code-block:: text
+
+   499 896  37 730 710  42 909 477 159 995 252 358 966  89 594 830
+    25 810 619  76 956 383 231 997 177 451 923  50 686 752  32 879
+   524 127 986 293 313 981 114 546 864  28 771 665  57 934 429 193
+   998 213 404 947  67 640 792  26 846 572 100 973 337 271 991 144
+
+Its spectrum gives SNDR 60.95 dB, SFDR 66.37 dB and ENOB 9.83, with the largest spur in bin 1
+(``build/plots/sine_ff_hot.png``). Sample n + 32 lies half a cycle of 23 after sample n, so a
+converter that is odd about mid-scale leaves every even bin empty, and the record resolves
+only the odd ones. The figure is close to the model's 59.95 dB at ff_hot (fast mode, worst
+mismatch sample), so the droop of finding 2 does not show at this resolution. Nothing failed.
+
 Corner crossings
 ----------------
 

@@ -25,8 +25,9 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - A set-reset latch of kit NAND2 cells holds each decision through the reset. The flow
        constrains ``cmp_p`` and ``cmp_n`` with input delays measured on the comparator.
      - Bench ``dc_codes_late_clock``: the same conversion with the controller's clock 0.5 ns
-       later than the bridges, row ``late_clock_code_shift`` (no change of code) at every
-       corner. The hold-slack row of the routed controller is not built yet.
+       later than the bridges, row ``late_clock_code_shift`` (no change of code) at ss_cold
+       and ff_hot. Row ``hold_slack`` of the routed controller, whose comparator inputs carry
+       the delays measured on the comparator and its latch.
    * - 2
      - ff, 125 C, input at 0 V, hold: a plain bootstrapped switch sits at Vgs = 0 and leaks
        0.1 to 0.45 uA into 5.4 pF, a droop of 3.4 to 14 LSB in fast mode and four times that
@@ -36,14 +37,16 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
        is 0.5 LSB in both modes.
      - Bench ``hold_droop`` at ff_hot with the plate at 0, 0.5 and 1.0 V, rows
        ``hold_droop_fast`` and ``hold_droop_slow`` (at most 0.98 mV over one clock). The
-       model's droop term and the transistor-level sine at ff_hot are not built yet.
+       model carries the measured drift of every clock in hold, and ``make sine-ff-hot``
+       converts a sine on transistors at ff_hot (design notes).
    * - 3
      - Codes 4 and 1019: the output clamps at 0 and 1023, so an outward error at the ends
        cannot show, and a 2 % gain error passes the accuracy row there.
      - serious
      - The end inputs are the centres of codes 7 and 1016, 7.5 LSB inside the ends.
-     - Rows ``dc_error`` and ``model_agreement`` at codes 7 and 1016. The planted fault that
-       adds 1 % of top-plate load is not built yet.
+     - Rows ``dc_error`` and ``model_agreement`` at codes 7 and 1016. The planted fault
+       ``top_plate_strap_load`` adds 1 % of top-plate load and fails ``dc_error_ends_tt``
+       (codes 7 and 1016 at tt) at -7 and +7 LSB.
    * - 4
      - P and N halves interleaved in one array: long side-by-side top-plate straps couple
        61 to 123 fF, a gain error of 10 to 19 LSB at codes 129 and 895.
@@ -67,16 +70,18 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - moderate
      - The power benches hold the routed controller as kit-cell SPICE, and stay pending
        until they do.
-     - ``power_fast`` and ``power_slow`` print the analog part as ``power_analog_uw``. The
-       rows stay pending until the routed controller is in the benches.
+     - ``power_fast`` and ``power_slow`` hold the routed controller as kit-cell SPICE with its
+       wire loads and print the analog, controller and total figures.
    * - 7
      - Code 1016 at tt: a model that takes only the array's wiring and VREF = 1.0 V misses
        about 18 fF of switch and comparator load and a 1.7 mV VREF drop.
      - moderate
      - The model takes the whole top-plate load from block runs at the same corner and VREF
        at the pin.
-     - Not built yet: the model, ``model_agreement`` and the planted fault that drops the
-       comparator's input capacitance from the model.
+     - Row ``model_agreement`` on every dc_codes run, row ``model_load_closure`` (the load
+       that the model sums from its parts against the assembled top plate, within 1 fF), and
+       the planted fault ``model_omits_comparator_load``, which moves that figure to
+       -6.9 fF at tt.
    * - 8
      - VCM rises to about 0.65 V as step 2 settles, where the NMOS of a VCM gate sized at
        0.5 V is near cut-off.
@@ -176,8 +181,10 @@ user would. No requirement was eased.
      - The comparator's decision fans out from the latch to the bit register and to the up
        and down registers.
      - moderate
-     - One capture flop.
-     - Not built yet: the controller's bench.
+     - One flop per decision, the only register that samples it; the DAC lines are decoded
+       from those flops.
+     - The cocotb bench ``logic`` (every code in both modes against the model, a quarter of
+       the decisions late in the low phase), rows ``logic_failures`` and ``logic_coverage``.
    * - 20
      - ``make conversion`` printed raw figures and failed on the unmeasured model row after
        three silent minutes.
