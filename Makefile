@@ -4,9 +4,9 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array layout layout-rules conversion waves linearity vcm-ripple sine-ff-hot figures check clean
+.PHONY: all cosim tables array flow layout layout-rules conversion waves linearity vcm-ripple sine-ff-hot figures check clean
 
-all: cosim array tables layout
+all: cosim array tables layout flow
 
 cosim: $(COSIM)/sar_ctrl_cosim.so
 
@@ -26,6 +26,13 @@ circuits/cdac_array.sp: circuits/gen_cdac_array.py
 	$(PYTHON) circuits/gen_cdac_array.py
 
 # the drawn array and its picture
+# the routed controller and its gate netlist with wire loads, for the power benches
+flow: build/flow/sar_ctrl_gates.sp
+
+build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk flow/constraint.sdc flow/run_flow.py flow/gates_to_spice.py
+	$(PYTHON) flow/run_flow.py
+	$(PYTHON) flow/gates_to_spice.py
+
 layout: build/gds/cdac_array.gds
 
 build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py circuits/gen_cdac_array.py
@@ -76,7 +83,7 @@ check: all
 		signoff run $$config || status=1; \
 		$(PYTHON) tools/bench_times.py build/signoff/$$name/report.json || status=1; \
 	done; \
-	$(PYTHON) -m pytest -q tests benches/logic || status=1; \
+	$(PYTHON) -m pytest -q tests benches/logic flow || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

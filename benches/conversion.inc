@@ -37,7 +37,7 @@ set num_threads=1
 set xtrtol=7
 
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
-save i(vdd) i(vrefsrc) v(vref) v(xadc.vcm)
+save i(vdd) i(vrefsrc) i(v.xadc.vctrl) v(vref) v(xadc.vcm)
 tran $&t_step $&t_stop uic
 
 * the first conversion after reset raises no valid, so the first valid edge is the second's

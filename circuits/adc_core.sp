@@ -43,7 +43,9 @@ Xlogic clk_buf rst_n_b slow_b cmp_p_b cmp_n_b sample_x clkc_en_x slow_cmp_x p_ms
 + p_dn1_x p_dn0_x n_msb_x n_up8_x n_up7_x n_up6_x n_up5_x n_up4_x n_up3_x n_up2_x n_up1_x n_up0_x
 + n_dn8_x n_dn7_x n_dn6_x n_dn5_x n_dn4_x n_dn3_x n_dn2_x n_dn1_x n_dn0_x dout9_x dout8_x dout7_x
 + dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x valid_x
-+ vdd vss sar_ctrl
++ vdd_ctrl vss sar_ctrl
+* the controller's own supply, through a 0 V source that the power benches read
+Vctrl vdd vdd_ctrl 0
 
 * outputs of the logic, each through a kit buffer
 * buf_1 drives one driver input (under 5 fF, 30 ps in the delay table); sample drives both
