@@ -36,7 +36,7 @@ Ports
    * - ``vinp``, ``vinn``
      - analog in
      - Differential input, ±1.0 V around a 0.5 V common mode. Each side loads its source with
-       5.4 pF while it tracks (three clocks), and with the switch's 6.6 fF in hold.
+       5.8 pF while it tracks (three clocks), and with the switch's 6.6 fF in hold.
    * - ``vref``
      - analog in
      - 1.0 V reference. The block draws its VCM divider's current and the DAC's charge from
@@ -97,7 +97,184 @@ below -511 LSB and code 1023 every input above +511 LSB.
 Electrical characteristics
 --------------------------
 
-FIGURES
+The figures below come from the CI run of commit 3de8385 on 2026-12-25 (``bash .ci/run`` on a
+clean clone, which runs ``signoff run`` on ``signoff/adc.toml``), unless a row names another
+run. The last column says what each figure was computed on: the whole circuit on transistors
+with the extracted array ("extracted"), a block on its schematic with estimated junction areas
+and wire loads ("schematic"), or the model, whose parameters come from block runs at the same
+corner on the extracted array ("model"). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-40 C) and ff_hot (ff, 1.32 V, 125 C). Noise figures from ``.noise`` are estimates, because
+ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 12 20
+
+   * - Parameter
+     - Mode
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - DC error, eight inputs from code 7 to 1016, no trim (LSB)
+     - fast
+     - -3 to +3
+     - -2 to +2
+     - -4 to +4
+     - extracted
+   * - DC error at codes 7 and 1016 (LSB)
+     - slow
+     - -3, +3
+     -
+     - -4, +4
+     - extracted
+   * - Gain error, nominal devices, from codes 7 and 1016 (%)
+     - fast
+     - +0.59
+     - +0.40
+     - +0.79
+     - extracted
+   * - Offset, nominal devices (LSB)
+     - fast
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Comparator offset sigma over 30 mismatch seeds (mV)
+     - fast, slow
+     - 9.37, 8.08
+     - 9.13, 8.26
+     - 9.88, 7.74
+     - schematic
+   * - Largest DNL, worst of 100 mismatch seeds (LSB)
+     - both
+     - 0.244
+     - 0.234
+     - 0.255
+     - model
+   * - Missing codes, 100 mismatch seeds
+     - both
+     - 0
+     - 0
+     - 0
+     - model
+   * - SNDR at -0.5 dBFS, 747.56 kHz (fast) or 186.89 kHz (slow), worst of 10 mismatch seeds (dB)
+     - fast
+     - 60.25
+     - 60.50
+     - 59.95
+     - model
+   * -
+     - slow
+     - 60.74
+     - 60.97
+     - 60.52
+     - model
+   * - SFDR of the same record (dB)
+     - fast, slow
+     - 76.3, 76.5
+     - 77.9, 76.8
+     - 77.9, 75.5
+     - model
+   * - Comparator noise, input-referred, an estimate (mV rms)
+     - fast, slow
+     - 0.250, 0.155
+     - 0.212, 0.120
+     - 0.315, 0.203
+     - schematic
+   * - Comparator decision at 1 mV, -40 and 125 C, 0.5 V common mode (ns)
+     - slow
+     - 1.02, 0.91
+     - 1.63, 1.25
+     - 0.69, 0.69
+     - schematic
+   * - The same at 0.45 V common mode (ns)
+     - slow
+     - 1.58, 1.09
+     - 3.09, 1.55
+     - 0.97, 0.81
+     - schematic
+   * - Second-step DAC settling to 0.5 LSB (ns)
+     - fast
+     - 9.62
+     - 11.29
+     - 8.07
+     - extracted array, schematic drivers
+   * - Power from vdd and vref, whole conversions at mid-scale (uW)
+     - fast
+     - 122.6
+     -
+     -
+     - schematic, routed controller
+   * - of which the controller, as its routed gates (uW)
+     - fast
+     - 57.4
+     -
+     -
+     - schematic, routed controller
+   * - Power from vdd and vref (uW)
+     - slow
+     - 53.3
+     -
+     -
+     - schematic, routed controller
+   * - of which the controller (uW)
+     - slow
+     - 14.4
+     -
+     -
+     - schematic, routed controller
+   * - Input load while tracking, each side (pF)
+     - both
+     - 5.81
+     -
+     -
+     - extracted array
+   * - Switch on-resistance, 0 to 1.0 V (ohm)
+     - both
+     - 124
+     - 178
+     - 119
+     - schematic
+   * - Top-plate load a side in hold, Cp + 2 Cx (fF)
+     - both
+     - 24.9
+     - 25.1
+     - 25.2
+     - extracted
+   * - Reference current, average (uA)
+     - fast
+     - 53.2
+     -
+     -
+     - schematic
+   * - Static VREF drop at the pin across 50 ohm (mV)
+     - both
+     - 1.42
+     - 1.31
+     - 1.55
+     - schematic
+   * - DAC switching energy, average over all codes (C VREF²)
+     - both
+     - 298.2
+     -
+     -
+     - model, ideal array (``tests/test_energy.py``)
+   * - Area of the drawn capacitor array (um)
+     - both
+     - 373 x 111
+     -
+     -
+     - layout
+
+The offset of a part is set by its comparator's mismatch: a sigma near 9.4 mV in fast mode is
+4.8 LSB, and it adds to the gain error above, untrimmed. The routed controller has 296 cells
+(37 registers) on 4,104 um² and meets timing at both of the kit's Liberty corners with a 5 %
+derate (setup slack 0.595 ns at 28 MHz, hold slack 0.114 ns, no routing violation).
+
+``rst_n`` is released asynchronously. Its rising edge must keep clear of the rising edge of
+``clk`` by the recovery time of the kit's flops, or the first conversion may start a clock
+out of step.
 
 Curves
 ------
@@ -108,11 +285,13 @@ Curves
 
 .. figure:: figures/dnl_worst_seed.png
 
-   DNL of the worst of the 100 mismatch samples at tt, from the model on the extracted array.
+   DNL of the worst of the 300 mismatch samples at tt, ss_cold and ff_hot, from the model on
+   the extracted array.
 
 .. figure:: figures/model_spectrum.png
 
-   Spectrum of a -0.5 dBFS sine from the model at tt, both modes.
+   Spectrum of a -0.5 dBFS sine from the model at tt, both modes, for its worst mismatch
+   sample.
 
 .. figure:: cdac_array_layout.png
 

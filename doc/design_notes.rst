@@ -419,6 +419,25 @@ converter that is odd about mid-scale leaves every even bin empty, and the recor
 only the odd ones. The figure is close to the model's 59.95 dB at ff_hot (fast mode, worst
 mismatch sample), so the droop of finding 2 does not show at this resolution. Nothing failed.
 
+Controller
+----------
+
+Reset release is not synchronised
+   The flow's constraints bound the skew of the ``rst_n`` release across the controller's
+   flops, but the release itself is asynchronous to ``clk``. A release within the flops'
+   recovery time of a rising edge can start the step counter inconsistently for one
+   conversion. The datasheet asks for the release to keep clear of the rising edge, and the
+   case is listed as ``reset_release``. A two-flop synchroniser would move the read time of
+   every whole-circuit bench by two clocks, so it waits for a change of the benches.
+
+Power benches with the gates are long
+   The routed controller is about 2,500 PSP devices with its wire loads, twice the analog
+   part. ``power_fast`` with it took 738 CPU-s at tt (``signoff sim signoff/adc.toml
+   power_fast --corner tt``, 2026-12-25) against the plan's 8 minutes. It gave 122.6 uW, of
+   which 57.4 uW is the controller and 65.3 uW the analog part. OpenSTA puts about three
+   quarters of the controller's power in its registers' clock pins, so clock gating in the
+   RTL is where a saving would come from.
+
 Corner crossings
 ----------------
 

@@ -4,8 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind of fault across
 the whole design (ordinary operation, limits and mode changes, budgets). They worked by reading
 and arithmetic. Every finding was fixed in the plan before design work began, and no
-requirement was eased. The last column names what covers each finding in this project, and
-says so where that part is not built yet (its row then stands in ``signoff/pending``).
+requirement was eased. The last column names what covers each finding in this project.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +80,7 @@ says so where that part is not built yet (its row then stands in ``signoff/pendi
      - Row ``model_agreement`` on every dc_codes run, row ``model_load_closure`` (the load
        that the model sums from its parts against the assembled top plate, within 1 fF), and
        the planted fault ``model_omits_comparator_load``, which moves that figure to
-       -6.9 fF at tt.
+       -5.9 to -7.1 fF.
    * - 8
      - VCM rises to about 0.65 V as step 2 settles, where the NMOS of a VCM gate sized at
        0.5 V is near cut-off.
@@ -132,8 +131,9 @@ user would. No requirement was eased.
      - serious
      - Skewed bit drivers of 18 devices (44 before), a reset of 1.75 clocks with the
        references charged, a start-up reset of 1 us, the late-clock row at two corners.
-     - ``.ci/run`` prints the CPU time of the whole run and each bench's time: 102
-       CPU-minutes for the CI run of commit 7902860. A dc_codes run at tt took 100 CPU-s
+     - ``.ci/run`` prints the CPU time of the whole run and each bench's time: 124
+       CPU-minutes for the CI run of commit 3de8385, with the model, the flow, the logic
+       benches and the power benches with the routed controller (180 allowed). A dc_codes run at tt took 100 CPU-s
        alone (design notes).
    * - 13
      - ff_hot, code 7: the top plate sits near 0 V through D9, and Ms2 at Vgs 0 lifts it

@@ -10,7 +10,9 @@ The capacitor DAC samples on its top plates and switches with the spread-second-
 sequence, so the first decision costs no energy and the MSB capacitors never touch VCM.
 Merged-capacitor switching resolves the last eight bits. Every analog block is a hand-written
 ngspice subcircuit on sg13_lv MOS, cap_cmim and rppd, and the controller is synthesisable
-SystemVerilog that runs inside ngspice through d_cosim and Verilator. The capacitor array is
+SystemVerilog. The whole-circuit benches run it inside ngspice through d_cosim and Verilator,
+and the power benches hold its routed gates from the kit's stock OpenROAD flow as kit-cell
+SPICE with their wire loads. The capacitor array is
 drawn (two mirrored common-centroid halves with their dummy rings and a grounded shield
 between them), and every bench that holds it simulates its extraction.
 
@@ -26,31 +28,41 @@ between them), and every bench that holds it simulates its extraction.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 7a1c0b7 (`bash .ci/run` with an
-empty HOME, which runs `signoff run` on both configurations). The whole-circuit and block
-benches hold every analog block as transistors with estimated junction areas and wire loads,
-the capacitor array as its Magic extraction (capacitance only), and the controller in d_cosim.
-The `cdac_array` configuration signs off (DRC, LVS, extraction and its coupling row), and
-`signoff/adc.toml` ends in SIGNOFF OPEN with every failing row in `signoff/pending`.
+Figures from the CI run of 2026-12-25 on a clean clone of commit 3de8385 (`bash .ci/run` with an
+empty HOME, which runs `signoff run` on both configurations). Both configurations end in
+SIGNOFF PASS: `signoff/adc.toml` with all 40 rows met and its five planted faults caught, and
+`signoff/cdac_array.toml` with DRC, LVS, extraction, its coupling row and its planted LVS fault.
+The whole-circuit and block benches hold every analog block as transistors with estimated
+junction areas and wire loads, and the capacitor array as its Magic extraction (capacitance
+only). The controller runs in d_cosim in the whole-circuit benches and as its routed kit cells,
+with the flow's wire loads, in the power benches. The model takes its parameters from block
+runs at the same corner. The datasheet, `doc/datasheet.rst`, gives the same figures per corner
+and mode with its curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | met, extracted array |
-| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | met, extracted array |
-| DNL, worst of 100 seeds, from the bit-true model on the extracted array | ≤ 0.8 LSB | 0.244 | 0.234 | 0.255 | met |
-| Missing codes, 100 seeds | 0 | 0 | 0 | 0 | met |
-| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.02 | 1.63 | 0.69 | met, schematic |
-| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 9.62 | 11.29 | 8.07 | met, extracted array |
-| Power, fast mode, analog part only | ≤ 300 µW | 64.6 | | | pending: controller not counted |
-| Power, slow mode, analog part only (stretch) | ≤ 90 µW | 38.7 | | | printed, gates nothing: controller not counted |
-| Model agreement, SNDR | | | | | pending: model's error terms not built |
-| Controller bench, reset test, flow and slack | | | | | pending: not built |
+| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | transistors, extracted array |
+| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | transistors, extracted array |
+| Model code minus transistor code, eight inputs (model_agreement) | ±2 LSB | -1 to +1 | -1 to +1 | 0 | model and transistors |
+| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 60.25 | 60.50 | 59.95 | model |
+| SNDR, slow mode (stretch) | ≥ 59 dB | 60.74 | 60.97 | 60.52 | model |
+| DNL, worst of 100 seeds | ≤ 0.8 LSB | 0.244 | 0.234 | 0.255 | model, extracted array |
+| Missing codes, 100 seeds | 0 | 0 | 0 | 0 | model, extracted array |
+| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.02 | 1.63 | 0.69 | schematic |
+| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 9.62 | 11.29 | 8.07 | extracted array |
+| Power, fast mode, with the routed controller (57.4 of it) | ≤ 300 µW | 122.6 | | | transistors |
+| Power, slow mode, with the routed controller (14.4 of it; stretch) | ≤ 90 µW | 53.3 | | | transistors |
+| Controller against the model, every code in both modes | 0 failures, ≥ 2048 codes | 0, 2048 | | | cocotb on Icarus |
+| Unknown controller outputs after reset | 0 | 0 | | | Icarus |
+| Routed controller: violations, setup slack (slow), hold slack (fast), 5 % derate | 0, ≥ 0, ≥ 0 | 0, 0.595 ns, 0.114 ns | | | stock OpenROAD flow |
 
 Rows of the project's own, from the design review and the budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Whole top-plate load per side in hold (switch, comparator, extracted array) | ≤ 27 fF | 24.91 | 25.07 | 25.23 |
+| Load the model sums from its parts, minus the assembled top plate's | ±1 fF | -0.000 | -0.187 | -0.234 |
+| DC error at codes 7 and 1016 (the planted top-plate fault's row) | ±5 LSB | -3, +3 | | |
 | Array alone, Cp + 2 Cx from the extraction (cdac_array configuration) | ≤ 12 fF | 9.79 | 9.79 | 9.79 |
 | Switch alone at the top plate in hold | ≤ 8 fF | 6.64 | 6.74 | 6.63 |
 | Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 12 mV | 9.37, 8.08 | 9.13, 8.26 | 9.88, 7.74 |
@@ -69,26 +81,35 @@ Rows of the project's own, from the design review and the budgets:
 | VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
 | Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
 
-The comparator offset of a part adds to the gain error above, untrimmed: the design notes give
-the budget. The run took 89 CPU-minutes (`.ci/run` counts the CPU time of every process it
-starts) and 13 minutes of wall time on 8 cores, and an earlier run of the same benches, on a
-machine busy with other work, 102 CPU-minutes. Open items, and the cases listed with their
-figures (the switch's boosted node, its pedestal at ff_hot and its stress at one crossing of
-the ranges), are in `signoff/pending`, which CI prints.
+The planted faults are a VCM gate sized as another bit's (caught by dac_settle), 1 % more
+top-plate load (dc_error_ends_tt, -7 and +7 LSB), the comparator's load left out of the model
+(model_load_closure, -5.9 to -7.1 fF), the b2 and b1 unit counts swapped in the array generator
+(dnl, 4.0 LSB), D9 taken a clock early in the controller (logic_failures, 1014), and a
+termination unit drawn on the b0 track (LVS of the array). The run took
+124 CPU-minutes (`.ci/run` counts the CPU time of every process it starts) and 29 minutes of
+wall time on 8 cores; the two power benches with the routed controller are 26 of those
+CPU-minutes. Open items and the cases listed with their figures (the switch's boosted node,
+its pedestal at ff_hot, its stress at one crossing of the ranges, and the unsynchronised reset
+release) are in `signoff/pending`, which CI prints.
 
 ## Getting started
 
 The project needs the machine's own tools: ngspice 45 with XSPICE and OSDI, Verilator,
-the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `signoff`
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 (with the packages of `requirements.txt`, cocotb among them),
+and `signoff`, the sign-off command. `signoff`
 is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off, and
 SIGNOFF OPEN means that everything that failed is on the open list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make conversion` | converts the eight DC inputs at tt on the whole circuit and prints a line for each: input, expected code, code and error (about 2 to 3 minutes on 8 cores) |
+| `make flow` | takes `sar_ctrl` through the stock flow into `build/flow` and writes its gate netlist, `build/flow/sar_ctrl_gates.sp` (about 1 minute) |
 | `make layout` | draws the capacitor array into `build/gds/cdac_array.gds` and its picture into `doc/cdac_array_layout.png` |
 | `make linearity` | DNL and missing codes of 100 mismatch seeds at tt, from the bit-true model on the extracted array |
 | `make vcm-ripple` | VCM at the start of six back-to-back conversions at tt, against its steady ripple |
+| `make sine-ff-hot` | converts a 64-point sine on the whole circuit at ff_hot in eight runs and plots its spectrum to `build/plots/sine_ff_hot.png` (about 10 minutes on 8 cores) |
+| `make figures` | draws the datasheet's curves into `doc/figures` from the last `signoff run` in `build/signoff/adc` |
 | `make waves` | reruns a conversion pair at tt with the top plates, VCM, VREF and clocks saved, and plots them to `build/plots/waves_tt.png` |
 | `make check` | builds everything, runs the layout rule checks, `signoff run` on each configuration and the unit tests, and prints the open items |
 
@@ -148,15 +169,17 @@ other's. The half measures about 186 x 111 um and the array 373 x 111 um.
 | circuits/ | one subcircuit a block, and `adc_core`, which joins them with the kit cells and the controller |
 | layout/ | the gdstk script that draws `cdac_array`, and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
 | rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
-| benches/ | ngspice testbenches |
+| flow/ | the stock-flow configuration and constraints of `sar_ctrl`, the flow bench, the comparator-delay deck behind its input delays, and the gate-netlist writer |
+| benches/ | ngspice testbenches, the model's command benches, and in `benches/logic` the cocotb bench and the reset test of the controller |
 | sizing/ | the gm/ID, switch and delay tables, built from the kit (`tables.md` is generated) |
-| model/ | the bit-true converter, the DNL routine and the noise budget |
+| model/ | the bit-true converter, the model with its error terms and the block runs that feed it, the DNL, SNDR and switching-energy routines, and the noise budget |
 | signoff/ | the sign-off configurations (`adc.toml` for every row, `cdac_array.toml` for the drawn array), the locked limits and the open items |
-| doc/ | design review findings and design notes |
+| doc/ | the datasheet with its figures, design review findings and design notes |
 | tests/ | unit tests and planted faults |
 
 `circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, `sizing/tables.md` by
-`sizing/tables.py`, `doc/cdac_array_layout.png` by `layout/cdac_array.py`, and the block of
+`sizing/tables.py`, `doc/cdac_array_layout.png` by `layout/cdac_array.py`, the curves in
+`doc/figures` by `tools/datasheet_figures.py` (`make figures`, from the run named in each), and the block of
 per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.py`. The long bracketed bridge lists of `circuits/adc_core.sp` were first
 typed out by a one-off script that is not kept, and the file has been edited by hand since.
 Every other circuit is hand-written.
