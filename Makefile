@@ -30,7 +30,7 @@ circuits/cdac_array.sp: circuits/gen_cdac_array.py
 flow: build/flow/sar_ctrl_gates.sp
 
 build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk flow/constraint.sdc flow/run_flow.py flow/gates_to_spice.py
-	$(PYTHON) flow/run_flow.py
+	$(PYTHON) flow/run_flow.py --run
 	$(PYTHON) flow/gates_to_spice.py
 
 layout: build/gds/cdac_array.gds

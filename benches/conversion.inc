@@ -1,5 +1,6 @@
 * conversion testbench body: the IP driven as in the datasheet's bench conditions
-* the including deck sets tclk, slow_level, clk_delay, t_reset and dc_code, and includes
+* the including deck sets tclk, slow_level, t_reset and dc_code (and clk_delay where it holds the
+* controller in d_cosim), and includes
 * charged.inc where the references start charged
 
 .param lsb = {2 * vref / 1024}

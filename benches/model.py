@@ -26,11 +26,8 @@ def fail(message):
 def closure(array, rest, coupling, whole):
     """Largest gap, over both sides, between the load the model sums from its parts and the
     load of the assembled top plate, in fF."""
-    gaps = []
-    for side in ("p", "n"):
-        parts = (array.parasitic(side) + sum(array.cross(side).values()) + 2 * array.coupling
-                 + rest[side] + 2 * coupling)
-        gaps.append(parts * 1e15 - whole[f"load_{side}_ff"])
+    gaps = [(adc.array_load(array, side) + rest[side] + 2 * coupling) * 1e15
+            - whole[f"load_{side}_ff"] for side in ("p", "n")]
     return max(gaps, key=abs)
 
 
@@ -64,6 +61,7 @@ def reference_charge(array, common_mode=0.5):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    reference = float(os.environ["SIGNOFF_VREF"])
     try:
         runs = blocks.Blocks.of_command()
         array = blocks.measure_array(runs)
@@ -91,7 +89,7 @@ def main():
     print(f"load_closure_ff = {closure(array, rest, coupling, whole):.3f}")
 
     # VREF at the pin: the divider's own drop and the DAC's average charge through 50 ohm
-    static = 1.0 - divider["vref_drop_mv"] * 1e-3
+    static = reference - divider["vref_drop_mv"] * 1e-3
     probe = replace(array, vref=static, vcm_level=divider["vcm_v"])
 
     for mode, clock_hz in CLOCK_HZ.items():

@@ -30,17 +30,14 @@ def transistor_run(folder):
 def terms_of(array, load, run):
     """The rest of the top-plate load beyond the array's own, with VREF and VCM at the pins.
 
-    The load bench gives Cp + 2 Cx a side for the assembled top plate, and Cx alone; the
-    array's own share of both, and its coupling to the other half's plates, come off them.
+    The load bench gives Cp + 2 Cx a side for the assembled top plate, and Cx alone; what the
+    array holds of both comes off them.
     """
-    coupling = load["cx_ff"] * 1e-15
-    rest = {}
-    for side in ("p", "n"):
-        whole = load[f"load_{side}_ff"] * 1e-15
-        rest[side] = (whole - 2 * coupling - array.parasitic(side)
-                      - sum(array.cross(side).values()))
+    coupling = load["cx_ff"] * 1e-15 - array.coupling
+    rest = {side: load[f"load_{side}_ff"] * 1e-15 - adc.array_load(array, side) - 2 * coupling
+            for side in ("p", "n")}
     return adc.Terms(vref=run["vref_pin_v"], vcm=run["vcm_v"], load_p=rest["p"],
-                     load_n=rest["n"], coupling=coupling - array.coupling, ktc=False)
+                     load_n=rest["n"], coupling=coupling, ktc=False)
 
 
 def main():

@@ -1,7 +1,6 @@
 * power_fast: supply and reference power over one whole fast-mode conversion period at mid-scale
 .param tclk = {1 / 28e6}
 .param slow_level = 0
-.param clk_delay = 100p
 .param t_reset = {1.75 * tclk}
 .param dc_code = 512
 

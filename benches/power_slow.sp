@@ -1,7 +1,6 @@
 * power_slow: supply and reference power over one whole slow-mode conversion period at mid-scale
 .param tclk = {1 / 7e6}
 .param slow_level = {vdd}
-.param clk_delay = 100p
 .param t_reset = {1.75 * tclk}
 .param dc_code = 512
 

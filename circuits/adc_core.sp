@@ -103,7 +103,6 @@ Xbufdout1 dout1 dout1_x vdd vss sg13g2_buf_1
 Xbufdout0 dout0 dout0_x vdd vss sg13g2_buf_1
 Xbufvalid valid valid_x vdd vss sg13g2_buf_1
 
-
 * estimated wire loads of the top level
 XCwclkc clkc vss cparasitic c=15f
 XCwsample sample vss cparasitic c=20f

@@ -430,13 +430,21 @@ Reset release is not synchronised
    case is listed as ``reset_release``. A two-flop synchroniser would move the read time of
    every whole-circuit bench by two clocks, so it waits for a change of the benches.
 
+Whole-circuit runs that stopped on a signal
+   Two dc_codes runs and a sine run ended with ngspice's exit code -11 while
+   ``build/cosim/sar_ctrl_cosim.so`` was being rebuilt under them. A run loads the library
+   once, so a rebuild in the middle of it is a crash and never a figure. Each run was made
+   again once the library stood.
+
 Power benches with the gates are long
    The routed controller is about 2,500 PSP devices with its wire loads, twice the analog
    part. ``power_fast`` with it took 738 CPU-s at tt (``signoff sim signoff/adc.toml
    power_fast --corner tt``, 2026-12-25) against the plan's 8 minutes. It gave 122.6 uW, of
    which 57.4 uW is the controller and 65.3 uW the analog part. OpenSTA puts about three
    quarters of the controller's power in its registers' clock pins, so clock gating in the
-   RTL is where a saving would come from.
+   RTL is where a saving would come from. The first run with the gates stopped at the
+   bench's 10-minute limit on a machine busy with eight other runs, so both power benches
+   now have 30.
 
 Corner crossings
 ----------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""sar_ctrl through the stock ORFS flow, and its routed violations and slacks."""
+"""sar_ctrl through the stock ORFS flow (with --run), and its routed violations and slacks."""
 
 import os
 import re
@@ -16,6 +16,7 @@ SLOW_LIB = PLATFORM_DIR / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST_LIB = PLATFORM_DIR / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"
 SDC = ROOT / "flow" / "constraint.sdc"
 DERATE_PCT = 5
+DESIGN = ROOT / "build" / "flow"
 
 
 class FlowError(Exception):
@@ -23,9 +24,10 @@ class FlowError(Exception):
 
 
 def work_dir():
+    """Where the checks write their scripts and logs: the bench's own folder under signoff."""
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"]).resolve()
-    return ROOT / "build" / "flow"
+    return DESIGN
 
 
 def run_flow(work, env):
@@ -105,17 +107,23 @@ def slack(work, name, results, lib, spef, check, env):
 
 
 def main():
+    # The build runs the flow once into build/flow, and the bench times that same routed
+    # design, whose gate netlist the power benches hold.
+    env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(FLOW_HOME), NUM_CORES="2")
+    if sys.argv[1:] == ["--run"]:
+        DESIGN.mkdir(parents=True, exist_ok=True)
+        run_flow(DESIGN, env)
+    elif sys.argv[1:]:
+        raise FlowError(f"unknown arguments {sys.argv[1:]}; the only one is --run")
     work = work_dir()
     work.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(FLOW_HOME), NUM_CORES="2")
-    run_flow(work, env)
 
-    results = work / "results" / "ihp-sg13g2" / "sar_ctrl" / "base"
-    logs = work / "logs" / "ihp-sg13g2" / "sar_ctrl" / "base"
+    results = DESIGN / "results" / "ihp-sg13g2" / "sar_ctrl" / "base"
+    logs = DESIGN / "logs" / "ihp-sg13g2" / "sar_ctrl" / "base"
     spef = results / "6_final.spef"
     for needed in (results / "6_final.odb", results / "6_final.v", results / "6_final.gds", spef):
         if not needed.is_file():
-            raise FlowError(f"the flow left no {needed}")
+            raise FlowError(f"the flow left no {needed}; run make flow first")
 
     # detailed router's violations, antenna violations, and a fresh check of the filled design
     router, antenna = route_counts((logs / "5_2_route.log").read_text())

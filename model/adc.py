@@ -49,6 +49,12 @@ def block_load(switch, comparator):
     return to_ground, coupling
 
 
+def array_load(array, side):
+    """The array's own top-plate load a side, Cp + 2 Cx with its coupling to the other half's
+    plates, in farads."""
+    return array.parasitic(side) + sum(array.cross(side).values()) + 2 * array.coupling
+
+
 def loaded(array, terms):
     """The array as the converter sees it: its own capacitances, the rest of the top-plate load,
     VREF at the pin and VCM as measured."""
@@ -86,6 +92,9 @@ class Comparator(converter.Comparator):
         self.previous = None
         self.drift = {"p": 0.0, "n": 0.0}
         self.clock = 0.0
+
+    def fresh(self):
+        return Comparator(self.terms, self.rng)
 
     def difference(self, bit, topp, topn):
         clocks = DECISION_CLOCKS[BITS - 1 - bit] - self.clock
@@ -137,31 +146,8 @@ def sine_record(array, terms, points=4096, cycles=1531, level_dbfs=-0.5, seed=1,
             for index in range(points)]
 
 
-def comparison(array, terms, code, vin, common_mode=0.5):
-    """Comparator input of the quiet part at the decision that separates code - 1 from code,
-    with every earlier decision forced to that of code."""
-    bit = (code & -code).bit_length() - 1
-
-    def forced(step_bit, topp, topn):
-        return (code >> step_bit) & 1
-
-    steps = converter.sequence(array, common_mode + vin / 2, common_mode - vin / 2, forced)
-    comparator = Comparator(terms.quiet())
-    for step in steps:
-        difference = comparator.difference(step.bit, step.topp, step.topn)
-        if step.bit == bit:
-            return difference
-    raise ValueError(f"no decision on bit {bit}")
-
-
 def transition_levels(array, terms, common_mode=0.5):
-    """Transition levels of the quiet part, for its DNL: each the zero of the comparator input
-    between two inputs, which is a line but for the small pull of the droop."""
-    array = loaded(array, terms)
-    low, high = -array.vref, array.vref
-    levels = []
-    for code in range(1, 1 << array.bits):
-        at_low = comparison(array, terms, code, low, common_mode)
-        at_high = comparison(array, terms, code, high, common_mode)
-        levels.append(low - at_low * (high - low) / (at_high - at_low))
-    return levels
+    """Transition levels of the quiet part, for its DNL. Each is the zero of the comparator
+    input on a line between two inputs, which holds but for the small pull of the droop."""
+    return converter.transition_levels(loaded(array, terms), common_mode,
+                                       Comparator(terms.quiet()))

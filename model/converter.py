@@ -97,6 +97,10 @@ class Comparator:
     def decide(self, bit, topp, topn):
         return self.difference(bit, topp, topn) > 0
 
+    def fresh(self):
+        """The comparator as a conversion starts; this one keeps no state between decisions."""
+        return self
+
 
 # The charge on each top plate is conserved from the moment the switches open,
 #   Q = sum_g C_g (V_top - V_g) + sum_g X_g (V_top - V_g,other) + Cp V_top + Cx (V_top - V_other)
@@ -202,15 +206,23 @@ def convert(array, vin, common_mode=None, comparator=None):
 
 
 def comparison(array, code, vin, common_mode, comparator):
-    """Comparator input at the decision that separates code - 1 from code."""
+    """Comparator input at the decision that separates code - 1 from code.
+
+    The comparator sees every decision up to that one in order, so that one which keeps state
+    between decisions (drift, the last move) reaches it as in a conversion.
+    """
     bit = (code & -code).bit_length() - 1
 
     def forced(step_bit, topp, topn):
         return (code >> step_bit) & 1
 
     steps = sequence(array, common_mode + vin / 2, common_mode - vin / 2, forced)
-    step = next(step for step in steps if step.bit == bit)
-    return comparator.difference(bit, step.topp, step.topn)
+    comparator = comparator.fresh()
+    for step in steps:
+        difference = comparator.difference(step.bit, step.topp, step.topn)
+        if step.bit == bit:
+            return difference
+    raise ValueError(f"no decision on bit {bit}")
 
 
 def transition_levels(array, common_mode=None, comparator=None):

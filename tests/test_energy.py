@@ -14,19 +14,16 @@ UNIT = 10.6e-15
 # ADC" gives 1363.3 for conventional switching. Its MCS row reads 82.1, which the textbook
 # sequence does not give, so MCS is held to the specification's 170.2.
 
-def test_conventional_average():
-    average = energy.conventional_energies().average
-    closed_form = sum(2 ** (11 - 2 * i) * (2 ** i - 1) for i in range(1, 11))
-    print(f"conventional {average:.3f} C·VREF²")
-    assert average == pytest.approx(1363.3, rel=0.01)
-    assert average == pytest.approx(closed_form, rel=1e-12)
-
-
-def test_merged_capacitor_average():
-    average = energy.merged_energies().average
-    closed_form = sum(2 ** (8 - 2 * i) * (2 ** i - 1) for i in range(1, 10))
-    print(f"merged-capacitor {average:.3f} C·VREF²")
-    assert average == pytest.approx(170.2, rel=0.01)
+@pytest.mark.parametrize("energies, expected, closed_form", [
+    (energy.conventional_energies, 1363.3,
+     sum(2 ** (11 - 2 * i) * (2 ** i - 1) for i in range(1, 11))),
+    (energy.merged_energies, 170.2,
+     sum(2 ** (8 - 2 * i) * (2 ** i - 1) for i in range(1, 10))),
+], ids=["conventional", "merged-capacitor"])
+def test_textbook_average(energies, expected, closed_form):
+    average = energies().average
+    print(f"{energies.__name__} {average:.3f} C·VREF²")
+    assert average == pytest.approx(expected, rel=0.01)
     assert average == pytest.approx(closed_form, rel=1e-12)
 
 

@@ -180,6 +180,9 @@ other's. The half measures about 186 x 111 um and the array 373 x 111 um.
 `circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, `sizing/tables.md` by
 `sizing/tables.py`, `doc/cdac_array_layout.png` by `layout/cdac_array.py`, the curves in
 `doc/figures` by `tools/datasheet_figures.py` (`make figures`, from the run named in each), and the block of
-per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.py`. The long bracketed bridge lists of `circuits/adc_core.sp` were first
-typed out by a one-off script that is not kept, and the file has been edited by hand since.
+per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.py`. The long bracketed bridge lists of `circuits/sar_ctrl_cosim.sp` and the
+controller's port list in `circuits/adc_core.sp` were typed out by one-off scripts that are
+not kept, and both files have been edited by hand since. `build/flow/sar_ctrl_gates.sp`, the
+routed controller as kit cells, is written by `flow/gates_to_spice.py` at build time and is not
+committed.
 Every other circuit is hand-written.

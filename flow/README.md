@@ -16,11 +16,12 @@ cells. The clock tree is held to clusters of 8, the Liberty fanout limit.
 
 | Command | What it does |
 |---|---|
-| `python3 flow/run_flow.py` | runs the flow in `build/flow` (or in `$SIGNOFF_DIR` under signoff) and prints the four figures below |
+| `python3 flow/run_flow.py --run` | runs the flow in `build/flow` (what `make flow` does) and prints the four figures below |
+| `python3 flow/run_flow.py` | the flow bench: times the routed design in `build/flow`, writing its scripts and logs in `$SIGNOFF_DIR` under signoff, and prints the same figures |
 | `python3 flow/gates_to_spice.py` | writes `build/flow/sar_ctrl_gates.sp` from the run in `build/flow` |
 | `python3 -m pytest -q flow` | unit tests of the two scripts |
 
-`run_flow.py` starts every run from empty result folders and exits non-zero if a step fails or a
+With `--run`, `run_flow.py` starts from empty result folders. It exits non-zero if a step fails or a
 figure can't be read. After the flow it reads the final database again in OpenROAD, once with
 the slow Liberty for setup and once with the fast Liberty for hold, each time with the flow's
 SPEF, propagated clocks and a 5 % derate (`set_timing_derate -early 0.95 -late 1.05`). The
