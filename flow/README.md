@@ -19,6 +19,8 @@ cells. The clock tree is held to clusters of 8, the Liberty fanout limit.
 | `python3 flow/run_flow.py --run` | runs the flow in `build/flow` (what `make flow` does) and prints the four figures below |
 | `python3 flow/run_flow.py` | the flow bench: times the routed design in `build/flow`, writing its scripts and logs in `$SIGNOFF_DIR` under signoff, and prints the same figures |
 | `python3 flow/gates_to_spice.py` | writes `build/flow/sar_ctrl_gates.sp` from the run in `build/flow` |
+| `signoff sim signoff/adc.toml cmp_delay --corner ss_cold` | the comparator-and-latch delays behind the input delays below (also at tt and ff_hot) |
+| `signoff sim signoff/adc.toml gates_check --corner tt` | clocks the gate netlist alone and prints its code and supply current |
 | `python3 -m pytest -q flow` | unit tests of the two scripts |
 
 With `--run`, `run_flow.py` starts from empty result folders. It exits non-zero if a step fails or a
@@ -57,6 +59,9 @@ falling edge at ff_hot, and that is the least delay the SDC takes.
 
 ## Results
 
+From `python3 flow/run_flow.py --run` on commit 547acab (2026-12-25), which the CI run named
+in the project README repeats figure for figure:
+
 | Figure | Value |
 |---|---|
 | route violations (router, final check_drc, antennas) | 0 |
@@ -77,7 +82,7 @@ with coupling to other nets taken to vss. Fill cells hold no devices and are lef
 clock-tree dummy load keeps its open output on a node of its own. The current run gives 296
 cells on 298 nets with 879 fF of wire.
 
-`flow/gates_check.sp` clocks the gate netlist at 28 MHz at tt, with rst_n and a fixed pattern of
+`flow/gates_check.sp` (run once at tt on commit 547acab, 2026-12-25) clocks the gate netlist at 28 MHz at tt, with rst_n and a fixed pattern of
 latched decisions from PWL sources through kit buffers, and every output into a kit buffer.
 For the pattern of code 715 it reads 715 in the second conversion, with no `valid` in the first.
 The controller alone draws 48.9 µA (58.6 µW) from its own supply over both conversions. That
