@@ -97,7 +97,7 @@ below -511 LSB and code 1023 every input above +511 LSB.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 3de8385 on 2026-12-25 (``bash .ci/run`` on a
+The figures below come from the CI run of commit c1785e9 on 2026-12-25 (``bash .ci/run`` on a
 clean clone, which runs ``signoff run`` on ``signoff/adc.toml``), unless a row names another
 run. The last column says what each figure was computed on: the whole circuit on transistors
 with the extracted array ("extracted"), a block on its schematic with estimated junction areas

@@ -131,8 +131,8 @@ user would. No requirement was eased.
      - serious
      - Skewed bit drivers of 18 devices (44 before), a reset of 1.75 clocks with the
        references charged, a start-up reset of 1 us, the late-clock row at two corners.
-     - ``.ci/run`` prints the CPU time of the whole run and each bench's time: 124
-       CPU-minutes for the CI run of commit 3de8385, with the model, the flow, the logic
+     - ``.ci/run`` prints the CPU time of the whole run and each bench's time: 136
+       CPU-minutes for the CI run of commit c1785e9, with the model, the flow, the logic
        benches and the power benches with the routed controller (180 allowed). A dc_codes run at tt took 100 CPU-s
        alone (design notes).
    * - 13

@@ -28,7 +28,7 @@ between them), and every bench that holds it simulates its extraction.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 3de8385 (`bash .ci/run` with an
+Figures from the CI run of 2026-12-25 on a clean clone of commit c1785e9 (`bash .ci/run` with an
 empty HOME, which runs `signoff run` on both configurations). Both configurations end in
 SIGNOFF PASS: `signoff/adc.toml` with all 40 rows met and its five planted faults caught, and
 `signoff/cdac_array.toml` with DRC, LVS, extraction, its coupling row and its planted LVS fault.
@@ -86,9 +86,9 @@ top-plate load (dc_error_ends_tt, -7 and +7 LSB), the comparator's load left out
 (model_load_closure, -5.9 to -7.1 fF), the b2 and b1 unit counts swapped in the array generator
 (dnl, 4.0 LSB), D9 taken a clock early in the controller (logic_failures, 1014), and a
 termination unit drawn on the b0 track (LVS of the array). The run took
-124 CPU-minutes (`.ci/run` counts the CPU time of every process it starts) and 29 minutes of
-wall time on 8 cores; the two power benches with the routed controller are 26 of those
-CPU-minutes. Open items and the cases listed with their figures (the switch's boosted node,
+136 CPU-minutes (`.ci/run` counts the CPU time of every process it starts) and 30 minutes of
+wall time on 8 cores; the two power benches with the routed controller are 29 of those
+CPU-minutes. On a 2-core machine that is about 70 minutes, inside CI's 120. Open items and the cases listed with their figures (the switch's boosted node,
 its pedestal at ff_hot, its stress at one crossing of the ranges, and the unsynchronised reset
 release) are in `signoff/pending`, which CI prints.
 
