@@ -4,7 +4,8 @@
 // clock. At the rising edge after each evaluation the comparator's latched decision is taken
 // into that step's own bit flop, the only register that samples it, and the DAC lines are
 // decoded from the bit flops and flags set at the same edge, so a late decision can never be
-// stored one way and move the DAC the other.
+// stored one way and move the DAC the other. rst_n is asserted asynchronously and released
+// through two flops, so the first step after a release always comes two clocks later.
 
 module sar_ctrl (
     input  logic       clk,
@@ -33,6 +34,8 @@ module sar_ctrl (
     logic [8:1] moved;
     logic       track_plates;
     logic       first;
+    logic [1:0] reset_sync;
+    logic       run_n;
 
     // bit decided in the clock that just ended, and the driver moved for it
     assign index = 4'd12 - step;
@@ -41,9 +44,18 @@ module sar_ctrl (
     logic decision;
     assign decision = cmp_p & ~cmp_n;
 
-    // sequencer
+    // reset synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign run_n = reset_sync[1];
+
+    // sequencer
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             step         <= LAST;
             track_plates <= 1'b1;
             first        <= 1'b1;

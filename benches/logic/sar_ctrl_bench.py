@@ -166,7 +166,8 @@ class Bench:
         return problems
 
     async def reset(self, clocks):
-        """Assert reset in the high phase that has begun, hold it, release it in a low phase."""
+        """Assert reset in the high phase that has begun, hold it, release it in a low phase, and
+        clock the synchroniser through."""
         dut = self.dut
         await Timer(self.half // 2 - SETTLE_PS, unit="ps")
         dut.rst_n.value = 0
@@ -184,6 +185,13 @@ class Bench:
             if clock == clocks - 1:
                 dut.rst_n.value = 1
             await Timer(self.half - self.half // 2, unit="ps")
+
+        # the synchroniser holds the controller in reset for two more clocks
+        for clock in range(2):
+            checks.append(await self.rise())
+            await Timer(self.half - SETTLE_PS, unit="ps")
+            dut.clk.value = 0
+            await Timer(self.half, unit="ps")
         for number, levels in enumerate(checks):
             problems = self.reset_problems(levels)
             if problems:
