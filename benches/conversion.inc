@@ -1,34 +1,16 @@
-* conversion testbench body: the IP driven as in the datasheet's bench conditions
-* the including deck sets tclk, slow_level, t_reset and dc_code (and clk_delay where it holds the
-* controller in d_cosim), and includes
-* charged.inc where the references start charged
+* two back-to-back conversions of a DC input, the second read
+* the including deck sets clk_delay where it holds the controller in d_cosim, and includes
+* charged.inc after this file where the references start charged
 
-.param lsb = {2 * vref / 1024}
-.param vdiff = {(dc_code - 511.5) * lsb}
-.param t_stop = {t_reset + 27.7 * tclk}
-
-* inputs at the centre of the code, through 1 kohm
-Vinp inp_src 0 {0.5 + vdiff / 2}
-Vinn inn_src 0 {0.5 - vdiff / 2}
-Rinp inp_src vinp 1k
-Rinn inn_src vinn 1k
-
-.include benches/drive.inc
+.include benches/dc_input.inc
 
 * read the second conversion's code while dout holds it
+.param t_stop = {t_reset + 27.7 * tclk}
 .csparam t_stop = {t_stop}
-.csparam t_step = {min(tclk / 35, 2n)}
 .csparam t_read = {t_reset + 27.6 * tclk}
 * one whole period of the sequence, from the first conversion's output clock to the second's
 .csparam t_cycle = {t_reset + 13.25 * tclk}
 .csparam t_cycle_end = {t_reset + 27.25 * tclk}
-.csparam t_start = {t_reset}
-.csparam period = {tclk}
-.csparam half = {vdd / 2}
-.csparam vdd_level = {vdd}
-.csparam vref_level = {vref}
-.csparam code_target = {dc_code}
-.csparam vin_diff = {vdiff}
 
 .control
 set num_threads=1
@@ -38,7 +20,7 @@ set num_threads=1
 set xtrtol=7
 
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
-save i(vdd) i(vrefsrc) i(v.xadc.vctrl) v(vref) v(xadc.vcm)
+save v(vref) v(xadc.vcm)
 tran $&t_step $&t_stop uic
 
 * the first conversion after reset raises no valid, so the first valid edge is the second's

@@ -7,9 +7,12 @@ Vrefsrc vref_src 0 {vref}
 Rref vref_src vref 50
 
 * clock, reset and mode through 100 ohm with 200 ps edges
-Vclk clk_src 0 pulse(0 {vdd} {tclk} 200p 200p {tclk / 2 - 200p} {tclk})
+* rst_n rises two clocks before t_reset, a quarter clock before the clock's first rising edge.
+* The controller's synchroniser lets go at the second edge, so the first conversion starts
+* at the edge a quarter clock after t_reset.
+Vclk clk_src 0 pulse(0 {vdd} {t_reset - 1.75 * tclk} 200p 200p {tclk / 2 - 200p} {tclk})
 Rclk clk_src clk 100
-Vrst rst_src 0 pulse(0 {vdd} {t_reset} 200p 200p 1 2)
+Vrst rst_src 0 pulse(0 {vdd} {t_reset - 2 * tclk} 200p 200p 1 2)
 Rrst rst_src rst_n 100
 Vslow slow_src 0 pulse(0 {slow_level} 0 200p 200p 1 2)
 Rslow slow_src slow 100

@@ -1,10 +1,22 @@
 * power over one whole conversion period, the routed controller's share apart
-.include benches/conversion.inc
+* The period runs from clock 1 of the first conversion after reset to clock 1 of the second, so
+* it holds every step of a conversion and the plates' return to track at the second's clock 0.
+* VCM starts near its steady level (charged.inc), so this period stands for any later one.
+.include benches/dc_input.inc
+
+.csparam t_window = {t_reset + 1.25 * tclk}
+.csparam t_window_end = {t_reset + 15.25 * tclk}
+.csparam t_stop = {t_reset + 15.3 * tclk}
 
 .control
-meas tran supply_current avg i(vdd) from=$&t_cycle to=$&t_cycle_end
-meas tran reference_current avg i(vrefsrc) from=$&t_cycle to=$&t_cycle_end
-meas tran controller_current avg i(v.xadc.vctrl) from=$&t_cycle to=$&t_cycle_end
+set num_threads=1
+set xtrtol=7
+save i(vdd) i(vrefsrc) i(v.xadc.vctrl) v(vref) v(xadc.vcm)
+tran $&t_step $&t_stop uic
+
+meas tran supply_current avg i(vdd) from=$&t_window to=$&t_window_end
+meas tran reference_current avg i(vrefsrc) from=$&t_window to=$&t_window_end
+meas tran controller_current avg i(v.xadc.vctrl) from=$&t_window to=$&t_window_end
 let power_uw = -(supply_current * vdd_level + reference_current * vref_level) * 1e6
 let power_controller_uw = controller_current * vdd_level * 1e6
 let power_analog_uw = power_uw - power_controller_uw

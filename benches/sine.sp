@@ -2,7 +2,7 @@
 .param tclk = {1 / 28e6}
 .param slow_level = 0
 .param clk_delay = 100p
-.param t_reset = {1.75 * tclk}
+.param t_reset = {2.25 * tclk}
 .param segment = 0
 
 * 64 points in 23 cycles, 718.75 kHz, eight a run. The first conversion after reset raises no
@@ -12,10 +12,9 @@
 .param cycles = 23
 .param amplitude = {vref * 10 ** (-0.5 / 20)}
 .param sine_hz = {cycles / points / (14 * tclk)}
-.param t_first = {(5 + 14) * tclk}
+.param t_first = {t_reset + 17.25 * tclk}
 .param phase = {360 * cycles * 8 * segment / points - 360 * sine_hz * t_first}
 
-.include benches/charged.inc
 .include circuits/adc_core.sp
 .include circuits/sar_ctrl_cosim.sp
 
@@ -30,6 +29,7 @@ Rinn inn_src vinn 1k
 .csparam t_stop = {t_reset + (13.7 + 14 * 8) * tclk}
 .csparam t_step = {tclk / 35}
 .csparam t_reset = {t_reset}
+.csparam t_start = {t_reset}
 .csparam period = {tclk}
 .csparam half = {vdd / 2}
 .csparam segment = {segment}
@@ -54,4 +54,6 @@ foreach conversion 1 2 3 4 5 6 7 8
 end
 echo "converted = 8"
 .endc
+
+.include benches/charged.inc
 .end

@@ -2,7 +2,7 @@
 .param tclk = {1 / 28e6}
 .param slow_level = 0
 .param clk_delay = 100p
-.param t_reset = {1u + 0.75 * tclk}
+.param t_reset = {1u + 2.75 * tclk}
 .param dc_code = 768
 
 .include circuits/adc_core.sp

@@ -2,13 +2,13 @@
 .param tclk = {1 / 28e6}
 .param slow_level = 0
 .param clk_delay = 100p
-.param t_reset = {1.75 * tclk}
+.param t_reset = {2.25 * tclk}
 .param dc_code = 768
 
-.include benches/charged.inc
 .include circuits/adc_core.sp
 .include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
+.include benches/charged.inc
 
 * The conversion testbench stops after the second conversion. This run goes on to the sixth and
 * compares VCM 1 ns before each conversion's first edge with the sixth's, where the ripple is

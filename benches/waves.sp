@@ -2,10 +2,9 @@
 .param tclk = {1 / 28e6}
 .param slow_level = 0
 .param clk_delay = 100p
-.param t_reset = {1.75 * tclk}
+.param t_reset = {2.25 * tclk}
 .param dc_code = 768
 
-.include benches/charged.inc
 
 .control
 save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a)
@@ -14,6 +13,7 @@ save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sa
 .include circuits/adc_core.sp
 .include circuits/sar_ctrl_cosim.sp
 .include benches/conversion.inc
+.include benches/charged.inc
 
 .control
 wrdata waves.txt v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a) v(valid)
