@@ -29,7 +29,13 @@ circuits/cdac_array.sp: circuits/gen_cdac_array.py
 # the routed controller and its gate netlist with wire loads, for the power benches
 flow: build/flow/sar_ctrl_gates.sp
 
-build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk flow/constraint.sdc flow/run_flow.py flow/gates_to_spice.py
+# the comparator's latest settling (ss_cold) and earliest move (ff_hot) as the flow's input delays
+build/flow/constraint.sdc: flow/constraint.sdc flow/make_sdc.py flow/cmp_delay.sp circuits/comparator.sp signoff/adc.toml
+	signoff sim signoff/adc.toml cmp_delay --corner ss_cold -j 2 --out build/flow/cmp_delay.ss_cold
+	signoff sim signoff/adc.toml cmp_delay --corner ff_hot -j 2 --out build/flow/cmp_delay.ff_hot
+	$(PYTHON) flow/make_sdc.py
+
+build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk build/flow/constraint.sdc flow/run_flow.py flow/gates_to_spice.py
 	$(PYTHON) flow/run_flow.py --run
 	$(PYTHON) flow/gates_to_spice.py
 

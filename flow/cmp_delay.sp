@@ -1,6 +1,7 @@
 * comparator and decision latch delay from clk_buf falling, fast mode, for the controller's SDC
 
-.param per={1/28e6} t0=5n tr=200p vcm=0.5 vdiff=100m vdiff_small=1m
+* full scale for the earliest move, 1 mV for the latest settling
+.param per={1/28e6} t0=5n tr=200p vcm=0.5 vdiff=1 vdiff_small=1m
 .csparam supply={vdd} tper={per} tzero={t0} small={vdiff_small}
 
 vdd vdd 0 {vdd}

@@ -8,7 +8,8 @@ export PLATFORM    = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE      = $(FLOW_SOURCES)/constraint.sdc
+# constraint.sdc with this build's comparator delays, from make_sdc.py
+export SDC_FILE      = $(PROJECT_ROOT)/build/flow/constraint.sdc
 
 # repair at both kit corners
 export CORNERS = slow fast

@@ -16,21 +16,26 @@ set_load 0.0087 [get_ports sample]
 
 # comparator decisions
 # The NAND2 latch holds each decision through the comparator's reset at the rising edge, so
-# cmp_p and cmp_n move only after clk falls. Delays from clk_buf falling in fast mode, from
-# flow/cmp_delay.sp through signoff sim: the last output settles 1.637 ns after at ss_cold with
-# 1 mV in (--corner ss_cold), and the first moves 0.433 ns after at ff_hot with a full-scale
-# 1 V in (--corner ff_hot --at vdiff=1; 0.470 ns at the deck's 100 mV).
-set cmp_delay_min 0.43
-set cmp_delay_max 1.64
+# cmp_p and cmp_n move only after clk falls. Both delays count from clk_buf falling in fast mode
+# and are filled in by flow/make_sdc.py from this build's runs of flow/cmp_delay.sp. The latest
+# settling is taken at ss_cold with 1 mV in, and the earliest move at ff_hot with a full-scale
+# 1 V in.
+set cmp_delay_min @cmp_delay_min_ns@
+set cmp_delay_max @cmp_delay_max_ns@
 set_input_delay -clock clk -clock_fall -min $cmp_delay_min [get_ports {cmp_p cmp_n}]
 set_input_delay -clock clk -clock_fall -max $cmp_delay_max [get_ports {cmp_p cmp_n}]
 
-# reset and mode pin
-# rst_n is asynchronous and slow is quasi-static (taken at clock 0 only). Neither has a clock
-# relation, so each gets a bound on its delay to every register pin, which keeps the reset
-# release skew small, and no hold check.
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n slow}]
-set_false_path -hold -from [get_ports {rst_n slow}]
+# reset
+# rst_n only reaches the asynchronous resets of the two synchroniser flops, whose release may
+# come at any time, so no path from it is timed. The synchronised reset leaves reset_sync[1] on
+# the clock, and its recovery and removal at every other flop are timed like setup and hold.
+set_false_path -from [get_ports rst_n]
+
+# mode pin
+# slow is quasi-static (taken at clock 0 only) and has no clock relation, so it gets a bound on
+# its delay to every register pin and no hold check.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports slow]
+set_false_path -hold -from [get_ports slow]
 
 # controller outputs
 # The DAC moves at the rising edge and must settle within its 15 ns in the 17.9 ns high phase,

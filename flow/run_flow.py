@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sar_ctrl through the stock ORFS flow (with --run), and its routed violations and slacks."""
 
+import math
 import os
 import re
 import resource
@@ -14,9 +15,9 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM_DIR = FLOW_HOME / "platforms" / "ihp-sg13g2"
 SLOW_LIB = PLATFORM_DIR / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST_LIB = PLATFORM_DIR / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"
-SDC = ROOT / "flow" / "constraint.sdc"
 DERATE_PCT = 5
 DESIGN = ROOT / "build" / "flow"
+SDC = DESIGN / "constraint.sdc"
 
 
 class FlowError(Exception):
@@ -68,16 +69,97 @@ def worst_slack(text, name):
     return float(one_number(r"^worst_slack (-?\d+\.\d+)$", text, f"worst slack in {name}.log"))
 
 
-def read_design_script(results, lib, spef, body):
+def derate_pct(text, check):
+    """The derate that OpenSTA applied, from one path's arrival before and after set_timing_derate."""
+    found = re.findall(rf"^derate_probe {check} (\S+) (\S+) (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"no derate probe of the {check} paths found")
+    pin, plain, derated = found[0]
+    try:
+        plain, derated = float(plain), float(derated)
+    except ValueError:
+        plain = derated = math.nan
+    if not (math.isfinite(plain) and math.isfinite(derated)):
+        raise FlowError(f"the derate probe at {pin} printed no arrival times")
+
+    # The arrivals carry six decimals, so a short path can't give the ratio to 0.01 %.
+    if plain < 0.1:
+        raise FlowError(f"the derate probe at {pin} is too short ({plain} ns)")
+    ratio = derated / plain
+    return 100 * (ratio - 1 if check == "max" else 1 - ratio)
+
+
+def async_checks(text, check):
+    """Checks on the registers' asynchronous resets: how many, of how many pins, and the worst slack."""
+    found = re.findall(rf"^async_checks {check} (\d+) (\d+) (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"no count of the {check} checks on asynchronous resets found")
+    checked, pins, worst = found[0]
+    if int(checked) == 0:
+        raise FlowError(f"no {'recovery' if check == 'max' else 'removal'} check is timed")
+    try:
+        slack = float(worst)
+    except ValueError:
+        slack = math.nan
+    if not math.isfinite(slack):
+        raise FlowError(f"the worst {check} slack on asynchronous resets is {worst}")
+    return int(checked), int(pins), slack
+
+
+TIMING_PROCS = r"""
+proc arrival_at {check from to} {
+    set ends [find_timing_paths -path_delay $check -from $from -to $to]
+    return [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+}
+
+proc async_checks {check} {
+    set ends [find_timing_paths -path_delay $check -to [all_registers -async_pins] \
+        -group_path_count 10000 -endpoint_path_count 1]
+    set worst none
+    set checked {}
+    foreach end $ends {
+        set slack [get_property $end slack]
+        if {$worst eq "none" || $slack < $worst} { set worst $slack }
+        lappend checked [get_full_name [get_property $end endpoint]]
+    }
+    if {$worst ne "none"} { set worst [format %.4f $worst] }
+    foreach pin [all_registers -async_pins] {
+        if {[lsearch -exact $checked [get_full_name $pin]] < 0} { puts "no $check check at [get_full_name $pin]" }
+    }
+    puts "async_checks $check [llength $ends] [llength [all_registers -async_pins]] $worst"
+}
+"""
+
+
+def timing_script(results, lib, spef, check):
+    # The worst path that a register launches is timed before and after the derate, so the
+    # derate is read back from OpenSTA rather than taken from this script.
+    probe = [
+        f"set probe [lindex [find_timing_paths -path_delay {check} -from [all_registers -clock_pins]] 0]",
+        "set probe_from [get_property $probe startpoint]",
+        "set probe_to [get_property $probe endpoint]",
+        f"set plain [arrival_at {check} $probe_from $probe_to]",
+        f"set_timing_derate -early {1 - DERATE_PCT / 100:.2f}",
+        f"set_timing_derate -late {1 + DERATE_PCT / 100:.2f}",
+        f"puts \"derate_probe {check} [get_full_name $probe_to] $plain [arrival_at {check} $probe_from $probe_to]\"",
+    ]
+    reports = [
+        "check_setup -verbose",
+        f"report_checks -path_delay {check} -group_path_count 5 -fields {{slew cap input_pins}} -digits 4",
+        f"report_checks -path_delay {check} -from [get_ports {{cmp_p cmp_n}}] -digits 4",
+        f"report_checks -path_delay {check} -to [all_registers -async_pins] -digits 4",
+        f"async_checks {check}",
+        f"puts \"worst_slack [format %.4f [worst_slack -{check}]]\"",
+    ]
     return "\n".join([
         f"read_liberty {lib}",
         f"read_db {results / '6_final.odb'}",
         f"read_sdc {SDC}",
         f"read_spef {spef}",
         "set_propagated_clock [all_clocks]",
-        f"set_timing_derate -early {1 - DERATE_PCT / 100:.2f}",
-        f"set_timing_derate -late {1 + DERATE_PCT / 100:.2f}",
-        body,
+        TIMING_PROCS,
+        *probe,
+        *reports,
     ]) + "\n"
 
 
@@ -93,17 +175,13 @@ def openroad(work, name, script, env):
     return text
 
 
-def slack(work, name, results, lib, spef, check, env):
-    body = "\n".join([
-        "check_setup -verbose",
-        f"report_checks -path_delay {check} -group_path_count 5 -fields {{slew cap input_pins}} -digits 4",
-        f"report_checks -path_delay {check} -from [get_ports {{cmp_p cmp_n}}] -digits 4",
-        f"puts \"worst_slack [format %.4f [worst_slack -{check}]]\"",
-    ])
-    text = openroad(work, name, read_design_script(results, lib, spef, body), env)
+def timing(work, name, results, lib, spef, check, env):
+    """Worst slack, counting the reset's recovery or removal checks, the derate read back, and those checks."""
+    text = openroad(work, name, timing_script(results, lib, spef, check), env)
     if re.search(r"unconstrained|no clock|unclocked", text, re.I):
         raise FlowError(f"{name}: check_setup reports unconstrained or unclocked points, see {work / name}.log")
-    return worst_slack(text, name)
+    resets = async_checks(text, check)
+    return min(worst_slack(text, name), resets[2]), derate_pct(text, check), resets
 
 
 def main():
@@ -121,7 +199,7 @@ def main():
     results = DESIGN / "results" / "ihp-sg13g2" / "sar_ctrl" / "base"
     logs = DESIGN / "logs" / "ihp-sg13g2" / "sar_ctrl" / "base"
     spef = results / "6_final.spef"
-    for needed in (results / "6_final.odb", results / "6_final.v", results / "6_final.gds", spef):
+    for needed in (SDC, results / "6_final.odb", results / "6_final.v", results / "6_final.gds", spef):
         if not needed.is_file():
             raise FlowError(f"the flow left no {needed}; run make flow first")
 
@@ -134,8 +212,8 @@ def main():
         raise FlowError("check_drc wrote no report")
     final_drc = drc_count(drc_file.read_text())
 
-    setup = slack(work, "setup_slow", results, SLOW_LIB, spef, "max", env)
-    hold = slack(work, "hold_fast", results, FAST_LIB, spef, "min", env)
+    setup, late, recovery = timing(work, "setup_slow", results, SLOW_LIB, spef, "max", env)
+    hold, early, removal = timing(work, "hold_fast", results, FAST_LIB, spef, "min", env)
 
     final_log = (logs / "6_report.log").read_text()
     area = one_number(r"Design area ([\d.]+) um\^2", final_log, "design area in 6_report.log")
@@ -147,7 +225,11 @@ def main():
     print(f"route_violations = {max(router, final_drc) + antenna}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"derate_pct = {DERATE_PCT}")
+    print(f"derate_pct = {min(late, early):.2f}")
+    print(f"recovery_slack_ns = {recovery[2]:.4f}")
+    print(f"removal_slack_ns = {removal[2]:.4f}")
+    print(f"flow: late derate {late:.3f} %, early {early:.3f} %; recovery checks on {recovery[0]} "
+          f"and removal checks on {removal[0]} of {recovery[1]} reset pins", file=sys.stderr)
     print(f"flow: router {router}, final check_drc {final_drc}, antenna {antenna}; "
           f"design area {area} um^2, {cells} cells apart from fill; CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
 

@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gates_to_spice  # noqa: E402
+import make_sdc  # noqa: E402
 import run_flow  # noqa: E402
 
 INPUTS = ["clk", "rst_n", "slow", "cmp_p", "cmp_n"]
@@ -115,3 +116,70 @@ def test_worst_slack_keeps_sign():
     assert run_flow.worst_slack("worst_slack 1.5000\n", "setup") == 1.5
     with pytest.raises(run_flow.FlowError):
         run_flow.worst_slack("worst_slack INF\n", "setup")
+
+
+# the tail of a cmp_delay run's log
+DELAY_LOG = """Measurements for Transient Analysis
+cmp_delay_min_ns = 0.43275
+cmp_delay_max_ns = 0.7848
+latch_reset_swing_mv = 0.45
+decisions_right = 1
+"""
+
+
+def test_delay_from_run_log():
+    assert make_sdc.read_delay(DELAY_LOG, "cmp_delay_min_ns") == 0.43275
+    assert make_sdc.read_delay(DELAY_LOG.replace("0.7848", "1.6371e+00"), "cmp_delay_max_ns") == 1.6371
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    DELAY_LOG.replace("cmp_delay_min_ns = 0.43275\n", ""),
+    DELAY_LOG.replace("0.43275", "0.43275ns"),
+    DELAY_LOG.replace("0.43275", "1000"),
+    DELAY_LOG + "cmp_delay_min_ns = 0.5\n",
+    DELAY_LOG.replace("decisions_right = 1", "decisions_right = 0"),
+    DELAY_LOG.replace("decisions_right = 1\n", "error: evaluation 2 settled after the rising edge\n"),
+])
+def test_missing_or_garbled_delay_fails(log):
+    with pytest.raises(make_sdc.DelayError):
+        make_sdc.read_delay(log, "cmp_delay_min_ns")
+
+
+def test_constraints_take_both_delays():
+    text = make_sdc.fill(make_sdc.TEMPLATE.read_text(), {"cmp_delay_min_ns": 0.43275, "cmp_delay_max_ns": 1.6371})
+    assert "set cmp_delay_min 0.43275\n" in text
+    assert "set cmp_delay_max 1.6371\n" in text
+    with pytest.raises(make_sdc.DelayError, match="placeholders with no figure"):
+        make_sdc.fill(make_sdc.TEMPLATE.read_text(), {"cmp_delay_min_ns": 0.43275})
+    with pytest.raises(make_sdc.DelayError, match="0 times"):
+        make_sdc.fill("set cmp_delay_min 0.43\n", {"cmp_delay_min_ns": 0.43275})
+
+
+def test_derate_from_probe():
+    setup = "check_setup\nderate_probe max dout[1]$_DFFE_PN0P_/RESET_B 1.284454 1.348677\nworst_slack 0.5784\n"
+    hold = "derate_probe min clkc_en$_DFFE_PN0P_/RESET_B 0.387617 0.368236\n"
+    assert run_flow.derate_pct(setup, "max") == pytest.approx(5.0, abs=1e-3)
+    assert run_flow.derate_pct(hold, "min") == pytest.approx(5.0, abs=1e-3)
+    assert run_flow.derate_pct("derate_probe max x/D 2.0 2.02\n", "max") == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("log", [
+    "worst_slack 0.5784\n",
+    "derate_probe min x/D 2.0 1.9\n",
+    "derate_probe max x/D 2.0\n",
+    "derate_probe max x/D 2.0 INF\n",
+    "derate_probe max x/D 0.01 0.0105\n",
+    "derate_probe max x/D 2.0 2.1\nderate_probe max y/D 2.0 2.1\n",
+])
+def test_missing_or_garbled_derate_fails(log):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.derate_pct(log, "max")
+
+
+def test_reset_checks():
+    assert run_flow.async_checks("async_checks max 20 39 34.2826\n", "max") == (20, 39, 34.2826)
+    assert run_flow.async_checks("async_checks min 20 39 -0.0100\n", "min") == (20, 39, -0.01)
+    for log in ("", "async_checks max 0 39 none\n", "async_checks max 20 39 none\n", "async_checks min 20 39 0.2\n"):
+        with pytest.raises(run_flow.FlowError):
+            run_flow.async_checks(log, "max")
