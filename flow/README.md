@@ -90,7 +90,7 @@ From `make flow` on commit 2ee3172, with the comparator of that commit:
 | derate read back, late and early | 5.00 % and 5.00 % |
 | cells apart from fill | 296, of which 39 registers and 9 clock buffers |
 | cell area | 4,199 um² |
-| run time of `make flow` on 2 cores | 139 s of wall time, 159 CPU-s (43 CPU-s of them in the two `cmp_delay` runs) |
+| run time of `make flow` on 2 cores | 139 s of wall time, 159 CPU-s (44 CPU-s of them in the two `cmp_delay` runs) |
 
 ## Gate netlist
 
