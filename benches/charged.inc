@@ -12,31 +12,34 @@
 .param vcm_start = {slow_level > 0 ? vref / 2 + 5m : vref / 2 + 65m}
 * The supply starts at its level too: with uic it would rise from 0 V in the first step and
 * lift VREF and VCM by a few millivolts through the junctions of the PMOS switches on them.
+* The nets are set only so that they do not start at 0 V and draw on their capacitors.
 .ic v(vdd)={vdd} v(vref)={vref} v(xadc.xvcm.xcvref.1)={vref}
 .ic v(xadc.vcm)={vcm_start} v(xadc.xvcm.xcvcm1.1)={vcm_start} v(xadc.xvcm.xcvcm2.1)={vcm_start} v(xadc.xvcm.xcvcm3.1)={vcm_start}
-.save v(xadc.xvcm.xcvref.1) v(xadc.xvcm.xcvcm1.1) v(xadc.xvcm.xcvcm2.1) v(xadc.xvcm.xcvcm3.1)
+.save v(vdd) v(xadc.xvcm.xcvref.1) v(xadc.xvcm.xcvcm1.1) v(xadc.xvcm.xcvcm2.1) v(xadc.xvcm.xcvcm3.1)
+.csparam vdd_start = {vdd}
 .csparam vref_start = {vref}
 .csparam vcm_start = {vcm_start}
 
 .control
-* charged nodes 1 ps in
-* A capacitor left empty behind its 55 mohm pulls its net down within 2 ps, and a node that a
-* drawn block renamed is not found, which stops the run. Later than that the drivers charging
-* the empty bottom plates from VREF show (2.7 mV of VREF in 5 ps at tt).
-meas tran vref_net find v(vref) at=1p
-meas tran vref_cap find v(xadc.xvcm.xcvref.1) at=1p
-meas tran vcm_net find v(xadc.vcm) at=1p
-meas tran vcm_cap1 find v(xadc.xvcm.xcvcm1.1) at=1p
-meas tran vcm_cap2 find v(xadc.xvcm.xcvcm2.1) at=1p
-meas tran vcm_cap3 find v(xadc.xvcm.xcvcm3.1) at=1p
-let start_errors = vector(6)
-let start_errors[0] = abs(vref_net - vref_start)
-let start_errors[1] = abs(vref_cap - vref_start)
-let start_errors[2] = abs(vcm_net - vcm_start)
-let start_errors[3] = abs(vcm_cap1 - vcm_start)
-let start_errors[4] = abs(vcm_cap2 - vcm_start)
-let start_errors[5] = abs(vcm_cap3 - vcm_start)
-let start_state_mv = vecmax(start_errors) * 1e3
+* charged capacitors at the first time point
+* A capacitor left empty holds 0 V, and a node that a drawn block renamed is not found, which
+* stops the run. The first point, under 0.1 ps in, is judged before any current has moved a
+* capacitor. The nets are not judged: there they sit below their capacitors by the drop of the
+* empty bottom plates' inrush across the kit's 55 mohm (1.3 mV on VREF at tt), which is no
+* lost charge.
+let first_time_ps = time[0] * 1e12
+if first_time_ps gt 0.5
+  echo "error: the first time point is $&first_time_ps ps in, too late to judge the start state"
+  quit 1
+end
+let start_state_mv = abs(v(vdd)[0] - vdd_start) * 1e3
+let error_mv = abs(v(xadc.xvcm.xcvref.1)[0] - vref_start) * 1e3
+let start_state_mv = (error_mv gt start_state_mv) ? error_mv : start_state_mv
+foreach node xadc.xvcm.xcvcm1.1 xadc.xvcm.xcvcm2.1 xadc.xvcm.xcvcm3.1
+  let error_mv = abs(v($node)[0] - vcm_start) * 1e3
+  let start_state_mv = (error_mv gt start_state_mv) ? error_mv : start_state_mv
+end
+echo "start_state_time_ps = $&first_time_ps"
 echo "start_state_mv = $&start_state_mv"
 
 * VCM against its steady ripple when the judged conversion starts

@@ -16,7 +16,7 @@
 set code_on_time = "$&code"
 alterparam clk_delay = 600p
 reset
-tran $&t_step $&t_stop uic
+tran 10p $&t_stop 0 $&t_step uic
 meas tran t_valid when v(valid)=$&half rise=1
 let code = 0
 let weight = 512

@@ -38,7 +38,7 @@ Rinn inn_src vinn 1k
 set num_threads=1
 set xtrtol=7
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran $&t_step $&t_stop uic
+tran 10p $&t_stop 0 $&t_step uic
 
 foreach conversion 1 2 3 4 5 6 7 8
   let t_read = t_reset + (13.6 + 14 * $conversion) * period

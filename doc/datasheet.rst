@@ -46,8 +46,10 @@ Ports
      - Conversion clock, 28 MHz in fast mode and 7 MHz in slow mode, 50 % duty cycle.
    * - ``rst_n``
      - in
-     - Asynchronous reset, active low. It must be held for at least 1 us after the supply
-       and the reference are up, so that the bootstrap capacitors charge.
+     - Reset, active low. It is asserted asynchronously and released through two flops on
+       ``clk``, so the first conversion starts at the third rising edge after ``rst_n`` rises.
+       It must be held for at least 1 us after the supply and the reference are up, so that
+       the bootstrap capacitors charge.
    * - ``slow``
      - in
      - Mode select, high for slow mode. It is taken at the start of each conversion.
@@ -272,9 +274,20 @@ The offset of a part is set by its comparator's mismatch: a sigma near 9.4 mV in
 (37 registers) on 4,104 um² and meets timing at both of the kit's Liberty corners with a 5 %
 derate (setup slack 0.595 ns at 28 MHz, hold slack 0.114 ns, no routing violation).
 
-``rst_n`` is released asynchronously. Its rising edge must keep clear of the rising edge of
-``clk`` by the recovery time of the kit's flops, or the first conversion may start a clock
-out of step.
+``rst_n`` may rise at any time. The controller's two-flop synchroniser takes it onto ``clk``,
+so a release close to a rising edge delays the first conversion by a clock at most and never
+starts it out of step.
+
+The DAC draws 298.2 C·VREF² from the reference in an average conversion, above the 170.2 of
+merged-capacitor switching, because the second step moves the lower side's MSB (256 units) to
+VREF together with every non-MSB unit of both sides to VCM. The lower top plate then rises by
+VREF/4 while its MSB rises by VREF, and that move alone draws 192 C·VREF². Moving the MSB a
+step earlier, while every other plate of its side is still on VREF, would cost VREF no net
+charge for it, and the same routine gives 170.2 for that order. The spread-second-capacitor
+paper (Energy-efficient Spread Second Capacitor Capacitive DAC for SAR ADC, Table 1) quotes
+26.4 for its own sequence, which moves the MSB at the first step and only the higher side's
+non-MSB units to VCM at the second. Our sequence keeps the two moves of the second step
+together, so that both top plates move by VREF/4 toward each other at a fixed common mode.
 
 Curves
 ------

@@ -24,12 +24,10 @@ References not charged by their .ic (review finding 18)
    inner nodes (``v(xadc.xvcm.xcvcm1.1)`` and so on) too, and the reset before the first
    conversion went from 5.75 to 1.75 clocks. In operation VCM does not sit at VREF/2: each
    fast conversion returns about 2.7 pC to it, and with a 0.2 us time constant against a
-   0.5 us period it stands 41 mV higher at the start of each conversion. Started at VREF/2,
-   VCM was still 2.42 mV below its steady level when the judged second conversion began
-   (``make vcm-ripple``, at tt, six conversions, against the sixth). The fast-mode decks now
-   start it at VREF/2 + 41 mV, and it is 0.67 mV below its steady level there, 0.04 mV at the
-   third conversion. The slow-mode period is ten time constants, so those decks start it at
-   VREF/2.
+   0.5 us period it stands about 40 mV higher at the start of each conversion. Started at
+   VREF/2, VCM was still 2.42 mV below its steady level when the judged second conversion
+   began (``make vcm-ripple``, at tt, six conversions, against the sixth). The start level
+   and the check of it at every corner are under "Start state" below.
 
 Controller outputs above bit 31 read wrongly
    ngspice's Verilator shim tests each output bit with ``1 << i`` on a plain int, so in a
@@ -350,6 +348,39 @@ Start-up and late-clock runs are long
    runs at ss_cold and ff_hot only, where the comparator's reset is fastest and its
    decisions latest.
 
+Start state (review findings 27 and 35)
+   Every run that charges the references now judges its own start. ``benches/charged.inc``
+   sets VCM's and VREF's capacitors on their inner nodes and prints the largest distance of
+   any node it sets from its value at the first time point (``start_state_mv``, held to
+   1 mV by a row on every such bench). A capacitor that a drawn block leaves empty pulls its
+   net down within 2 ps, and an ``.ic`` on a node that extraction renamed leaves the check
+   reading a vector that does not exist, which stops the run. The check took four tries on
+   the dc_codes run of code 768 at tt. Judged 5 ps in, VCM stood 4.1 mV high, because under
+   ``uic`` the supply rose from 0 V in the first step and lifted VCM and VREF through the
+   PMOS switches' junctions, so the supply is now set too. VREF then stood 2.7 mV low at
+   5 ps, from the drivers charging the empty bottom plates. Setting the bottom plates as
+   well made it worse (8 mV on the plates), because every VCM and VREF PMOS switch is on
+   while its gate starts at 0 V. With a 10 ps print step the first point falls 0.02 to 0.1 ps
+   in, and there the capacitors' inner nodes were within 0.06 mV of their values while the
+   VREF net sat 1.3 mV below its capacitor, the drop of some 25 mA of plate current across
+   the kit's 55 mohm. That is no lost charge, so only the capacitors are set and judged. The
+   print step changes only the first step of the integrator; the largest step stays a 35th
+   of a clock (2 ns in slow mode).
+
+   VCM's start level used to be a figure from one tt run. Each run now also prints how far
+   VCM stands from its steady level when the judged conversion starts, from its own
+   waveform: over one period VCM relaxes by a factor a and takes the same charge, so with
+   v0 and v1 its level at the two conversions' starts, the second starts
+   a (v0 - v1) / (1 - a) from steady. a comes from VCM's relaxation during reset and track,
+   read at three equally spaced points so that the divider's own level drops out. VCM
+   starts 65 mV above VREF/2 in fast mode, near its steady level once the 2.5 clocks before
+   the first conversion have passed, and 5 mV above in slow mode, where the period is ten
+   time constants. At code 768 and tt the run reads a time constant of 190 ns, the judged
+   conversion 0.07 mV from steady and the first 0.94 mV from it; in slow mode at code 7,
+   215 ns and 0.00005 mV. Rows hold the judged conversion within 1 mV on every dc_codes,
+   dc_codes_slow and late-clock run, and the first conversion of the power runs within
+   5 mV.
+
 Model
 -----
 
@@ -383,13 +414,29 @@ Parts of the load against the whole
    switch is measured with its input through 1 kohm and VCM through 10 kohm, and the whole
    with both on ideal sources, which leaves the 0.2 fF at the extremes.
 
-Switching energy above merged-capacitor switching
+Switching energy above merged-capacitor switching (review finding 31)
    The energy routine gives 1363.3 and 170.2 C·VREF² for conventional and merged-capacitor
    switching, and 298.2 C·VREF² for our sequence on the ideal array. The second step costs
    192 of it, because the lower side's MSB (256 units) goes from ground to VREF while its
-   top plate rises by VREF/4. The spread-second-capacitor paper gives 26.4 for its own scheme
-   (Table 1). The two counts have not been reconciled, and ours is the routine's, which an
-   independent enumeration of every code matches.
+   top plate rises by VREF/4. The spread-second-capacitor paper gives 26.4 for its own
+   scheme (Table 1), and the difference is the order of the moves. The paper moves the lower
+   MSB at the first step, while every other plate of that side is still on VREF, so VREF
+   delivers no net charge for it, and at the second step moves only the higher side's
+   non-MSB plates to VCM. Our sequence moves the lower MSB together with both sides' non-MSB
+   plates at the second step, which keeps the top plates' common mode fixed. With the lower
+   MSB moved a step earlier and everything else as ours, the routine gives 170.2, the same
+   as merged-capacitor switching: the 192 becomes 0, and the MSB then draws 64 as the
+   non-MSB plates take its top plate down by VREF/4 (``tests/test_energy.py``).
+
+Error terms without a test (review finding 25)
+   A flipped sign of the settling term, a flipped sign of the coupling in the load sum or a
+   doubled droop per clock left every test passing, because the model's terms were only
+   exercised through the sign-off figures. ``tests/test_model_terms.py`` now gives each term
+   a known answer (settling share per move and from the driver bench, droop per clock and
+   its accumulation, offset, noise rms, kT/C, VREF at the pin, the load sum and its closure
+   in both orders). Three planted slips, one for each of those three cases, must fail it,
+   and ``signoff run`` applies each to a copy (faults ``model_settling_sign``,
+   ``model_coupling_sign`` and ``model_droop_doubled``).
 
 A planted array slip that the generator refused
    The first slip planted in the array generator swapped the unit counts of b5 and b4. The
@@ -422,13 +469,15 @@ mismatch sample), so the droop of finding 2 does not show at this resolution. No
 Controller
 ----------
 
-Reset release is not synchronised
-   The flow's constraints bound the skew of the ``rst_n`` release across the controller's
-   flops, but the release itself is asynchronous to ``clk``. A release within the flops'
-   recovery time of a rising edge can start the step counter inconsistently for one
-   conversion. The datasheet asks for the release to keep clear of the rising edge, and the
-   case is listed as ``reset_release``. A two-flop synchroniser would move the read time of
-   every whole-circuit bench by two clocks, so it waits for a change of the benches.
+Reset release was not synchronised (review finding 29)
+   ``rst_n`` went straight into the flops' reset pins, so a release within their recovery
+   time of a rising edge could start the step counter inconsistently for one conversion. Two
+   flops now take the release onto ``clk`` (asynchronous assertion, synchronous release), and
+   the synchronised reset clears every other flop. The flow times its recovery and removal,
+   and the cocotb bench clocks the synchroniser through after each reset. Two more clocks in
+   every whole-circuit run would have cost about 5.5 CPU-minutes of CI (finding 36), so the
+   benches now hold ``rst_n`` low for only a quarter clock and start the clock a quarter clock
+   after it. The first conversion then starts 2.5 clocks into the run against 2 before.
 
 Whole-circuit runs that stopped on a signal
    Two dc_codes runs and a sine run ended with ngspice's exit code -11 while

@@ -5,8 +5,9 @@
 .param per={1/28e6} t0=20n tr=200p
 * decisions D9 to D0 of every conversion: code 715
 .param d9=1 d8=0 d7=1 d6=1 d5=0 d4=0 d3=1 d2=0 d1=1 d0=1
-* reset is released in the low phase of the first clock, so conversions start at the next edge
-.param tstart={t0 + per}
+* reset is released in the low phase of the first clock, and the synchroniser lets the
+* conversions start at the third edge after it
+.param tstart={t0 + 3*per}
 .csparam supply={vdd} tper={per} tfirst={tstart}
 .csparam pattern={512*d9 + 256*d8 + 128*d7 + 64*d6 + 32*d5 + 16*d4 + 8*d3 + 4*d2 + 2*d1 + d0}
 

@@ -164,12 +164,27 @@ def test_enumeration_confirms_every_threshold():
 
 def test_ssc_step_is_the_only_large_move():
     # The lower MSB of 256 units goes to VREF while its top plate rises VREF/4, which draws
-    # 256 * 0.75 = 192 every conversion. That puts the SSC average (298.2) above MCS, and the
-    # 26.4 of the same table for this scheme is not reproduced by this count.
+    # 256 * 0.75 = 192 every conversion. That puts the SSC average (298.2) above MCS.
     result = energy.switching(converter.ideal_array(), energy.ssc_levels(
         converter.ideal_array(), 700))
     assert result.charges[0] == 0
     assert result.charges[1] == pytest.approx(192)
+
+
+def test_lower_msb_a_step_early_costs_what_mcs_does():
+    # With the lower MSB moved while every other plate of its side is still on VREF, VREF
+    # delivers no net charge for it, and the MSB then draws 256 * 0.25 = 64 as the non-MSB
+    # plates take its top plate down a quarter: 298.2 - 192 + 64
+    array = converter.ideal_array()
+    total = 0.0
+    for code in range(1024):
+        levels = energy.ssc_levels(array, code)
+        early = {side: dict(plates) for side, plates in levels[1].items()}
+        early["n" if code >> 9 else "p"]["msb"] = array.vref
+        result = energy.switching(array, levels[:2] + [early] + levels[2:])
+        assert result.charges[1] == pytest.approx(0, abs=1e-9)
+        total += result.energy
+    assert total / 1024 == pytest.approx(170.167, abs=1e-3)
 
 
 def test_vcm_off_half_vref_moves_the_ssc_step():

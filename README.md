@@ -113,8 +113,12 @@ SIGNOFF OPEN means that everything that failed is on the open list `signoff/pend
 | `make waves` | reruns a conversion pair at tt with the top plates, VCM, VREF and clocks saved, and plots them to `build/plots/waves_tt.png` |
 | `make check` | builds everything, runs the layout rule checks, `signoff run` on each configuration and the unit tests, and prints the open items |
 
-`bash .ci/run` installs the Python packages and runs `make check`, which is what CI does. It
-prints each bench's run count and time, and at the end the CPU time of the whole run.
+`bash .ci/run` installs what Debian's packages serve and the machine lacks (make, Icarus
+Verilog, Verilator, Yosys, Netgen, KLayout, patch, pip), stops with a plain message naming
+ngspice, OpenROAD, Magic, signoff, the kit or the flow scripts where one of them is missing,
+since no package serves the machine's own builds, installs the Python packages and runs
+`make check`, which is what CI does. It prints each bench's run count and time, and at the
+end the CPU time of the whole run.
 
 ## Ports
 
@@ -123,7 +127,7 @@ prints each bench's run count and time, and at the end the CPU time of the whole
 | vinp, vinn | in | differential input, 0.5 V common mode, ±1.0 V full scale |
 | vref | in | 1.0 V reference |
 | clk | in | 28 MHz (fast) or 7 MHz (slow) |
-| rst_n | in | asynchronous reset, active low; holds the switches open |
+| rst_n | in | reset, active low, asserted at once and released through two flops on clk; holds the switches open |
 | slow | in | 1 selects the low-noise mode from the next conversion on |
 | dout[9:0] | out | code of the last conversion, offset binary |
 | valid | out | high for one clock when dout is new |
@@ -140,7 +144,8 @@ prints each bench's run count and time, and at the end the CPU time of the whole
 | 13 | `dout` and `valid` are registered. |
 
 The DAC moves at each rising edge and settles while the clock is high, and the comparator
-evaluates while it is low. The first conversion after reset raises no `valid`.
+evaluates while it is low. After `rst_n` rises, clock 0 of the first conversion comes at the
+third rising edge, and that conversion raises no `valid`.
 
 ## Capacitor array layout
 
