@@ -193,3 +193,124 @@ user would. No requirement was eased.
        first, and exit 0 when every code is produced.
      - ``tools/conversion.py``, the README's first command.
 
+
+Review of the specification built
+----------------------------------
+
+With every binding row met, the project was reviewed again by running its CI on a clean clone,
+plotting a conversion pair at tt, rerunning block benches on a copy, switching the kit's
+mismatch on one device group at a time in the comparator's offset bench, and breaking the
+model's error terms in a copy. The repairs below were made before any more blocks are drawn.
+Rows 21, 23, 24 and 32 to 34 live in the array's drawing and in the placement of the blocks
+around it, and are taken up with the drawn switches and comparator; they stand open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - VREF charges VCM at every conversion: at tt VCM rises from 0.518 to 0.735 V at the
+       second step, and VREF delivers 4.4 to 4.6 pC after that edge where the MSB move needs
+       1.72 pC.
+     - serious
+     - Open: the array's bottom-plate coupling (finding 32), mended with the drawn blocks.
+     - ``signoff/pending`` row ``vref_to_vcm_charge``.
+   * - 22
+     - Comparator offset sigma 9.2 mV in fast mode, set by the kit's length mismatch and an
+       exposed latch.
+     - serious
+     - COMPARATOR_FIX
+     - ``comparator_offset`` over 30 seeds at each corner, rows
+       ``comparator_offset_sigma_fast`` and ``_slow`` tightened from 12 to 6 mV.
+   * - 23
+     - The top plates carry no wire from the array's edge to the switch and comparator.
+     - serious
+     - Open: straps at the row that faces the blocks, taken with the drawn blocks.
+     - ``signoff/pending`` row ``top_plate_straps``.
+   * - 24
+     - The planted top-plate fault says it mistypes a strap estimate that the product lacks.
+     - minor
+     - Open: the patch mistypes the strap once finding 23 puts it in.
+     - ``signoff/pending`` row ``top_plate_straps``.
+   * - 25
+     - A flipped settling or coupling sign, or a doubled droop, in the model leaves every
+       test passing.
+     - moderate
+     - Known-answer tests of every error term and of the load sum.
+     - ``tests/test_model_terms.py``; faults ``model_settling_sign``,
+       ``model_coupling_sign`` and ``model_droop_doubled`` in ``signoff/adc.toml``.
+   * - 26
+     - The flow's comparator input delays are typed in from an earlier run, one of them from
+       a run CI does not make, and the derate row prints the script's own constant.
+     - moderate
+     - ``make flow`` runs ``cmp_delay`` at ss_cold and ff_hot and writes the delays into the
+       constraints (``flow/make_sdc.py``); the derate is read back from OpenSTA as the ratio
+       of one path's arrival with and without it.
+     - Rows ``setup_slack``, ``hold_slack`` and ``flow_derate``; ``flow/test_flow.py``.
+   * - 27
+     - The whole-circuit benches start VCM 41 mV above VREF/2 at every corner, a figure
+       from one tt run.
+     - minor
+     - Each run reads VCM's time constant from its own relaxation and prints how far the
+       judged conversion starts from VCM's steady level.
+     - Rows ``vcm_from_steady_fast``, ``_slow``, ``_slow_ff_hot``, ``_late_clock`` (1 mV)
+       and ``vcm_first_from_steady_power_fast`` and ``_slow`` (5 mV).
+   * - 28
+     - ``.ci/run`` installs nothing and stops on a tool that Debian's packages serve.
+     - minor
+     - ``.ci/run`` installs make, Icarus Verilog, Verilator, Yosys, Netgen, KLayout, patch
+       and pip where missing, and names any tool of the machine's own build that is.
+     - ``.ci/run``.
+   * - 29
+     - ``rst_n`` goes straight into the flops' reset pins.
+     - moderate
+     - Two-flop synchroniser, asynchronous assertion and synchronous release.
+     - Benches ``logic`` and ``logic_reset``; the flow's recovery and removal checks.
+   * - 30
+     - At ss, 1.32 V, -40 C the pull-down cascode Moffc sees 1.677 V while it conducts.
+     - moderate
+     - SWITCH_FIX
+     - SWITCH_ROWS
+   * - 31
+     - The datasheet gives 298.2 C·VREF² of switching energy with the paper's 26.4 not
+       reconciled.
+     - minor
+     - The order of the moves explained in the datasheet and the design notes.
+     - ``tests/test_energy.py`` (the lower MSB moved a step earlier gives 170.2).
+   * - 32
+     - The extraction puts 2.18 pF on each MSB plate, which carries 2.1 to 2.9 pC from VREF
+       to VCM at the second step.
+     - serious
+     - Open: plates of different groups kept apart or shielded in the drawn array.
+     - ``signoff/pending`` row ``vref_to_vcm_charge``.
+   * - 33
+     - A VREF-charge row over the whole period fails on a correct circuit.
+     - serious
+     - Open: sense sources on the drivers' feeds and rows against the routine's figure.
+     - ``signoff/pending`` row ``vref_to_vcm_charge``.
+   * - 34
+     - Straps leaving the array at mid-height would be 54 um, and the block shares add to
+       30 fF before any strap.
+     - serious
+     - Open: straps at the row that faces the blocks, the 27 fF written as shares.
+     - ``signoff/pending`` row ``top_plate_straps``.
+   * - 35
+     - An ``.ic`` on a capacitor that extraction renamed leaves it empty with only a warning.
+     - serious
+     - Every charged run judges its capacitors at the first time point and fails on a name it
+       cannot find.
+     - Rows ``start_state_fast``, ``_slow``, ``_slow_ff_hot``, ``_late_clock``,
+       ``_power_fast`` and ``_power_slow`` (1 mV).
+   * - 36
+     - The synchroniser adds two clocks to every whole-circuit run, and the power benches
+       take 29 of 136 CPU-minutes.
+     - moderate
+     - ``rst_n`` held for a quarter clock with the clock's first edge a quarter clock later;
+       power over one period from clock 1 of the first conversion.
+     - RUN_TIME

@@ -103,8 +103,10 @@ with coupling to other nets taken to vss. Fill cells hold no devices and are lef
 clock-tree dummy load keeps its open output on a node of its own. The run of commit 2ee3172 gives 296
 cells on 300 nets with 835 fF of wire.
 
-`flow/gates_check.sp` (run once at tt on commit 547acab, 2026-12-25) clocks the gate netlist at 28 MHz at tt, with rst_n and a fixed pattern of
-latched decisions from PWL sources through kit buffers, and every output into a kit buffer.
-For the pattern of code 715 it reads 715 in the second conversion, with no `valid` in the first.
-The controller alone draws 48.9 µA (58.6 µW) from its own supply over both conversions. That
-run took about 10 CPU-minutes on a busy machine.
+`flow/gates_check.sp` clocks the gate netlist at 28 MHz at tt, with rst_n and a fixed pattern
+of latched decisions from PWL sources through kit buffers, and every output into a kit buffer.
+Its conversions start at the third rising edge after the release, behind the reset
+synchroniser. Run once at tt with the deck and netlist of commit 4f7ce2e (`signoff sim
+signoff/adc.toml gates_check --corner tt`, 2026-12-25), the pattern of code 715 reads 715 in
+the second conversion, with no `valid` in the first, and the controller alone draws 49.4 µA
+(59.2 µW) from its own supply over both conversions. No row reads this bench, and CI does not run it.
