@@ -39,10 +39,6 @@ tran 0.05n 1.2u
 
 define largest(a, b) vecmax(abs(a - b))
 
-* moffc while it conducts (vgs above 0.35 V)
-let moffc_on = (v(vdd) - v(xdut.sd)) gt 0.35
-let moffc_vds_on_max_v = vecmax(abs(v(xdut.g) - v(xdut.sd)) * moffc_on)
-
 * pairs tied together in the netlist are left out
 * measures typed out by benches/gen_switch_stress.py
 * mi1n: sb sample vss vss
@@ -365,6 +361,21 @@ let pairs[128] = mmid_vdb_max_v
 let pairs[129] = mmid_vsb_max_v
 let stress_max_v = vecmax(pairs)
 
+* moffc while it conducts (vgs above 0.35 V)
+let moffc_on = (v(vdd) - v(xdut.sd)) gt 0.35
+let moffc_vds_on_max_v = vecmax(abs(v(xdut.g) - v(xdut.sd)) * moffc_on)
+* mi2n while it conducts (vgs above 0.35 V)
+let mi2n_on = (v(xdut.sb) - v(xdut.q)) gt 0.35
+let mi2n_vds_on_max_v = vecmax(abs(v(xdut.sd) - v(xdut.q)) * mi2n_on)
+* mq while it conducts (vgs above 0.35 V)
+let mq_on = (v(xdut.sf) - 0) gt 0.35
+let mq_vds_on_max_v = vecmax(abs(v(xdut.q) - 0) * mq_on)
+let pulldown = vector(3)
+let pulldown[0] = moffc_vds_on_max_v
+let pulldown[1] = mi2n_vds_on_max_v
+let pulldown[2] = mq_vds_on_max_v
+let pulldown_vds_on_max_v = vecmax(pulldown)
+
 echo "mi1n_vgs_max_v = $&mi1n_vgs_max_v"
 echo "mi1n_vgd_max_v = $&mi1n_vgd_max_v"
 echo "mi1n_vgb_max_v = $&mi1n_vgb_max_v"
@@ -500,9 +511,12 @@ echo "mmid_vgb_max_v = $&mmid_vgb_max_v"
 echo "mmid_vds_max_v = $&mmid_vds_max_v"
 echo "mmid_vdb_max_v = $&mmid_vdb_max_v"
 echo "mmid_vsb_max_v = $&mmid_vsb_max_v"
-* end of the measures typed out by benches/gen_switch_stress.py
 echo "moffc_vds_on_max_v = $&moffc_vds_on_max_v"
+echo "mi2n_vds_on_max_v = $&mi2n_vds_on_max_v"
+echo "mq_vds_on_max_v = $&mq_vds_on_max_v"
+echo "pulldown_vds_on_max_v = $&pulldown_vds_on_max_v"
 echo "stress_max_v = $&stress_max_v"
+* end of the measures typed out by benches/gen_switch_stress.py
 .endc
 
 .end

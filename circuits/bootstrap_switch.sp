@@ -6,8 +6,8 @@
 * delay table Wn 1u, Wp 2u, L 0.13u: 38 ps into 10 fF at tt
 XMi1n sb sample vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi1p sb sample vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 210 ohm in series with Mq
-XMi2n sd sb q vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 106 ohm, 212 ohm in series with Mq
+XMi2n sd sb q vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * pmos switch table ss_cold L 0.13u: 2.88 kohm.um at 1.0 V, sd up in about 50 ps
 XMi2p sd sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * se rises late on purpose: the midpoint tie and the capacitor reset must wait until
@@ -15,6 +15,10 @@ XMi2p sd sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * gm/ID table pmos ff_hot L 1.0u, gm/ID 5: 4.96 uA/um, so about 1 ns into 6 fF
 XMi3n se sd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi3p se sd vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sd's rise at the start of track couples into se, which only the weak Mi3p holds, and with q
+* still below ground that put 1.66 V on Mi4n's gate at ss, 1.32 V, -40 C. 19 fF against about
+* 10 fF of gates halves the step, and se then reaches VDD/2 1.3 ns after the edge at ff_hot.
+XCse se vss cap_cmim w=3.5u l=3.5u
 
 * gate held below ground in hold
 * With the top plate near 0 V, Ms2 at Vgs 0 leaks 5 nA/um from the midpoint at 125 C
@@ -32,8 +36,8 @@ XMi5n si sf vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.
 XMi5p si sf vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMi6n sh si vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi6p sh si vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 210 ohm in series with Mi2n
-XMq q sf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 106 ohm, as strong as Mi2n
+XMq q sf vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 0.18 pF into 1.0 pF and about 0.15 pF on q, sd and the gate: a kick of 0.12 VDD
 XCk sh q cap_cmim w=11u l=11u
 * holds the kick against about 70 nA of PMOS leakage at ff_hot, 0.1 V/us
@@ -68,10 +72,13 @@ XMp2 p g cbb vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 0.2 kohm into the gate load
 XMin cbb g vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * gate pull-down, cascoded so that no oxide sees vin + VDD
-* Moffc is twice as wide as Mi2n or Mq, which sit in series below it, so sd follows the falling gate
-* and the drain-source voltage stays under 1.6 V while it conducts.
-* switch table ss_cold L 0.13u: 850 ohm.um at 0 V, 106 ohm, gate down in about 0.3 ns
-XMoffc g vdd sd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* While the gate is still boosted, Moffc follows with sd near VDD - Vth, so its drain-source
+* voltage is the gate less that. At L 0.26u the threshold is about 90 mV lower at ss_cold
+* (gm/ID table ss_cold, gm/ID 15: 0.53 V at L 0.26u, 0.62 V at 0.13u), which holds that
+* voltage under 1.6 V at ss, 1.32 V, -40 C. The longer device slows the gate's fall at low
+* inputs, where the input dip sets the pedestal, and the wide Mi2n and Mq make up for it.
+* switch table ss_cold L 0.26u: 989 ohm.um at 0 V, 62 ohm, gate below 0.1 V in 0.3 ns at ff_hot
+XMoffc g vdd sd vss sg13_lv_nmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * series pair and midpoint tie
 * Ms2 alone loads the top plate in hold, at about 0.66 fF per um of width, so it is
