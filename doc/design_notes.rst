@@ -162,8 +162,40 @@ Pull-down cascode over 1.6 V (review finding 14)
    while it conducted. Doubling Moffc to 8 um makes sd follow the gate, and the peak is now
    1.52 V at ff_hot (``switch_stress``). What the boosted gate itself imposes (gate to bulk
    of Ms1, Ms2, Min and Mp2, 2.20 to 2.23 V, and Moffc's drain junction, 2.23 V) is listed
-   in the pending list as ``switch_boosted_node``, and the crossing ss, 1.32 V, -40 C, where
-   Moffc reaches 1.695 V, as ``switch_stress_crossing``.
+   in the pending list as ``switch_boosted_node``. The crossing ss, 1.32 V, -40 C, where
+   Moffc still reached 1.68 to 1.70 V, is the next entry.
+
+Pull-down cascode at the ss, 1.32 V, -40 C crossing (review finding 30)
+   While the gate is still boosted, Moffc works as a follower, and sd can rise no higher
+   than VDD less its threshold, which body bias takes to about 0.6 V at ss and -40 C. The
+   lower pull-down drew sd to about 0.4 V, so Moffc saw 1.68 V while it conducted (1.70 V
+   with the passives at wcs). A weaker Mi2n only moved sd towards that ceiling (1.60 V at
+   1 um) and slowed the gate's fall, which made the pedestal at 0 V much worse (-17 mV at
+   1 um). At L 0.26 um Moffc's threshold is about 90 mV lower at ss_cold, and at 16 um it
+   brings the peak to 1.53 V (1.56 V with wcs passives) and to 1.42 V at ff_hot. The longer
+   device slowed the gate's fall at low inputs and took the pedestal at 0 V from -6.5 to
+   -7.1 mV, so Mi2n and Mq went to 8 um. The pedestal at ff_hot is now -6.00, -4.06 and
+   -3.94 mV at 0, 0.5 and 1.0 V, and the larger drain on the gate net takes Ron at ss_cold
+   from 178 to 192 ohm. At the same crossing, sd's rise at the start of track coupled into
+   se while q was still below ground and put 1.66 V on Mi4n's gate. A 19 fF capacitor on se
+   halves that step and brings it to 1.57 V. The stress deck now prints each pull-down
+   device's drain-source voltage while it conducts, and rows hold the largest at ff_hot and
+   at ss_cold with the supply at 1.32 V, whose passives at wcs read 23 mV above the crossing
+   with them at bcs (5 mV below it for the largest pair of all). Figures from ``signoff sim
+   signoff/adc.toml switch_stress`` at those corners and from a scratch copy with the
+   crossings added as corners, 2026-12-25, on commit 0a352d5. The other crossing (ff,
+   1.08 V, 125 C, wcs) gives 1.36 V on Moffc and 1.45 V for the largest pair.
+
+Operating point of the switch benches (listed case)
+   In hold the gate net (q, sd, g) floats, and the operating point that starts
+   ``hold_droop``, ``switch_ron``, ``switch_load`` and ``top_plate_load`` can leave it
+   anywhere from 0.08 to 0.45 V, where in operation it sits at -0.12 to -0.17 V. At 0.41 V
+   the bootstrap capacitor charges to about 0.7 V only, so the first judged track is not the
+   switch's own, and several candidate sizes read 466 to 609 ohm at 0 V for that reason
+   alone. ``.nodeset`` did not hold it in every run. A whole track and hold before the judged
+   one would, and until the benches have it the case is listed as
+   ``switch_bench_operating_point``. ``switch_stress`` is not affected, because its third
+   conversion repeats the first.
 
 Top-plate load of the switch (review finding 15)
    Ms2's drain added 11.0 fF against the switch's 8 fF share. Ms2 went to 10 um (ng 2, with
