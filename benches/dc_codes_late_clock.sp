@@ -16,6 +16,8 @@
 set code_on_time = "$&code"
 alterparam clk_delay = 600p
 reset
+* reset keeps only the netlist's .save lines, so the outputs are named again
+save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
 tran 10p $&t_stop 0 $&t_step uic
 meas tran t_valid when v(valid)=$&half rise=1
 let code = 0
