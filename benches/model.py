@@ -23,14 +23,6 @@ def fail(message):
     sys.exit(1)
 
 
-def closure(array, rest, coupling, whole):
-    """Largest gap, over both sides, between the load the model sums from its parts and the
-    load of the assembled top plate, in fF."""
-    gaps = [(adc.array_load(array, side) + rest[side] + 2 * coupling) * 1e15
-            - whole[f"load_{side}_ff"] for side in ("p", "n")]
-    return max(gaps, key=abs)
-
-
 def settling_share(driver, vref, clock_hz):
     """Share of a move left when the comparator starts, half a clock after the move.
 
@@ -65,7 +57,6 @@ def main():
     try:
         runs = blocks.Blocks.of_command()
         array = blocks.measure_array(runs)
-        whole = runs.run("top_plate_load", ["load_p_ff", "load_n_ff", "cx_ff"])
         switch = runs.run("switch_load", ["c_out_ff"])
         comparator = runs.run("comparator_load", ["load_p_ff", "load_n_ff", "cx_ff"])
         divider = runs.run("vcm_level", ["vcm_v", "vref_drop_mv"])
@@ -86,7 +77,6 @@ def main():
         fail(str(error))
 
     rest, coupling = adc.block_load(switch, comparator)
-    print(f"load_closure_ff = {closure(array, rest, coupling, whole):.3f}")
 
     # VREF at the pin: the divider's own drop and the DAC's average charge through 50 ohm
     static = reference - divider["vref_drop_mv"] * 1e-3

@@ -55,6 +55,14 @@ def array_load(array, side):
     return array.parasitic(side) + sum(array.cross(side).values()) + 2 * array.coupling
 
 
+def load_closure(array, rest, coupling, whole):
+    """Largest gap, over both sides, between the load summed from the parts (array, switch and
+    comparator, from block_load) and the load of the assembled top plate, in fF."""
+    gaps = [(array_load(array, side) + rest[side] + 2 * coupling) * 1e15
+            - whole[f"load_{side}_ff"] for side in ("p", "n")]
+    return max(gaps, key=abs)
+
+
 def loaded(array, terms):
     """The array as the converter sees it: its own capacitances, the rest of the top-plate load,
     VREF at the pin and VCM as measured."""

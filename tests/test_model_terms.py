@@ -140,8 +140,7 @@ def closure_case(whole_p, whole_n):
     array = converter.ideal_array(unit=10e-15, parasitic=2e-15, coupling=0.25e-15)
     rest, coupling = adc.block_load({"c_out_ff": 6.0},
                                     {"load_p_ff": 8.0, "load_n_ff": 9.0, "cx_ff": 0.5})
-    return model_bench().closure(array, rest, coupling,
-                                 {"load_p_ff": whole_p, "load_n_ff": whole_n})
+    return adc.load_closure(array, rest, coupling, {"load_p_ff": whole_p, "load_n_ff": whole_n})
 
 
 def test_load_closure_of_parts_that_add_up():
