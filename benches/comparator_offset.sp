@@ -2,15 +2,18 @@
 
 * Each step is one evaluation of 20 ns from a fresh start, so no decision remembers the
 * last. Ten steps over +-48 mV resolve 0.1 mV, far below the mismatch being measured.
+* The inputs and their load capacitors start at the step's own levels, set by alterparam and
+* reset. Behind 1 kohm the 5.4 pF load has a time constant of 5.4 ns, so inputs that started
+* at the common mode held only about 65 % of the step when the clock fell.
 
-.param tstart=5n vcm=0.5
+.param tstart=5n vcm=0.5 start_p={vcm} start_n={vcm} slow_level={vdd}
 .csparam supply={vdd} tend={tstart + 20n} common={vcm}
 
 vdd vdd 0 {vdd}
 
 * inputs on the DAC top-plate load
-vinp inp_src 0 {vcm}
-vinn inn_src 0 {vcm}
+vinp inp_src 0 {start_p}
+vinn inn_src 0 {start_n}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 XCinp inp 0 cap_cmim w=60u l=60u
@@ -23,7 +26,7 @@ Xgate clk_n clk vdd vdd 0 sg13g2_nor2b_1
 Xclkbuf clkc clk_n vdd 0 sg13g2_buf_4
 
 * speed pin from a kit buffer
-vslow slow_src 0 {vdd}
+vslow slow_src 0 {slow_level}
 Rslow slow_src slow_in 100
 Xslowbuf slow slow_in vdd 0 sg13g2_buf_1
 
@@ -35,14 +38,14 @@ Xinvn reset_n outn vdd 0 sg13g2_inv_1
 Xlatchq q set_n q_n vdd 0 sg13g2_nand2_1
 Xlatchqn q_n reset_n q vdd 0 sg13g2_nand2_1
 
-.ic v(inp)={vcm} v(inn)={vcm} v(xcinp.1)={vcm} v(xcinn.1)={vcm}
+.ic v(inp)={start_p} v(inn)={start_n} v(xcinp.1)={start_p} v(xcinn.1)={start_n}
 
 .control
 set num_threads=1
 save outp outn
 foreach fast 0 1
   if $fast = 1
-    alter vslow dc=0
+    alterparam slow_level=0
   end
   set low = -48m
   set high = 48m
@@ -50,8 +53,9 @@ foreach fast 0 1
     let middle = ($low + $high)/2
     let plus = common + middle/2
     let minus = common - middle/2
-    alter vinp dc = $&plus
-    alter vinn dc = $&minus
+    alterparam start_p = $&plus
+    alterparam start_n = $&minus
+    reset
     tran 50p $&tend uic
     meas tran outp_end find v(outp) at=$&tend
     meas tran outn_end find v(outn) at=$&tend
