@@ -10,14 +10,15 @@ XMclkp clkb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * first stage
 * tail: switch table tt L 0.13u, 699 ohm.um at 0 V, so 175 ohm keeps the common source near vss
 XMtail1 tail1 clkc vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* pair: gm/ID table tt L 0.26u at Vgs 0.41 V, gm/ID 15 and 5.0 uA/um, so 35 uA a side at the
-* start of integration. L 0.26u over 0.13u because the kit's threshold falls with length: at
-* ss_cold gm/ID 15 sits at Vgs 0.53 V against 0.62 V, so the pair still conducts at a 0.45 V
-* common mode, and the 2 nm length mismatch of the kit moves a longer device less.
-* 7 um rather than 8 um keeps the top plate within its 27 fF.
-XMinp first_p inp tail1 vss sg13_lv_nmos w=7u l=0.26u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
-XMinn first_n inn tail1 vss sg13_lv_nmos w=7u l=0.26u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
-* reset: pmos switch table tt L 0.13u, 2.64 kohm.um at 1.0 V, 5.3 kohm on 13 fF is 70 ps
+* pair: gm/ID table ss_cold L 1.0u puts gm/ID 14.8 at Vgs 0.45 V and 3.0 uA/um, so the pair
+* still conducts at the lowest common mode, and at tt it starts near 10 uA/um, about 36 uA a
+* side. Its offset is almost all threshold mismatch, which falls with the square root of the
+* gate area, so each device takes 3.5 um2 (2.9 mV sigma between the two). The input
+* capacitance in reset follows the width, and 3.5 um at L 1.0u loads the top plate less than
+* the former 7 um at L 0.26u.
+XMinp first_p inp tail1 vss sg13_lv_nmos w=3.5u l=1u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+XMinn first_n inn tail1 vss sg13_lv_nmos w=3.5u l=1u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+* reset: pmos switch table tt L 0.13u, 2.64 kohm.um at 1.0 V, 5.3 kohm on 19 fF is 100 ps
 XMresetp first_p clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMresetn first_n clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -26,7 +27,7 @@ XMresetn first_n clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 * at ss_cold a series switch sits near threshold while that output falls, and the capacitor would
 * not load it. In fast mode the far plates are lifted to vdd during reset, so in evaluation they
 * float from a known level and stay above vss.
-* 7 x 7 um cap_cmim, 75 fF on a 13 fF node: kT/C noise of the integration drops by 2.5 in slow mode
+* 7 x 7 um cap_cmim, 75 fF on a 19 fF node: kT/C noise of the integration drops by 2.2 in slow mode
 XCextp first_p plate_p cap_cmim w=7u l=7u
 XCextn first_n plate_n cap_cmim w=7u l=7u
 * far-plate switch: switch table ss_cold L 0.13u, 850 ohm.um at 0 V, 64 ps with 75 fF
@@ -40,27 +41,26 @@ XMliftn plate_n clkc plate_supply vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.
 * second stage
 * The hold devices keep both outputs low until the first stage has fallen a few hundred
 * millivolts, so the latch fires only after useful integration. A wider latch tail shortens it.
-* latch and its tail: delay table Wn 1u, Wp 2u, L 0.13u, 30 to 42 ps into 5 fF, which loads
-* the kit inverter of the decision latch (about 3 fF). The cross-coupled pairs and the hold
-* devices take L 0.26u, where the kit's length mismatch matters less: over 30 seeds at tt the
-* offset sigma is 9.4 mV in fast mode and 8.1 mV in slow mode, against 13.3 and 12.5 mV with
-* every device at L 0.13u.
+* latch tail: delay table Wn 1u, Wp 2u, L 0.13u, 30 to 42 ps into 5 fF, which loads the kit
+* inverter of the decision latch (about 3 fF)
 XMtail2 tail2 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlatchpp outp outn tail2 vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlatchpn outn outp tail2 vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlatchnp outp outn vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlatchnn outn outp vss vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* hold: switch table tt L 0.26u, 1.01 kohm.um at 0 V, 505 ohm holds the outputs low in reset
-XMholdp outp first_p vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMholdn outn first_n vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* latch: gm/ID table tt L 0.5u, nmos fT 5.0 GHz at gm/ID 10, slower than L 0.26u but well
+* inside the decision time. 2 x 0.5 um halves the threshold mismatch of 1 x 0.26 um.
+XMlatchpp outp outn tail2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatchpn outn outp tail2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatchnp outp outn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatchnn outn outp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hold: switch table tt L 0.5u, 1.69 kohm.um at 0 V, 845 ohm holds the outputs low in reset
+XMholdp outp first_p vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMholdn outn first_n vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wire loads
-XCwfirstp first_p vss cparasitic c=1f
-XCwfirstn first_n vss cparasitic c=1f
-XCwoutp outp vss cparasitic c=1f
-XCwoutn outn vss cparasitic c=1f
-XCwtail1 tail1 vss cparasitic c=0.5f
-XCwtail2 tail2 vss cparasitic c=0.5f
+XCwfirstp first_p vss cparasitic c=1.2f
+XCwfirstn first_n vss cparasitic c=1.2f
+XCwoutp outp vss cparasitic c=1.3f
+XCwoutn outn vss cparasitic c=1.3f
+XCwtail1 tail1 vss cparasitic c=0.6f
+XCwtail2 tail2 vss cparasitic c=0.6f
 XCwplatep plate_p vss cparasitic c=0.5f
 XCwplaten plate_n vss cparasitic c=0.5f
 XCwclkb clkb vss cparasitic c=1f
