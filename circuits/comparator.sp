@@ -11,7 +11,7 @@ XMclkp clkb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * tail: switch table tt L 0.13u, 699 ohm.um at 0 V, so 175 ohm keeps the common source near vss
 XMtail1 tail1 clkc vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pair: gm/ID table ss_cold L 1.0u puts gm/ID 14.8 at Vgs 0.45 V and 3.0 uA/um, so the pair
-* still conducts at the lowest common mode, and at tt it starts near 10 uA/um, about 36 uA a
+* still conducts at the lowest common mode, and at tt it starts near 10 uA/um, about 37 uA a
 * side. Its offset is almost all threshold mismatch, which falls with the square root of the
 * gate area, so each device takes 3.5 um2 (2.9 mV sigma between the two). The input
 * capacitance in reset follows the width, and 3.5 um at L 1.0u loads the top plate less than
