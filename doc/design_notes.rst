@@ -269,32 +269,59 @@ Slow mode at the lowest common mode
    mode.
 
 Offset with the kit's mismatch (review finding 16)
-   The review estimated 5.4 mV of offset sigma from the threshold coefficient alone. Over 30
-   seeds at tt the comparator as first built gave 13.3 mV in fast mode and 12.5 mV in slow
-   mode, with offsets up to 31 mV. The kit also draws a 2 nm length error for every device,
-   not scaled by area, and at L 0.13 um that moves the threshold as much as the area term
-   does. With the pair at L 0.26 um (above) 10 seeds gave 11.6 and 7.8 mV, and with
-   mismatch on the pair alone 6.0 and 5.7 mV, so much of the rest came from the latch and
-   the hold devices at minimum length. With those at L 0.26 um too and the pair at 7 um, 30
-   seeds at tt give 9.37 and 8.08 mV. The figures of record are those of the
-   ``comparator_offset`` rows over 30 seeds at each corner.
+   The review estimated 5.4 mV of offset sigma from the threshold coefficient alone. The
+   comparator as first built read 13.3 mV in fast mode and 12.5 mV in slow mode over 30 seeds
+   at tt, and a pair at L 0.26 um with the latch and hold devices at L 0.26 um read 9.37 and
+   8.08 mV. We put much of that down to the kit's 2 nm length sigma, which is not scaled by
+   area. Every one of those figures came from an offset bench that read 1.55 times too high
+   (next entry), and the length term is far smaller than we thought.
+
+Offset bench read 1.55 times too high (review finding 22)
+   The offset bench started its inputs at the common mode with ``uic``. Behind its 1 kohm
+   the 5.4 pF load settles with a 5.4 ns time constant, and the clock fell 5 ns later, so
+   only about 65 % of each bisection step had reached the inputs (6.2 mV of an applied
+   10 mV). Each step now starts the inputs and their load at its own levels (``alterparam``
+   and ``reset``). Measured so, the comparator of the previous entry reads 5.90, 5.51 and
+   6.53 mV in fast mode and 5.22, 5.25 and 5.22 mV in slow mode at tt, ss_cold and ff_hot,
+   and with mismatch on one group at a time at tt the pair gives 4.09 mV (6.52 with the old
+   bench), the latch 2.64 mV fast and 0.84 mV slow, the hold devices 1.36 mV and the rest
+   under 0.3 mV each. The pair's offset is its threshold mismatch, set by the gate area: the
+   kit's 2 nm length sigma moves a device at L 0.26 um by only about 0.4 mV.
+
+Offset sigma held to 6 mV (review finding 22)
+   The pair's input capacitance in reset follows its width, because its channel is off while
+   the DAC moves, so the gate area can grow at a fixed width, and the 27 fF top-plate budget
+   did not hold the offset where it was. The pair is now 3.5/1.0 um (3.5 um2, 2.9 mV of
+   threshold mismatch between the two), and the latch and hold devices are 2/0.5 um. Group
+   by group at tt the pair gives 3.00 mV, the latch 1.06 mV fast and 0.62 mV slow, the hold
+   devices 1.22 mV and the rest 0.11 mV or less. Over 30 seeds the sigma is 3.84, 3.77 and
+   4.06 mV in fast mode and 3.71, 3.69 and 3.89 mV in slow mode at tt, ss_cold and ff_hot
+   (``comparator_offset``, the figures of record are those of the CI run). The comparator
+   loads each top plate with 7.65 fF against 8.48 fF, and the whole top-plate load falls by
+   about 0.8 fF. The longer pair carries less current, so the first stage falls about 3.5
+   times more slowly in fast mode, which does what more integration capacitance would, and
+   none was added. The slowest slow-mode decision (ss_cold, -40 C, 0.45 V common mode) takes
+   5.2 ns against 3.1 ns. Three tries at tt (slow and fast sigma): the pair alone at
+   3.5/1.0 um, 3.95 and 4.19 mV; with the latch and hold at 2/0.5 um, 3.71 and 3.84 mV, the
+   design kept; with the hold devices at 3/0.75 um or 4/1.0 um, 3.60 and 3.68 or 3.58 and
+   3.62 mV, but a slowest decision of 6.30 or 7.69 ns, not worth 0.2 mV.
 
 Untrimmed DC error budget with the offset
-   The accuracy row is judged with nominal devices, where the offset is 0.002 mV and the
-   error is gain error alone: -3 to +3 LSB at codes 7 and 1016 at tt and ss_cold and -4 to
-   +4 at ff_hot. The offset adds the same shift to every code of a part. We hold its sigma to
-   12 mV (6.1 LSB) in both modes, a row of our own over 30 seeds at each corner, so that the
-   untrimmed DC error of a part at the end codes stays within 4 + 3 x 6.1, about 22 LSB, at
-   three sigma, and within 10 LSB at one sigma. A user who needs the 5 LSB of the accuracy
+   The accuracy row is judged with nominal devices, where the offset is within 0.05 mV and
+   the error is gain error alone. The offset adds the same shift to every code of a part. We
+   hold its sigma to 6 mV (3.1 LSB) in both modes, a row of our own over 30 seeds at each
+   corner, so that the untrimmed DC error of a part at the end codes stays within about
+   4 + 3 x 3.1, some 13 LSB, at three sigma, and within 7 LSB at one sigma. With the sigma
+   near 4 mV it is about 10 LSB at three sigma. A user who needs the 5 LSB of the accuracy
    row on every part must remove the offset in the system, for example from one conversion
-   of a shorted input. An offset small enough to leave that budget at three sigma, about
-   0.7 mV, would need a pair and latch many times larger, whose input capacitance the
-   27 fF top-plate budget cannot carry.
+   of a shorted input.
 
 Input capacitance after a decision (listed case)
    The input pair goes into triode once the first stage has discharged, which lifts the input
-   capacitance from 7.3 fF in reset to 10 to 12.8 fF. The DAC moves while the comparator is
-   in reset, so the 7.3 fF figure is the one that attenuates the steps.
+   capacitance above its value in reset (7.3 fF for the 7/0.26 um pair, measured before the
+   offset work; ``comparator_load`` gives the comparator's whole load a side in reset as
+   7.65 fF now). The DAC moves while the comparator is in reset, so the figure in reset is
+   the one that attenuates the steps.
 
 Drawn array
 -----------

@@ -225,7 +225,10 @@ around it, and are taken up with the drawn switches and comparator; they stand o
      - Comparator offset sigma 9.2 mV in fast mode, set by the kit's length mismatch and an
        exposed latch.
      - serious
-     - COMPARATOR_FIX
+     - The offset bench read 1.55 times too high, because its input load had not settled
+       when the clock fell; each bisection step now starts from its own levels. The pair at
+       3.5/1.0 um (same width, twice the area), the latch and hold devices at 2/0.5 um:
+       3.7 to 4.1 mV at every corner and mode (design notes).
      - ``comparator_offset`` over 30 seeds at each corner, rows
        ``comparator_offset_sigma_fast`` and ``_slow`` tightened from 12 to 6 mV.
    * - 23
@@ -275,8 +278,12 @@ around it, and are taken up with the drawn switches and comparator; they stand o
    * - 30
      - At ss, 1.32 V, -40 C the pull-down cascode Moffc sees 1.677 V while it conducts.
      - moderate
-     - SWITCH_FIX
-     - SWITCH_ROWS
+     - Moffc at 16/0.26 um, whose lower threshold keeps sd higher while the gate is boosted,
+       Mi2n and Mq at 8 um, and 19 fF on se, which kept Mi4n's gate under 1.6 V at the same
+       crossing.
+     - Rows ``switch_pulldown_vds`` (Moffc, Mi2n and Mq while each conducts) at ff_hot and
+       ``switch_pulldown_vds_crossing`` and ``switch_stress_crossing`` at ss_cold with the
+       supply at 1.32 V.
    * - 31
      - The datasheet gives 298.2 C·VREF² of switching energy with the paper's 26.4 not
        reconciled.
