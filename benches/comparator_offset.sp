@@ -1,7 +1,8 @@
 * comparator_offset: input-referred offset by bisection on the decision, slow and fast mode
 
 * Each step is one evaluation of 20 ns from a fresh start, so no decision remembers the
-* last. Ten steps over +-48 mV resolve 0.1 mV, far below the mismatch being measured.
+* last. Eight steps over +-24 mV resolve 0.19 mV, far below the mismatch being measured, and
+* an offset that leaves the range stops the run.
 * The inputs and their load capacitors start at the step's own levels, set by alterparam and
 * reset. Behind 1 kohm the 5.4 pF load has a time constant of 5.4 ns, so inputs that started
 * at the common mode held only about 65 % of the step when the clock fell.
@@ -47,9 +48,9 @@ foreach fast 0 1
   if $fast = 1
     alterparam slow_level=0
   end
-  set low = -48m
-  set high = 48m
-  repeat 10
+  set low = -24m
+  set high = 24m
+  repeat 8
     let middle = ($low + $high)/2
     let plus = common + middle/2
     let minus = common - middle/2
@@ -71,6 +72,10 @@ foreach fast 0 1
     end
   end
   let offset_mv = ($low + $high)/2*1e3
+  if abs(offset_mv) gt 23.8
+    echo "comparator_offset: offset at the edge of the +-24 mV range"
+    quit 1
+  end
   if $fast = 0
     echo "offset_slow_mv = $&offset_mv"
   else

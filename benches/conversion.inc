@@ -4,10 +4,10 @@
 
 .include benches/dc_input.inc
 
-* read the second conversion's code while dout holds it
-.param t_stop = {t_reset + 27.7 * tclk}
+* read the second conversion's code a tenth of a clock after dout takes it
+.param t_stop = {t_reset + 27.4 * tclk}
 .csparam t_stop = {t_stop}
-.csparam t_read = {t_reset + 27.6 * tclk}
+.csparam t_read = {t_reset + 27.35 * tclk}
 * one whole period of the sequence, from the first conversion's output clock to the second's
 .csparam t_cycle = {t_reset + 13.25 * tclk}
 .csparam t_cycle_end = {t_reset + 27.25 * tclk}
