@@ -1,12 +1,13 @@
 * power over one whole conversion period, the routed controller's share apart
-* The period runs from clock 1 of the first conversion after reset to clock 1 of the second, so
-* it holds every step of a conversion and the plates' return to track at the second's clock 0.
+* The period runs from the falling edge in clock 0 of the first conversion after reset to the
+* same edge of the second, so it holds every step of a conversion and the plates' return to
+* track at the second's clock 0, which settles within that high phase as every DAC move does.
 * VCM starts near its steady level (charged.inc), so this period stands for any later one.
 .include benches/dc_input.inc
 
-.csparam t_window = {t_reset + 1.25 * tclk}
-.csparam t_window_end = {t_reset + 15.25 * tclk}
-.csparam t_stop = {t_reset + 15.3 * tclk}
+.csparam t_window = {t_reset + 0.75 * tclk}
+.csparam t_window_end = {t_reset + 14.75 * tclk}
+.csparam t_stop = {t_reset + 14.8 * tclk}
 
 .control
 set num_threads=1
