@@ -544,15 +544,40 @@ Whole-circuit runs that stopped on a signal
    once, so a rebuild in the middle of it is a crash and never a figure. Each run was made
    again once the library stood.
 
-Power benches with the gates are long
+Power benches with the gates are long (review finding 36)
    The routed controller is about 2,500 PSP devices with its wire loads, twice the analog
-   part. ``power_fast`` with it took 738 CPU-s at tt (``signoff sim signoff/adc.toml
-   power_fast --corner tt``, 2026-12-25) against the plan's 8 minutes. It gave 122.6 uW, of
-   which 57.4 uW is the controller and 65.3 uW the analog part. OpenSTA puts about three
-   quarters of the controller's power in its registers' clock pins, so clock gating in the
-   RTL is where a saving would come from. The first run with the gates stopped at the
-   bench's 10-minute limit on a machine busy with eight other runs, so both power benches
-   now have 30.
+   part. ``power_fast`` with it took 738 CPU-s at tt over the two conversions of the
+   conversion benches, against the plan's 8 minutes, and the two power benches took 29 of the
+   136 CPU-minutes of CI. They now run one period only: VCM starts near its steady level, so
+   the first conversion after reset stands for any later one, and the window runs from the
+   falling edge in clock 0 of that conversion to the same edge of the next. The plates are
+   already in their track state at the first clock 0, so the window takes the track reset of
+   the second conversion instead, which settles within its high phase like every DAC move.
+   With the window from clock 1 to clock 1 (the CI run of commit 347bcd1) the figures were
+   124.7 and 54.2 uW, and with this one 124.3 and 54.2 uW (commit f9a5161), against 122.6
+   and 53.3 uW over the two whole conversions of the old benches with the old comparator.
+   The runs took 549 and 594 s of CI's run time (commit f9a5161), against the 8 and
+   10 minutes aimed at: the fast one stays over, because the synchroniser's reset and one
+   period are 17 clocks of the gate-level controller at every time point. KLU as the solver
+   stopped with "timestep too small" in the first femtoseconds of the run. OpenSTA puts about
+   three quarters of the controller's power in its registers' clock pins, so clock gating
+   in the RTL is where a saving would come from.
+
+CI run time (review finding 36)
+   The synchroniser adds half a clock to every whole-circuit run (the reset is now a
+   quarter clock, with the clock's first edge a quarter clock after it), and the fixed
+   offset bench takes longer per step. The first whole CI run of these repairs (commit
+   347bcd1, on a machine otherwise idle) took 134 CPU-minutes against the 125 allowed. The
+   cuts since then change no figure of a row: the power runs above; the offset bisection
+   over +-24 mV in eight steps (0.19 mV, with a check that stops a run whose offset reaches
+   the edge); the planted load fault on a bench of its own with only the load's block runs;
+   the planted count slip on the nominal array's DNL (three runs where the dnl row takes
+   three hundred); the planted driver slip on ``driver_settle``, which it fails at tt and
+   ss_cold (21.0 ns at ss_cold), where ``dac_settle`` reran the extracted array; the planted
+   strap fault on code 1016 alone; the conversion benches' code read a tenth of a clock
+   after ``dout`` takes it; the comparator bench on its second evaluation, which gave the
+   same decision times to 0.1 ps as the third at all twelve points; and the late-clock
+   runs on the first conversion. The run of commit f9a5161 took 129 CPU-minutes. RUN_TIME_FINAL
 
 Corner crossings
 ----------------
