@@ -36,7 +36,7 @@ Ports
    * - ``vinp``, ``vinn``
      - analog in
      - Differential input, ±1.0 V around a 0.5 V common mode. Each side loads its source with
-       5.8 pF while it tracks (three clocks), and with the switch's 6.6 fF in hold.
+       5.8 pF while it tracks (three clocks), and with the switch's 6.6 to 6.9 fF in hold.
    * - ``vref``
      - analog in
      - 1.0 V reference. The block draws its VCM divider's current and the DAC's charge from
@@ -99,7 +99,7 @@ below -511 LSB and code 1023 every input above +511 LSB.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit c1785e9 on 2026-12-25 (``bash .ci/run`` on a
+The figures below come from the CI run of commit 8c797d6 on 2026-12-25 (``bash .ci/run`` on a
 clean clone, which runs ``signoff run`` on ``signoff/adc.toml``), unless a row names another
 run. The last column says what each figure was computed on: the whole circuit on transistors
 with the extracted array ("extracted"), a block on its schematic with estimated junction areas
@@ -144,9 +144,9 @@ ngspice has no periodic noise analysis.
      - extracted
    * - Comparator offset sigma over 30 mismatch seeds (mV)
      - fast, slow
-     - 9.37, 8.08
-     - 9.13, 8.26
-     - 9.88, 7.74
+     - 3.86, 3.72
+     - 3.77, 3.71
+     - 4.07, 3.87
      - schematic
    * - Largest DNL, worst of 100 mismatch seeds (LSB)
      - both
@@ -162,61 +162,61 @@ ngspice has no periodic noise analysis.
      - model
    * - SNDR at -0.5 dBFS, 747.56 kHz (fast) or 186.89 kHz (slow), worst of 10 mismatch seeds (dB)
      - fast
-     - 60.25
-     - 60.50
-     - 59.95
+     - 60.10
+     - 60.42
+     - 59.65
      - model
    * -
      - slow
-     - 60.74
-     - 60.97
-     - 60.52
+     - 60.61
+     - 60.83
+     - 60.41
      - model
    * - SFDR of the same record (dB)
      - fast, slow
-     - 76.3, 76.5
-     - 77.9, 76.8
-     - 77.9, 75.5
+     - 75.2, 75.7
+     - 76.4, 78.5
+     - 75.8, 77.9
      - model
    * - Comparator noise, input-referred, an estimate (mV rms)
      - fast, slow
-     - 0.250, 0.155
-     - 0.212, 0.120
-     - 0.315, 0.203
+     - 0.286, 0.169
+     - 0.235, 0.133
+     - 0.358, 0.220
      - schematic
    * - Comparator decision at 1 mV, -40 and 125 C, 0.5 V common mode (ns)
      - slow
-     - 1.02, 0.91
-     - 1.63, 1.25
-     - 0.69, 0.69
+     - 2.34, 2.74
+     - 3.29, 3.46
+     - 1.75, 2.22
      - schematic
    * - The same at 0.45 V common mode (ns)
      - slow
-     - 1.58, 1.09
-     - 3.09, 1.55
-     - 0.97, 0.81
+     - 3.38, 3.35
+     - 5.18, 4.34
+     - 2.37, 2.66
      - schematic
    * - Second-step DAC settling to 0.5 LSB (ns)
      - fast
      - 9.62
-     - 11.29
+     - 11.28
      - 8.07
      - extracted array, schematic drivers
-   * - Power from vdd and vref, whole conversions at mid-scale (uW)
+   * - Power from vdd and vref, one conversion period at mid-scale (uW)
      - fast
-     - 122.6
+     - 124.3
      -
      -
      - schematic, routed controller
    * - of which the controller, as its routed gates (uW)
      - fast
-     - 57.4
+     - 57.3
      -
      -
      - schematic, routed controller
    * - Power from vdd and vref (uW)
      - slow
-     - 53.3
+     - 54.2
      -
      -
      - schematic, routed controller
@@ -234,19 +234,19 @@ ngspice has no periodic noise analysis.
      - extracted array
    * - Switch on-resistance, 0 to 1.0 V (ohm)
      - both
+     - 131
+     - 192
      - 124
-     - 178
-     - 119
      - schematic
    * - Top-plate load a side in hold, Cp + 2 Cx (fF)
      - both
-     - 24.9
-     - 25.1
-     - 25.2
+     - 24.3
+     - 24.3
+     - 24.3
      - extracted
    * - Reference current, average (uA)
      - fast
-     - 53.2
+     - 52.9
      -
      -
      - schematic
@@ -269,10 +269,12 @@ ngspice has no periodic noise analysis.
      -
      - layout
 
-The offset of a part is set by its comparator's mismatch: a sigma near 9.4 mV in fast mode is
-4.8 LSB, and it adds to the gain error above, untrimmed. The routed controller has 296 cells
-(37 registers) on 4,104 um² and meets timing at both of the kit's Liberty corners with a 5 %
-derate (setup slack 0.595 ns at 28 MHz, hold slack 0.114 ns, no routing violation).
+The offset of a part is set by its comparator's mismatch: a sigma near 4 mV in both modes is
+about 2 LSB, and it adds to the gain error above, untrimmed. The routed controller has 296
+cells (39 registers) on 4,199 um² and meets timing at both of the kit's Liberty corners with a
+5 % derate read back from the timing tool (setup slack 0.578 ns at 28 MHz, hold slack
+0.126 ns, recovery and removal of its synchronised reset 34.3 and 0.24 ns, no routing
+violation).
 
 ``rst_n`` may rise at any time. The controller's two-flop synchroniser takes it onto ``clk``,
 so a release close to a rising edge delays the first conversion by a clock at most and never

@@ -433,12 +433,25 @@ Start state (review findings 27 and 35)
    a (v0 - v1) / (1 - a) from steady. a comes from VCM's relaxation during reset and track,
    read at three equally spaced points so that the divider's own level drops out. VCM
    starts 65 mV above VREF/2 in fast mode, near its steady level once the 2.5 clocks before
-   the first conversion have passed, and 5 mV above in slow mode, where the period is ten
-   time constants. At code 768 and tt the run reads a time constant of 190 ns, the judged
-   conversion 0.07 mV from steady and the first 0.94 mV from it; in slow mode at code 7,
-   215 ns and 0.00005 mV. Rows hold the judged conversion within 1 mV on every dc_codes,
-   dc_codes_slow and late-clock run, and the first conversion of the power runs within
-   5 mV.
+   the first conversion have passed, and 20 mV above in slow mode, where the period is ten
+   time constants. In the CI run of commit 8c797d6 the judged conversion starts -0.08 to
+   -0.07 mV from steady at tt, -0.71 to -0.70 mV at ss_cold and +0.60 to +0.65 mV at ff_hot
+   in fast mode (time constants of 184, 194 and 161 to 165 ns), and within 0.0002 mV in
+   slow mode. The steady level itself moves with the corner, some 9 mV higher at ss_cold and
+   13 mV lower at ff_hot than at tt, and one start serves all three within the 1 mV row. A
+   ``make vcm-ripple`` run at tt on the working tree of commit 4f7ce2e, six conversions
+   against the sixth, put the judged conversion 0.33 mV below steady where that run's own
+   estimate said 0.46 mV.
+
+   Slow mode first started 5 mV above VREF/2. At ff_hot the drivers take 5 to 6 mV off VCM
+   in the first 2 ns, while their gates settle, so almost nothing was left to relax, the
+   time constant read 2.7 to 3.0 us, and the estimate came out 10.5 to 12.5 mV (the CI run of
+   commit 9aaab5d, the only failure of that run). A slow conversion at ff_hot does start
+   11 mV below where the first one did, at codes 7 and 1016 alike, which we have not traced
+   further, but a slow period is long enough that it starts there every time. With a 30 mV
+   start the time constant read 169 ns and the estimate 0.0001 mV. 30 mV left the power
+   window's first conversion 4.98 mV from steady at tt, at the edge of its 5 mV row, so the
+   slow start is now 20 mV.
 
 Model
 -----
@@ -577,7 +590,12 @@ CI run time (review finding 36)
    strap fault on code 1016 alone; the conversion benches' code read a tenth of a clock
    after ``dout`` takes it; the comparator bench on its second evaluation, which gave the
    same decision times to 0.1 ps as the third at all twelve points; and the late-clock
-   runs on the first conversion. The run of commit f9a5161 took 129 CPU-minutes. RUN_TIME_FINAL
+   runs on the first conversion. The run of commit f9a5161 took 129 CPU-minutes and that of commit 8c797d6
+   7,538 CPU-s, which ``.ci/run`` prints as 125 CPU-minutes: the 125 allowed are met at the
+   edge and the 115 aimed at are not. Two runs of one commit have differed by up to 13 %, so
+   a later run can land above 125. What is left is structural: the power runs (19
+   CPU-minutes), the whole-circuit runs at about 2 CPU-minutes each, and the offset bench's
+   1,440 transients.
 
 Corner crossings
 ----------------

@@ -28,9 +28,9 @@ between them), and every bench that holds it simulates its extraction.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit c1785e9 (`bash .ci/run` with an
+Figures from the CI run of 2026-12-25 on a clean clone of commit 8c797d6 (`bash .ci/run` with an
 empty HOME, which runs `signoff run` on both configurations). Both configurations end in
-SIGNOFF PASS: `signoff/adc.toml` with all 40 rows met and its five planted faults caught, and
+SIGNOFF PASS: `signoff/adc.toml` with all 55 rows met and its eight planted faults caught, and
 `signoff/cdac_array.toml` with DRC, LVS, extraction, its coupling row and its planted LVS fault.
 The whole-circuit and block benches hold every analog block as transistors with estimated
 junction areas and wire loads, and the capacitor array as its Magic extraction (capacitance
@@ -44,53 +44,65 @@ and mode with its curves.
 | DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | transistors, extracted array |
 | DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | transistors, extracted array |
 | Model code minus transistor code, eight inputs (model_agreement) | ±2 LSB | -1 to +1 | -1 to +1 | 0 | model and transistors |
-| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 60.25 | 60.50 | 59.95 | model |
-| SNDR, slow mode (stretch) | ≥ 59 dB | 60.74 | 60.97 | 60.52 | model |
+| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 60.10 | 60.42 | 59.65 | model |
+| SNDR, slow mode (stretch) | ≥ 59 dB | 60.61 | 60.83 | 60.41 | model |
 | DNL, worst of 100 seeds | ≤ 0.8 LSB | 0.244 | 0.234 | 0.255 | model, extracted array |
 | Missing codes, 100 seeds | 0 | 0 | 0 | 0 | model, extracted array |
-| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 1.02 | 1.63 | 0.69 | schematic |
-| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 9.62 | 11.29 | 8.07 | extracted array |
-| Power, fast mode, with the routed controller (57.4 of it) | ≤ 300 µW | 122.6 | | | transistors |
-| Power, slow mode, with the routed controller (14.4 of it; stretch) | ≤ 90 µW | 53.3 | | | transistors |
+| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 2.34, 2.74 | 3.29, 3.46 | 1.75, 2.22 | schematic |
+| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 9.62 | 11.28 | 8.07 | extracted array |
+| Power, fast mode, with the routed controller (57.3 of it) | ≤ 300 µW | 124.3 | | | transistors |
+| Power, slow mode, with the routed controller (14.4 of it; stretch) | ≤ 90 µW | 54.2 | | | transistors |
 | Controller against the model, every code in both modes | 0 failures, ≥ 2048 codes | 0, 2048 | | | cocotb on Icarus |
 | Unknown controller outputs after reset | 0 | 0 | | | Icarus |
-| Routed controller: violations, setup slack (slow), hold slack (fast), 5 % derate | 0, ≥ 0, ≥ 0 | 0, 0.595 ns, 0.114 ns | | | stock OpenROAD flow |
+| Routed controller: violations, setup slack (slow), hold slack (fast), derate read back | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.578 ns, 0.126 ns, 5.00 % | | | stock OpenROAD flow |
 
 Rows of the project's own, from the design review and the budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Whole top-plate load per side in hold (switch, comparator, extracted array) | ≤ 27 fF | 24.91 | 25.07 | 25.23 |
-| Load the model sums from its parts, minus the assembled top plate's | ±1 fF | -0.000 | -0.187 | -0.234 |
-| DC error at codes 7 and 1016 (the planted top-plate fault's row) | ±5 LSB | -3, +3 | | |
+| Whole top-plate load per side in hold (switch, comparator, extracted array) | ≤ 27 fF | 24.34 | 24.27 | 24.27 |
+| Load the model sums from its parts, minus the assembled top plate's | ±1 fF | -0.252 | -0.030 | 0.000 |
+| DC error at code 1016 (the planted top-plate fault's row) | ±5 LSB | +3 | | |
 | Array alone, Cp + 2 Cx from the extraction (cdac_array configuration) | ≤ 12 fF | 9.79 | 9.79 | 9.79 |
-| Switch alone at the top plate in hold | ≤ 8 fF | 6.64 | 6.74 | 6.63 |
-| Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 12 mV | 9.37, 8.08 | 9.13, 8.26 | 9.88, 7.74 |
-| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | 2.83, 1.92 | 2.52, 2.05 | 3.22, 1.71 |
+| DNL of the nominal extracted array (the planted count slip's row) | ≤ 0.8 LSB | 0.122 | 0.112 | 0.134 |
+| Switch alone at the top plate in hold | ≤ 8 fF | 6.65 | 6.92 | 6.61 |
+| Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 6 mV | 3.86, 3.72 | 3.77, 3.71 | 4.07, 3.87 |
+| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | 0.83, 0.65 | 0.78, 0.64 | 1.01, 0.74 |
 | Code change with the controller clock 0.5 ns late | 0 LSB | | 0 | 0 |
 | First valid conversion after start-up from empty capacitors, 1 us reset | ±5 LSB | | +1 | +2 |
 | DC error, slow mode, codes 7 and 1016 | ±5 LSB | | | -4, +4 |
-| Hold droop over one clock, worst of the plate at 0, 0.5 and 1.0 V, fast and slow | ≤ 0.98 mV | | | 0.043, 0.187 |
-| Switch stress with SWSOA, largest pair apart from the boosted node, and Moffc while on | ≤ 1.6 V | | | 1.565, 1.524 |
-| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 124 | 178 | 119 |
-| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.969 | 1.002 |
-| Slow-mode capacitance on a first-stage output | 62 to 88 fF | | 79.9 | 66.1 |
-| Comparator decision at 0.45 V common mode, slow mode | ≤ 8 ns | 1.58 | 3.09 | 0.97 |
-| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.250, 0.155 | 0.212, 0.120 | 0.315, 0.203 |
+| Hold droop over one clock, worst of the plate at 0, 0.5 and 1.0 V, fast and slow | ≤ 0.98 mV | | | 0.026, 0.127 |
+| Switch stress with SWSOA, largest pair apart from the boosted node | ≤ 1.6 V | | 1.567 at 1.32 V | 1.523 |
+| Switch gate pull-down (Moffc, Mi2n, Mq), drain to source while each conducts | ≤ 1.6 V | | 1.555 at 1.32 V | 1.418 |
+| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 131 | 192 | 124 |
+| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.986 | 0.983 |
+| Slow-mode capacitance on a first-stage output | 62 to 88 fF | | 80.0 | 65.6 |
+| Comparator decision at 0.45 V common mode, slow mode, -40 and 125 C | ≤ 8 ns | 3.38, 3.35 | 5.18, 4.34 | 2.37, 2.66 |
+| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.286, 0.169 | 0.235, 0.133 | 0.358, 0.220 |
 | Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.58 | 5.59 | 3.81 |
 | VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
 | Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
+| Charged capacitors at the first time point, every charged run | ≤ 1 mV | 0.28 | 0.24 | 0.34 |
+| VCM from its steady level at the judged conversion, fast mode | ±1 mV | -0.08 to -0.07 | -0.71 to -0.70 | +0.60 to +0.65 |
+| The same, slow mode | ±1 mV | 0.0002 | | 0.0001 |
+| VCM from steady at the first conversion, where the power window starts, fast and slow | ±5 mV | 0.35, 3.35 | | |
 
-The planted faults are a VCM gate sized as another bit's (caught by dac_settle), 1 % more
-top-plate load (dc_error_ends_tt, -7 and +7 LSB), the comparator's load left out of the model
-(model_load_closure, -5.9 to -7.1 fF), the b2 and b1 unit counts swapped in the array generator
-(dnl, 4.0 LSB), D9 taken a clock early in the controller (logic_failures, 1014), and a
-termination unit drawn on the b0 track (LVS of the array). The run took
-136 CPU-minutes (`.ci/run` counts the CPU time of every process it starts) and 30 minutes of
-wall time on 8 cores; the two power benches with the routed controller are 29 of those
-CPU-minutes. On a 2-core machine that is about 70 minutes, inside CI's 120. Open items and the cases listed with their figures (the switch's boosted node,
-its pedestal at ff_hot, its stress at one crossing of the ranges, and the unsynchronised reset
-release) are in `signoff/pending`, which CI prints.
+The planted faults are a VCM gate sized as another bit's (driver_settle, 21.0 ns at ss_cold),
+1 % more top-plate load (dc_error_ends_tt, +7 LSB at code 1016), the comparator's load left out
+of the model (model_load_closure, -6.3 to -7.3 fF), the b2 and b1 unit counts swapped in the
+array generator (dnl_nominal, 4.0 LSB), D9 taken a clock early in the controller
+(logic_failures, 1014), a flipped settling sign, a flipped coupling sign and a doubled droop in
+the model (each fails `tests/test_model_terms.py`), and a termination unit drawn on the b0
+track (LVS of the array). The run took
+7,538 CPU-s, printed as 125 CPU-minutes (`.ci/run` counts the CPU time of every process it
+starts), and 24 minutes of wall time on 8 cores; the two power benches with the routed
+controller are 19 of those CPU-minutes. On a 2-core machine that is about 65 minutes, inside
+CI's 120. It meets the 125 CPU-minutes allowed only at the edge, and not the 115 aimed at: the
+run of commit f9a5161 took 129. Open items and the cases listed
+with their figures (the switch's boosted node, its pedestal at ff_hot, the switch benches'
+operating point, and the two findings of the design review that the drawn switches and
+comparator take up: VREF's charge into VCM and the top-plate straps) are in `signoff/pending`,
+which CI prints.
 
 ## Getting started
 
@@ -104,7 +116,7 @@ SIGNOFF OPEN means that everything that failed is on the open list `signoff/pend
 | Command | What it does |
 |---|---|
 | `make conversion` | converts the eight DC inputs at tt on the whole circuit and prints a line for each: input, expected code, code and error (about 2 to 3 minutes on 8 cores) |
-| `make flow` | takes `sar_ctrl` through the stock flow into `build/flow` and writes its gate netlist, `build/flow/sar_ctrl_gates.sp` (about 1 minute) |
+| `make flow` | runs the comparator-delay deck at ss_cold and ff_hot, writes their delays into the controller's constraints (`build/flow/constraint.sdc`), takes `sar_ctrl` through the stock flow into `build/flow` and writes its gate netlist, `build/flow/sar_ctrl_gates.sp` (about 2.5 minutes) |
 | `make layout` | draws the capacitor array into `build/gds/cdac_array.gds` and its picture into `doc/cdac_array_layout.png` |
 | `make linearity` | DNL and missing codes of 100 mismatch seeds at tt, from the bit-true model on the extracted array |
 | `make vcm-ripple` | VCM at the start of six back-to-back conversions at tt, against its steady ripple |
@@ -174,7 +186,7 @@ other's. The half measures about 186 x 111 um and the array 373 x 111 um.
 | circuits/ | one subcircuit a block, and `adc_core`, which joins them with the kit cells and the controller |
 | layout/ | the gdstk script that draws `cdac_array`, and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
 | rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
-| flow/ | the stock-flow configuration and constraints of `sar_ctrl`, the flow bench, the comparator-delay deck behind its input delays, and the gate-netlist writer |
+| flow/ | the stock-flow configuration and the constraints of `sar_ctrl` with the comparator delays left open, the script that fills them from the comparator-delay deck's runs, the flow bench, and the gate-netlist writer |
 | benches/ | ngspice testbenches, the model's command benches, and in `benches/logic` the cocotb bench and the reset test of the controller |
 | sizing/ | the gm/ID, switch and delay tables, built from the kit (`tables.md` is generated) |
 | model/ | the bit-true converter, the model with its error terms and the block runs that feed it, the DNL, SNDR and switching-energy routines, and the noise budget |
@@ -189,5 +201,6 @@ per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.
 controller's port list in `circuits/adc_core.sp` were typed out by one-off scripts that are
 not kept, and both files have been edited by hand since. `build/flow/sar_ctrl_gates.sp`, the
 routed controller as kit cells, is written by `flow/gates_to_spice.py` at build time and is not
-committed.
+committed, and so is `build/flow/constraint.sdc`, which `flow/make_sdc.py` writes from the
+committed constraints and that build's comparator-delay runs.
 Every other circuit is hand-written.

@@ -72,13 +72,17 @@ That check is what covers the reset race of the design review's finding 1.
 
 | Figure (fast mode) | ss_cold | ff_hot |
 |---|---|---|
-| first latch output to move, 1 V in | 0.899 ns | 0.433 ns (least delay) |
-| last latch output to settle, 1 mV in | 1.637 ns (most delay) | 0.785 ns |
-| latch output swing while the comparator resets | 0.38 mV | 0.45 mV |
+| first latch output to move, 1 V in | 1.167 ns | 0.703 ns (least delay) |
+| last latch output to settle, 1 mV in | 2.401 ns (most delay) | 1.500 ns |
+| latch output swing while the comparator resets | 0.25 mV | 0.25 mV |
+
+These come from the `cmp_delay` runs that `make flow` made in the CI run of commit 8c797d6,
+with the comparator whose pair is 3.5/1.0 um. The comparator before it (pair 7/0.26 um) gave
+0.433 and 1.637 ns.
 
 ## Results
 
-From `make flow` on commit 2ee3172, with the comparator of that commit:
+From `make flow` in the CI run of commit 8c797d6:
 
 | Figure | Value |
 |---|---|
@@ -90,7 +94,7 @@ From `make flow` on commit 2ee3172, with the comparator of that commit:
 | derate read back, late and early | 5.00 % and 5.00 % |
 | cells apart from fill | 296, of which 39 registers and 9 clock buffers |
 | cell area | 4,199 um² |
-| run time of `make flow` on 2 cores | 139 s of wall time, 159 CPU-s (44 CPU-s of them in the two `cmp_delay` runs) |
+| run time of `make flow` on 2 cores, measured on commit 2ee3172 | 139 s of wall time, 159 CPU-s (44 CPU-s of them in the two `cmp_delay` runs) |
 
 ## Gate netlist
 
