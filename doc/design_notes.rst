@@ -409,11 +409,11 @@ Start-up and late-clock runs are long
 
 Start state (review findings 27 and 35)
    Every run that charges the references now judges its own start. ``benches/charged.inc``
-   sets VCM's and VREF's capacitors on their inner nodes and prints the largest distance of
-   any node it sets from its value at the first time point (``start_state_mv``, held to
-   1 mV by a row on every such bench). A capacitor that a drawn block leaves empty pulls its
+   sets VCM's and VREF's capacitors on their inner nodes, with their nets and the supply,
+   and prints the largest distance of the capacitors and the supply from their values at
+   the first time point (``start_state_mv``, held to 1 mV by a row on every such bench). A capacitor that a drawn block leaves empty pulls its
    net down within 2 ps, and an ``.ic`` on a node that extraction renamed leaves the check
-   reading a vector that does not exist, which stops the run. The check took four tries on
+   reading a vector that does not exist, which stops the run. The check took several tries on
    the dc_codes run of code 768 at tt. Judged 5 ps in, VCM stood 4.1 mV high, because under
    ``uic`` the supply rose from 0 V in the first step and lifted VCM and VREF through the
    PMOS switches' junctions, so the supply is now set too. VREF then stood 2.7 mV low at
@@ -422,8 +422,8 @@ Start state (review findings 27 and 35)
    while its gate starts at 0 V. With a 10 ps print step the first point falls 0.02 to 0.1 ps
    in, and there the capacitors' inner nodes were within 0.06 mV of their values while the
    VREF net sat 1.3 mV below its capacitor, the drop of some 25 mA of plate current across
-   the kit's 55 mohm. That is no lost charge, so only the capacitors are set and judged. The
-   print step changes only the first step of the integrator; the largest step stays a 35th
+   the kit's 55 mohm. That is no lost charge, so the check leaves the nets out. Leaving them
+   unset instead cost the capacitors 11.7 mV as the nets charged from them. The print step changes only the first step of the integrator; the largest step stays a 35th
    of a clock (2 ns in slow mode).
 
    VCM's start level used to be a figure from one tt run. Each run now also prints how far
@@ -604,8 +604,8 @@ The shortest bench of each block, and dc_codes at codes 7 and 1016, were run onc
 two crossings of the ranges: ff, 1.08 V, 125 C with resistors and capacitors at wcs, and ss,
 1.32 V, -40 C with both at bcs (``signoff sim`` on a scratch copy of ``signoff/adc.toml`` with
 the two corners added, 2026-12-25, on the drawn and extracted array; the comparator rows and
-the top-plate load were rerun on the final comparator). Every figure below meets its row but
-the switch stress at ss, 1.32 V, -40 C, which is listed as ``switch_stress_crossing``.
+the top-plate load were rerun on the comparator of that time). Every figure below met its row but
+the switch stress at ss, 1.32 V, -40 C, which was then listed as ``switch_stress_crossing``.
 
 .. list-table::
    :header-rows: 1
@@ -643,3 +643,36 @@ the switch stress at ss, 1.32 V, -40 C, which is listed as ``switch_stress_cross
    * - vcm_level: VCM, R_th, VREF drop
      - 0.4994 V, 9.85 kohm, 1.27 mV
      - 0.4992 V, 7.84 kohm, 1.60 mV
+
+After the repairs of the comparator and the switch, the benches of both blocks and dc_codes at
+codes 7 and 1016 were run again at the two crossings (``signoff sim`` on a scratch copy of
+``signoff/adc.toml`` with the two corners added, 2026-12-25, commit 8c797d6). Every figure meets
+its row, and the switch stress now does too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.08 V, 125 C, wcs
+     - ss, 1.32 V, -40 C, bcs
+   * - dc_codes at codes 7 and 1016 (model minus transistors)
+     - -3 and +3 LSB (0 and 0)
+     - -3 and +3 LSB (+1 and -1)
+   * - comparator: slowest decision at 1 mV, 0.45 and 0.5 V, -40 and 125 C
+     - 2.78 ns
+     - 5.27 ns
+   * - comparator_noise: fast and slow mode
+     - 0.366 and 0.227 mV
+     - 0.225 and 0.129 mV
+   * - top_plate_load
+     - 24.56 fF
+     - 24.25 fF
+   * - hold_droop: worst of the three plate levels, fast and slow clock
+     - 0.034 and 0.146 mV
+     - 0.0002 and 0.0002 mV
+   * - switch_ron and switch_load
+     - 168 ohm, 6.82 fF
+     - 111 ohm, 6.77 fF
+   * - switch_stress: largest pair outside the boosted node, and the pull-down while on
+     - 1.454 V, 1.360 V (commit 0a352d5)
+     - 1.572 V, 1.532 V (commit 0a352d5)
