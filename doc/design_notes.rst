@@ -569,8 +569,9 @@ Power benches with the gates are long (review finding 36)
    With the window from clock 1 to clock 1 (the CI run of commit 347bcd1) the figures were
    124.7 and 54.2 uW, and with this one 124.3 and 54.2 uW (commit f9a5161), against 122.6
    and 53.3 uW over the two whole conversions of the old benches with the old comparator.
-   The runs took 549 and 594 s of CI's run time (commit f9a5161), against the 8 and
-   10 minutes aimed at: the fast one stays over, because the synchroniser's reset and one
+   The runs took 549 and 594 s of CI's run time in the run of commit f9a5161 and 559 and
+   606 s in that of commit 8c797d6, against the 8 and 10 minutes aimed at. The fast one
+   stays well over and the slow one at the edge, because the synchroniser's reset and one
    period are 17 clocks of the gate-level controller at every time point. KLU as the solver
    stopped with "timestep too small" in the first femtoseconds of the run. OpenSTA puts about
    three quarters of the controller's power in its registers' clock pins, so clock gating
