@@ -21,7 +21,7 @@ set xtrtol=7
 
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
 save v(vref) v(xadc.vcm)
-tran 10p $&t_stop 0 $&t_step uic
+tran $&t_print $&t_stop 0 $&t_step uic
 
 * the first conversion after reset raises no valid, so the first valid edge is the second's
 meas tran t_valid when v(valid)=$&half rise=1

@@ -21,7 +21,7 @@
 set num_threads=1
 set xtrtol=7
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.vcm)
-tran 10p $&t_stop 0 $&t_step uic
+tran $&t_print $&t_stop 0 $&t_step uic
 let code = 0
 let weight = 512
 foreach bit 9 8 7 6 5 4 3 2 1 0
@@ -42,7 +42,7 @@ alterparam clk_delay = 600p
 reset
 * reset keeps only the netlist's .save lines, so the outputs are named again
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 10p $&t_stop 0 $&t_step uic
+tran $&t_print $&t_stop 0 $&t_step uic
 let code = 0
 let weight = 512
 foreach bit 9 8 7 6 5 4 3 2 1 0

@@ -11,9 +11,6 @@ Rinn inn_src vinn 1k
 
 .include benches/drive.inc
 
-* largest time step; the transients print every 10 ps, which puts their first point 0.1 ps in
-* for the start-state check of charged.inc
-.csparam t_step = {min(tclk / 35, 2n)}
 .csparam t_start = {t_reset}
 .csparam period = {tclk}
 .csparam half = {vdd / 2}

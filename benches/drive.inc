@@ -17,6 +17,11 @@ Rrst rst_src rst_n 100
 Vslow slow_src 0 pulse(0 {slow_level} 0 200p 200p 1 2)
 Rslow slow_src slow 100
 
+* time steps of the transients: the largest, and a 10 ps print step, which puts the first point
+* 0.1 ps in for the start-state check of charged.inc
+.csparam t_step = {min(tclk / 35, 2n)}
+.csparam t_print = 10p
+
 * the IP
 Xadc vinp vinn vref clk rst_n slow dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid vdd 0 adc_core
 

@@ -13,7 +13,7 @@
 set num_threads=1
 set xtrtol=7
 save i(vdd) i(vrefsrc) i(v.xadc.vctrl) v(vref) v(xadc.vcm)
-tran 10p $&t_stop 0 $&t_step uic
+tran $&t_print $&t_stop 0 $&t_step uic
 
 meas tran supply_current avg i(vdd) from=$&t_window to=$&t_window_end
 meas tran reference_current avg i(vrefsrc) from=$&t_window to=$&t_window_end

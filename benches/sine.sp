@@ -27,7 +27,6 @@ Rinn inn_src vinn 1k
 .include benches/drive.inc
 
 .csparam t_stop = {t_reset + (13.7 + 14 * 8) * tclk}
-.csparam t_step = {tclk / 35}
 .csparam t_reset = {t_reset}
 .csparam t_start = {t_reset}
 .csparam period = {tclk}
@@ -38,7 +37,7 @@ Rinn inn_src vinn 1k
 set num_threads=1
 set xtrtol=7
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 10p $&t_stop 0 $&t_step uic
+tran $&t_print $&t_stop 0 $&t_step uic
 
 foreach conversion 1 2 3 4 5 6 7 8
   let t_read = t_reset + (13.6 + 14 * $conversion) * period

@@ -16,7 +16,7 @@
 .control
 save v(xadc.vcm)
 let t_end = t_start + 84.5 * period
-tran 10p $&t_end 0 $&t_step uic
+tran $&t_print $&t_end 0 $&t_step uic
 let t_at = t_start + (0.25 + 5 * 14) * period - 1n
 meas tran reference find v(xadc.vcm) at=$&t_at
 foreach conversion 0 1 2 3 4 5

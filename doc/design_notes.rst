@@ -407,6 +407,16 @@ Start-up and late-clock runs are long
    runs at ss_cold and ff_hot only, where the comparator's reset is fastest and its
    decisions latest.
 
+Late-clock run lost its outputs after reset
+   Once ``charged.inc`` carried ``.save`` lines of its own, the late-clock bench's second
+   transient stopped with "no such vector as v(dout9)": ngspice's ``reset`` keeps the
+   netlist's ``.save`` lines but drops the ``save`` commands of the control block. The deck
+   now names its outputs again after ``reset``. Its two runs now also read the first
+   conversion after reset and stop at the second's start, which halves the bench: the race
+   between the comparator's reset and the controller's capture is the same at every
+   decision, and the two runs differ in nothing but the clock delay. The first conversion's
+   codes at 895 (897 at ss_cold, 898 at ff_hot) equal the second's in dc_codes.
+
 Start state (review findings 27 and 35)
    Every run that charges the references now judges its own start. ``benches/charged.inc``
    sets VCM's and VREF's capacitors on their inner nodes, with their nets and the supply,
