@@ -36,7 +36,7 @@ Rinn inn_src vinn 1k
 .control
 set num_threads=1
 set xtrtol=7
-save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.vcm)
 tran $&t_print $&t_stop 0 $&t_step uic
 
 foreach conversion 1 2 3 4 5 6 7 8

@@ -416,6 +416,9 @@ Late-clock run lost its outputs after reset
    between the comparator's reset and the controller's capture is the same at every
    decision, and the two runs differ in nothing but the clock delay. The first conversion's
    codes at 895 (897 at ss_cold, 898 at ff_hot) equal the second's in dc_codes.
+   The sine deck (``make sine-ff-hot``) lost v(xadc.vcm) the same way, because its own
+   ``save`` list did not hold it and the start-state checks read it; a review of the change
+   found it on a run of segment 0 at tt, and the deck now saves it.
 
 Start state (review findings 27 and 35)
    Every run that charges the references now judges its own start. ``benches/charged.inc``
