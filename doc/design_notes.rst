@@ -606,8 +606,9 @@ CI run time (review finding 36)
    same decision times to 0.1 ps as the third at all twelve points; and the late-clock
    runs on the first conversion. The run of commit f9a5161 took 129 CPU-minutes and that of commit 8c797d6
    7,538 CPU-s, which ``.ci/run`` prints as 125 CPU-minutes: the 125 allowed are met at the
-   edge and the 115 aimed at are not. Two runs of one commit have differed by up to 13 %, so
-   a later run can land above 125. What is left is structural: the power runs (19
+   edge and the 115 aimed at are not. Two runs of one commit have differed by up to 13 %, and
+   the run of commit 87a39dc, with the same figures, took 7,696 CPU-s (128 CPU-minutes),
+   over the 125. What is left is structural: the power runs (19
    CPU-minutes), the whole-circuit runs at about 2 CPU-minutes each, and the offset bench's
    1,440 transients.
 

@@ -98,7 +98,9 @@ track (LVS of the array). The run took
 starts), and 24 minutes of wall time on 8 cores; the two power benches with the routed
 controller are 19 of those CPU-minutes. On a 2-core machine that is about 65 minutes, inside
 CI's 120. It meets the 125 CPU-minutes allowed only at the edge, and not the 115 aimed at: the
-run of commit f9a5161 took 129. Open items and the cases listed
+run of commit f9a5161 took 129, and the run of commit 87a39dc (the same benches, with the step
+settings in one place, and every figure the same) took 7,696 CPU-s, 128 CPU-minutes, over the
+125. Open items and the cases listed
 with their figures (the switch's boosted node, its pedestal at ff_hot, the switch benches'
 operating point, and the two findings of the design review that the drawn switches and
 comparator take up: VREF's charge into VCM and the top-plate straps) are in `signoff/pending`,
