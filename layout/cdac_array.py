@@ -27,19 +27,18 @@ VMIM_AT = (0.46, 1.72)            # 0.42 um Vmim, 2 x 2 a unit, as the kit's PCe
 BAR_X = (PX - 1.0, PX + 0.4)      # Metal4 leg under the slit on the axis side
 LEG_W = 0.5                       # Metal4 leg under the slit below
 SLOT0, SLOT_PITCH, TRACK_W = 0.45, 0.54, 0.30   # Metal3 track slots in a row
-GAP = 8.0                         # axis to the inner edge of a half's dummy ring
+GAP = 11.0                        # axis to the inner edge of a half's dummy ring: the inner trunks
 TRUNK_W, TRUNK_PITCH = 0.40, 0.80
-STRAP_END = 5.0                   # the TopMetal2 strap ends this far from the axis
+JOIN_APART = 1.6                  # extra space between the MSB's join line and b7's
+STRAP_OUT = 2.0                   # the TopMetal2 strap ends this far above the dummy ring
 LAST_MIM_X = (COLS - 1) * PX + MIM_X + UNIT / 2
 BRIDGE_W = 1.64                   # TM1.a
-STRAP_BRIDGE_W = 1.9              # 0.9 um TopVia2 and TV2.c
 
-# bridge columns, gap g between rows g and g + 1: each joins an msb unit to one of b7
-# (seven times), b6 (four), b5 (two), b4 and b3. The gap-7 bridge carries the strap.
+# bridge columns, gap g between rows g and g + 1
 # Magic gives the substrate the fringe of any top-plate edge that faces nothing on its own
 # layer, about 20 aF/um, so the rows are joined by short bridges and not by a long spine.
 # A bridge couples to the plates it crosses, so the bridges sit on the groups by size.
-BRIDGE_COLS = (27, 4, 19, 8, 25, 6, 17, 31, 10, 23, 2, 17, 30, 9, 23)
+BRIDGE_COLS = (1, 6, 3, 9, 5, 13, 22, 26, 11, 3, 14, 7, 1, 17, 10)
 BRIDGE_SHARE = {"msb": 15, "b7": 7, "b6": 4, "b5": 2, "b4": 1, "b3": 1}
 
 # groups and their unit counts, as the schematic has them
@@ -49,26 +48,42 @@ from gen_cdac_array import GROUPS as UNIT_GROUPS  # noqa: E402
 GROUPS = [name for name, _ in UNIT_GROUPS]
 COUNT = dict(UNIT_GROUPS)
 
-BAYER8 = [[0, 32, 8, 40, 2, 34, 10, 42], [48, 16, 56, 24, 50, 18, 58, 26],
-          [12, 44, 4, 36, 14, 46, 6, 38], [60, 28, 52, 20, 62, 30, 54, 22],
-          [3, 35, 11, 43, 1, 33, 9, 41], [51, 19, 59, 27, 49, 17, 57, 25],
-          [15, 47, 7, 39, 13, 45, 5, 37], [63, 31, 55, 23, 61, 29, 53, 21]]
+# Tiles of 4 x 4 units, the bottom tile row first. The groups are clustered so that few plates
+# of the MSB border another group's: at the second step the lower side's MSB plate rises by
+# VREF while every other plate falls by VREF/2, and a coupling between them carries charge
+# from VREF into VCM. Each tile row is the point image of another, so every group keeps its
+# centroid at the centre of the half. "s" holds b4 to b1, b0 and the termination unit.
+TILE = 4
+TILE_MAP = ("7765MMMM", "767sMMMM", "MMMMs767", "MMMM5677")
+TILE_GROUP = {"M": "msb", "7": "b7", "6": "b6", "5": "b5"}
 
 
 def assignment():
     """{(row, col): group} for one half, point-symmetric about the half's centre."""
     centre = (ROWS // 2 - 1, COLS // 2 - 1)
     image = lambda r, c: (ROWS - 1 - r, COLS - 1 - c)
-    cells = [(r, c) for r in range(ROWS // 2) for c in range(COLS) if (r, c) != centre]
-    tile_rank = [0, 2, 3, 1]
-    cells.sort(key=lambda rc: BAYER8[rc[0] % 8][rc[1] % 8] * 4 + tile_rank[rc[1] // 8])
-    group_of, at = {}, 0
-    for name in GROUPS[:-2]:
+    group_of, small = {}, []
+    for r in range(ROWS):
+        for c in range(COLS):
+            tile = TILE_MAP[r // TILE][c // TILE]
+            if tile == "s":
+                small.append((r, c))
+            else:
+                group_of[(r, c)] = TILE_GROUP[tile]
+
+    # the small groups, the smallest nearest the centre
+    cells = [cell for cell in small if cell < image(*cell) and cell != centre]
+    cells.sort(key=lambda rc: -((rc[0] - centre[0] - 0.5) ** 2 + (rc[1] - centre[1] - 0.5) ** 2))
+    at = 0
+    for name in GROUPS[4:-2]:
         for cell in cells[at:at + COUNT[name] // 2]:
             group_of[cell] = group_of[image(*cell)] = name
         at += COUNT[name] // 2
     group_of[centre], group_of[image(*centre)] = "b0", "term"
+
     assert at == len(cells) and len(group_of) == ROWS * COLS
+    assert all(group_of[cell] == group_of[image(*cell)] for cell in group_of
+               if group_of[cell] not in ("b0", "term"))
     return group_of
 
 
@@ -115,26 +130,48 @@ class Half:
             y0 = r * PY
             self.rect(TM1, STRIP_X[0], y0 + STRIP_Y[0], STRIP_X[1], y0 + STRIP_Y[1])
         for gap, c in enumerate(BRIDGE_COLS):
-            cx, w = c * PX + MIM_X + UNIT / 2, STRAP_BRIDGE_W if gap == ROWS // 2 - 1 else BRIDGE_W
-            self.rect(TM1, cx - w / 2, gap * PY + STRIP_Y[1] - 0.5, cx + w / 2, (gap + 1) * PY + STRIP_Y[0] + 0.5)
-        mid = ROWS // 2 * PY
-        self.via(TV2, LAST_MIM_X, mid, 0.9)
-        self.rect(TM2, LAST_MIM_X - 1.0, mid - 1.0, self.inner - STRAP_END, mid + 1.0)
-        self.label(TM2, top, self.inner - STRAP_END - 1.0, mid)
+            cx = c * PX + MIM_X + UNIT / 2
+            self.rect(TM1, cx - BRIDGE_W / 2, gap * PY + STRIP_Y[1] - 0.5, cx + BRIDGE_W / 2,
+                      (gap + 1) * PY + STRIP_Y[0] + 0.5)
+
+        # The strap leaves over the top row's inner unit, on the edge that faces the switches
+        # and the comparator, so that the wire outside the array stays short.
+        strip_y = (ROWS - 1) * PY + MIM_Y + UNIT / 2
+        end_y = (ROWS + 1) * PY + STRAP_OUT
+        self.via(TV2, LAST_MIM_X, strip_y, 0.9)
+        self.rect(TM2, LAST_MIM_X - 1.0, strip_y - 1.0, LAST_MIM_X + 1.0, end_y)
+        self.label(TM2, top, LAST_MIM_X, end_y - 1.0)
         # bottom plates: Metal3 tracks out to the Metal2 trunks, which end in the ports
-        trunk = {g: -PX - 1.0 - k * TRUNK_PITCH for k, g in enumerate(GROUPS)}
-        port_y = -PY - 3.0
+        # Every group has a trunk on the outer side and one on the axis side, and a row's
+        # track runs to the nearer, so that no track crosses the other quadrant's plates.
+        outer = {g: -PX - 1.0 - k * TRUNK_PITCH for k, g in enumerate(GROUPS)}
+        inner = {g: (COLS + 1) * PX + 1.0 + k * TRUNK_PITCH for k, g in enumerate(GROUPS)}
         for r in range(ROWS):
             for group in GROUPS:
                 cols = [c for c in range(COLS) if group_of[(r, c)] == group]
                 if not cols:
                     continue
                 y = r * PY + self.slot(group)
-                self.rect(M3, trunk[group] - 0.25, y - TRACK_W / 2, max(cols) * PX + PX - 0.3 + 0.25, y + TRACK_W / 2)
-                self.via(V2, trunk[group], y, 0.19)
-        for group, tx in trunk.items():
-            self.rect(M2, tx - TRUNK_W / 2, port_y, tx + TRUNK_W / 2, (ROWS - 1) * PY + PY - 0.2)
-            self.label(M2, f"{self.side}_{group}", tx, port_y + 0.3)
+                if sum(cols) / len(cols) < COLS / 2:
+                    x0, x1 = outer[group] - 0.25, max(cols) * PX + PX - 0.3 + 0.25
+                    self.via(V2, outer[group], y, 0.19)
+                else:
+                    x0, x1 = min(cols) * PX + PX - 0.3 - 0.25, inner[group] + 0.25
+                    self.via(V2, inner[group], y, 0.19)
+                self.rect(M3, x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+
+        # the two trunks of a group meet below the array, the MSB's line apart from the rest
+        top_y = (ROWS - 1) * PY + PY - 0.2
+        joins = {g: -PY - 1.0 - k * TRUNK_PITCH - (JOIN_APART if k else 0.0) for k, g in enumerate(GROUPS)}
+        port_y = min(joins.values()) - 1.5
+        for group in GROUPS:
+            y = joins[group]
+            self.rect(M2, outer[group] - TRUNK_W / 2, port_y, outer[group] + TRUNK_W / 2, top_y)
+            self.rect(M2, inner[group] - TRUNK_W / 2, y - 0.25, inner[group] + TRUNK_W / 2, top_y)
+            self.rect(M3, outer[group] - 0.25, y - TRUNK_W / 2, inner[group] + 0.25, y + TRUNK_W / 2)
+            for x in (outer[group], inner[group]):
+                self.via(V2, x, y, 0.19)
+            self.label(M2, f"{self.side}_{group}", outer[group], port_y + 0.3)
         self.dummies()
 
     @staticmethod
@@ -226,7 +263,6 @@ def build():
     cell = lib.new_cell("cdac_array")
     group_of = assignment()
     assert bridge_share(group_of) == BRIDGE_SHARE
-    assert BRIDGE_COLS[ROWS // 2 - 1] == COLS - 1
     for side in ("p", "n"):
         Half(cell, side).draw(group_of)
     shield(cell)
@@ -237,6 +273,17 @@ def build():
 
 COLOURS = {M2: "#4a90d9", M3: "#2ca02c", M4: "#9467bd", M5: "#8c564b", MIM: "#ff7f0e",
            TM1: "#d62728", TM2: "#e3c000", ACTIV: "#17becf"}
+GROUP_COLOURS = {"msb": "#ff7f0e", "b7": "#1f77b4", "b6": "#2ca02c", "b5": "#9467bd", "small": "#e377c2",
+                 "dummy": "#7f7f7f"}
+
+
+def unit_group(group_of, x, y):
+    """Group of the unit whose MIM is centred at chip (x, y), small groups together."""
+    inner = (COLS + 1) * PX + GAP
+    local = x + inner if x < 0 else inner - x
+    r, c = int(y // PY), int(local // PX)
+    group = group_of.get((r, c), "dummy")
+    return group if group in ("msb", "b7", "b6", "b5", "dummy") else "small"
 
 
 def picture(cell, path=PNG):
@@ -246,11 +293,19 @@ def picture(cell, path=PNG):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    fig, ax = plt.subplots(figsize=(12, 4.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(12, 5.4), dpi=100)
     for layer, colour in COLOURS.items():
+        if layer == MIM:
+            continue
         polys = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
-        alpha = 0.9 if layer in (TM2, MIM) else 0.45
+        alpha = 0.9 if layer == TM2 else 0.45
         ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha, label=f"{layer[0]}/{layer[1]}"))
+
+    # the MIM units coloured by group
+    group_of = assignment()
+    mims = [p.points for p in cell.polygons if (p.layer, p.datatype) == MIM]
+    colours = [GROUP_COLOURS[unit_group(group_of, *points.mean(axis=0))] for points in mims]
+    ax.add_collection(PolyCollection(mims, facecolors=colours, edgecolors="none", alpha=0.9))
     for label in cell.labels:
         if label.text.startswith("top") or label.text in ("vss", "p_msb", "n_msb", "p_term", "n_term"):
             ax.annotate(label.text, label.origin, fontsize=7, ha="center", va="top" if "_" in label.text else "bottom")
@@ -259,11 +314,13 @@ def picture(cell, path=PNG):
     ax.set_ylim(y0 - 4, y1 + 2)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title("cdac_array: P half (left) and N half (right), dummy rings, vss shield on the axis")
+    ax.set_title("cdac_array: P half (left) and N half (right), MSB in two opposite quadrants of each, dummy rings, vss shield on the axis", fontsize=10)
     names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 legs", M5: "Metal5 bottom plates",
-             MIM: "MIM", TM1: "TopMetal1", TM2: "TopMetal2 strap", ACTIV: "substrate tie"}
+             TM1: "TopMetal1", TM2: "TopMetal2 strap", ACTIV: "substrate tie"}
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in names]
-    ax.legend(handles, names.values(), fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=8, frameon=False)
+    handles += [plt.Rectangle((0, 0), 1, 1, color=colour) for colour in GROUP_COLOURS.values()]
+    labels = list(names.values()) + ["MIM: msb", "b7", "b6", "b5", "b4 to term", "dummy"]
+    ax.legend(handles, labels, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.13), ncol=7, frameon=False)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=100)
