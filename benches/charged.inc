@@ -4,19 +4,22 @@
 * The kit's cap_cmim holds its capacitor behind a 55 mohm resistor, so the inner node of each
 * decoupling capacitor is set as well as the net, or uic starts the capacitor empty.
 * Every fast conversion returns charge to VCM, which recovers with a time constant near 0.2 us
-* against a 0.5 us period, so in steady operation VCM stands some 40 mV above VREF/2 when a
-* conversion starts. It starts 65 mV above, which has relaxed to about that by the first
+* against a 0.5 us period, so in steady operation VCM stands some 20 mV above VREF/2 when a
+* conversion starts. It starts 38 mV above, which has relaxed to about that by the first
 * conversion. A slow period is ten time constants, and there VCM starts 20 mV above, which has
 * relaxed to a few millivolts by the first conversion. Both starts give the run a relaxation
 * during reset and track, from which the check below reads VCM's time constant. At ff_hot the
 * drivers take 5 to 6 mV off VCM in the first 2 ns, while their gates settle, and a 5 mV start
 * left too little to read.
-.param vcm_start = {slow_level > 0 ? vref / 2 + 20m : vref / 2 + 65m}
+.param vcm_start = {slow_level > 0 ? vref / 2 + 20m : vref / 2 + 38m}
 * The supply starts at its level too: with uic it would rise from 0 V in the first step and
 * lift VREF and VCM by a few millivolts through the junctions of the PMOS switches on them.
 * The nets are set only so that they do not start at 0 V and draw on their capacitors.
 .ic v(vdd)={vdd} v(vref)={vref} v(xadc.xvcm.xcvref.1)={vref}
 .ic v(xadc.vcm)={vcm_start} v(xadc.xvcm.xcvcm1.1)={vcm_start} v(xadc.xvcm.xcvcm2.1)={vcm_start} v(xadc.xvcm.xcvcm3.1)={vcm_start}
+* the drivers' side of the sense sources, whose junctions would otherwise charge from the
+* decoupling in the first step
+.ic v(xadc.vref_p)={vref} v(xadc.vref_n)={vref} v(xadc.vcm_p)={vcm_start} v(xadc.vcm_n)={vcm_start}
 .save v(vdd) v(xadc.xvcm.xcvref.1) v(xadc.xvcm.xcvcm1.1) v(xadc.xvcm.xcvcm2.1) v(xadc.xvcm.xcvcm3.1)
 .csparam vdd_start = {vdd}
 .csparam vref_start = {vref}

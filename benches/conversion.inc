@@ -11,6 +11,10 @@
 * one whole period of the sequence, from the first conversion's output clock to the second's
 .csparam t_cycle = {t_reset + 13.25 * tclk}
 .csparam t_cycle_end = {t_reset + 27.25 * tclk}
+* the judged conversion from just before its track reset to its output clock, and the first
+* conversion's second step
+.csparam t_judged = {t_reset + 14.25 * tclk - 1n}
+.csparam t_second_step = {t_reset + 4.25 * tclk}
 
 .control
 set num_threads=1
@@ -21,6 +25,7 @@ set xtrtol=7
 
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
 save v(vref) v(xadc.vcm)
+save i(v.xadc.vdrvref_p) i(v.xadc.vdrvref_n) i(v.xadc.vdrvcm_p) i(v.xadc.vdrvcm_n)
 tran $&t_print $&t_stop 0 $&t_step uic
 
 * the first conversion after reset raises no valid, so the first valid edge is the second's
@@ -42,6 +47,27 @@ meas tran vref_pin_v avg v(vref) from=$&t_cycle to=$&t_cycle_end
 meas tran vcm_v avg v(xadc.vcm) from=$&t_cycle to=$&t_cycle_end
 echo "vref_pin_v = $&vref_pin_v"
 echo "vcm_v = $&vcm_v"
+
+* charge the drivers draw from VREF and from VCM over the judged conversion, track reset in
+meas tran charge_ref_p integ i(v.xadc.vdrvref_p) from=$&t_judged to=$&t_cycle_end
+meas tran charge_ref_n integ i(v.xadc.vdrvref_n) from=$&t_judged to=$&t_cycle_end
+meas tran charge_cm_p integ i(v.xadc.vdrvcm_p) from=$&t_judged to=$&t_cycle_end
+meas tran charge_cm_n integ i(v.xadc.vdrvcm_n) from=$&t_judged to=$&t_cycle_end
+let vref_charge_pc = (charge_ref_p + charge_ref_n) * 1e12
+let vcm_charge_pc = (charge_cm_p + charge_cm_n) * 1e12
+echo "vref_charge_pc = $&vref_charge_pc"
+echo "vcm_charge_pc = $&vcm_charge_pc"
+
+* VCM at each decision of the judged conversion, at the comparator's clock edge
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let t_at = t_start + (26.75 - $bit) * period
+  meas tran vcm_decision find v(xadc.vcm) at=$&t_at
+  echo "vcm_at_d$bit = $&vcm_decision"
+end
+
+* VCM's peak over both conversions from the first one's second step
+meas tran vcm_peak_v max v(xadc.vcm) from=$&t_second_step to=$&t_cycle_end
+echo "vcm_peak_v = $&vcm_peak_v"
 echo "vin_diff_v = $&vin_diff"
 echo "code_expected = $&code_target"
 echo "code = $&code"

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Model code, with noise off, for the input of one dc_codes run, minus the transistors' code."""
+"""Model code, with noise off, for the input of one dc_codes run, minus the transistors' code,
+and the drivers' VREF and VCM charge against the switching-energy routine's for that code."""
+import dataclasses
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import adc, blocks  # noqa: E402
+from model import adc, blocks, energy  # noqa: E402
 
 COMMON_MODE = 0.5
 
@@ -20,7 +22,8 @@ def transistor_run(folder):
     if not log.is_file():
         fail(f"no run.log in {folder}")
     values = blocks.printed_values(log.read_text())
-    wanted = ["code", "vin_diff_v", "vref_pin_v", "vcm_v"]
+    wanted = ["code", "vin_diff_v", "vref_pin_v", "vcm_v", "vref_charge_pc", "vcm_charge_pc"]
+    wanted += [f"vcm_at_d{bit}" for bit in range(9, -1, -1)]
     absent = [name for name in wanted if name not in values]
     if absent:
         fail(f"the transient printed no {', '.join(absent)}")
@@ -54,6 +57,20 @@ def main():
     code = adc.convert(array, terms.quiet(), run["vin_diff_v"], COMMON_MODE)
     print(f"model_code = {code}")
     print(f"model_delta_lsb = {code - round(run['code'])}")
+
+    # the routine on the extracted capacitances, with VREF and VCM as the run had them; no plate
+    # sits at VCM in the track, which takes D9's level
+    try:
+        wired = dataclasses.replace(array, vref=run["vref_pin_v"], vcm_level=run["vcm_v"],
+                                    bottom=blocks.bottom_couplings(parts.netlist))
+    except blocks.BlockError as error:
+        fail(str(error))
+    vcm_levels = [run["vcm_at_d9"]] + [run[f"vcm_at_d{bit}"] for bit in range(9, -1, -1)]
+    supplies = energy.conversion_supplies(wired, round(run["code"]), vcm_levels)
+    for name, model in (("vref", supplies.vref), ("vcm", supplies.vcm)):
+        measured = run[f"{name}_charge_pc"]
+        print(f"{name}_charge_model_pc = {model * 1e12:.4f}")
+        print(f"{name}_charge_error_pct = {(measured / (model * 1e12) - 1) * 100:.2f}")
 
 
 if __name__ == "__main__":

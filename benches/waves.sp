@@ -8,6 +8,7 @@
 
 .control
 save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a)
+save i(v.xadc.vdrvref_p) i(v.xadc.vdrvref_n) i(v.xadc.vdrvcm_p) i(v.xadc.vdrvcm_n)
 .endc
 
 .include circuits/adc_core.sp
@@ -16,6 +17,6 @@ save v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sa
 .include benches/charged.inc
 
 .control
-wrdata waves.txt v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a) v(valid)
+wrdata waves.txt v(xadc.topp) v(xadc.topn) v(xadc.vcm) v(vref) v(clk) v(xadc.clkc) v(xadc.sample) v(xadc.cmp_p_a) v(valid) i(v.xadc.vdrvref_p) i(v.xadc.vdrvref_n) i(v.xadc.vdrvcm_p) i(v.xadc.vdrvcm_n)
 .endc
 .end

@@ -10,8 +10,13 @@ Xswn vinn topn sample vcm vdd vss bootstrap_switch
 Xarray topp topn p_bmsb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_bterm n_bmsb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_bterm vss cdac_array
 
 * bottom-plate drivers, one a side
-Xdrvp p_msb_a p_up8_a p_up7_a p_up6_a p_up5_a p_up4_a p_up3_a p_up2_a p_up1_a p_up0_a p_dn8_a p_dn7_a p_dn6_a p_dn5_a p_dn4_a p_dn3_a p_dn2_a p_dn1_a p_dn0_a p_bmsb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_bterm vref vcm vdd vss dac_driver
-Xdrvn n_msb_a n_up8_a n_up7_a n_up6_a n_up5_a n_up4_a n_up3_a n_up2_a n_up1_a n_up0_a n_dn8_a n_dn7_a n_dn6_a n_dn5_a n_dn4_a n_dn3_a n_dn2_a n_dn1_a n_dn0_a n_bmsb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_bterm vref vcm vdd vss dac_driver
+Xdrvp p_msb_a p_up8_a p_up7_a p_up6_a p_up5_a p_up4_a p_up3_a p_up2_a p_up1_a p_up0_a p_dn8_a p_dn7_a p_dn6_a p_dn5_a p_dn4_a p_dn3_a p_dn2_a p_dn1_a p_dn0_a p_bmsb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_bterm vref_p vcm_p vdd vss dac_driver
+Xdrvn n_msb_a n_up8_a n_up7_a n_up6_a n_up5_a n_up4_a n_up3_a n_up2_a n_up1_a n_up0_a n_dn8_a n_dn7_a n_dn6_a n_dn5_a n_dn4_a n_dn3_a n_dn2_a n_dn1_a n_dn0_a n_bmsb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_bterm vref_n vcm_n vdd vss dac_driver
+* the drivers' reference and common-mode feeds, through 0 V sources that the benches read
+Vdrvref_p vref vref_p 0
+Vdrvref_n vref vref_n 0
+Vdrvcm_p vcm vcm_p 0
+Vdrvcm_n vcm vcm_n 0
 
 * reference divider and decoupling
 Xvcm vref vcm vss vcm_divider

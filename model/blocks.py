@@ -182,3 +182,35 @@ def array_from(values, vref=1.0):
 
 def measure_array(blocks, vref=1.0):
     return array_from(array_values(blocks), vref)
+
+
+def bottom_couplings(netlist):
+    """{(node, node): farads} of the array's wiring between bottom plates and to vss, read from
+    the capacitors of its subcircuit in netlist; a node is (side, group) or GROUND. What couples
+    a bottom plate to a top plate is in measure_array's figures. The schematic array has none."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+cdac_array\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BlockError(f"{netlist} holds no cdac_array subcircuit")
+    nodes = {f"{side}_{name}": (side, name) for side in TOPS for name in GROUPS}
+    nodes["vss"] = converter.GROUND
+    couplings = {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise BlockError(f"capacitor line without a value: {line!r}")
+        a, b = words[1], words[2]
+        if a in TOPS.values() or b in TOPS.values():
+            continue
+        if a not in nodes or b not in nodes:
+            raise BlockError(f"capacitor on a net that is no port of the array: {line!r}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise BlockError(f"capacitor value not read: {line!r}") from None
+        if a != b:
+            pair = tuple(sorted((nodes[a], nodes[b]), key=str))
+            couplings[pair] = couplings.get(pair, 0.0) + value
+    return couplings

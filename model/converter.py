@@ -2,6 +2,7 @@
 from dataclasses import dataclass, field
 
 SIDES = ("p", "n")
+GROUND = "ground"
 
 
 @dataclass(frozen=True)
@@ -9,8 +10,9 @@ class Array:
     """Capacitances in farads. p and n map each bottom-plate group (msb, b7 .. b0, term) to its
     capacitance to the top plate of that half, and parasitic_p, parasitic_n and coupling are the
     top plates to ground and to each other. cross_p maps groups of the N half to their
-    capacitance to topp, and cross_n the P groups to topn. VCM is VREF/2 unless vcm_level is
-    given."""
+    capacitance to topp, and cross_n the P groups to topn. bottom maps pairs of bottom-plate
+    nodes, (side, group) or GROUND, to the wiring capacitance between them; it loads the drivers
+    and never the top plates. VCM is VREF/2 unless vcm_level is given."""
     p: dict
     n: dict
     parasitic_p: float = 0.0
@@ -20,6 +22,7 @@ class Array:
     cross_p: dict = field(default_factory=dict)
     cross_n: dict = field(default_factory=dict)
     vcm_level: float = None
+    bottom: dict = field(default_factory=dict)
 
     def __post_init__(self):
         expected = set(group_names(self.bits))
@@ -29,6 +32,10 @@ class Array:
                                  f"expected {sorted(expected)}")
             if not set(self.cross(side)) <= expected:
                 raise ValueError(f"cross coupling of {side} names {sorted(self.cross(side))}")
+        nodes = {(side, name) for side in SIDES for name in expected} | {GROUND}
+        for pair in self.bottom:
+            if len(pair) != 2 or not set(pair) <= nodes or pair[0] == pair[1]:
+                raise ValueError(f"bottom-plate coupling between {pair} names no pair of nodes")
 
     @property
     def bits(self):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from numbers import Real
 
 from model import converter
-from model.converter import SIDES, other
+from model.converter import GROUND, SIDES, other
 
 # The energy is VREF times the net charge that the VREF source delivers, with the top plates
 # floating, into the plates that sit at VREF after each move. What VCM's source and ground deliver
@@ -28,6 +28,14 @@ class Switching:
     @property
     def energy(self):
         return self.vref * self.charge
+
+
+@dataclass(frozen=True)
+class Supplies:
+    """Charge drawn from VREF and from VCM over a whole conversion, in coulombs; negative where
+    the source takes charge back."""
+    vref: float
+    vcm: float
 
 
 @dataclass(frozen=True)
@@ -75,6 +83,8 @@ def checked_array(array):
             capacitance(value, f"cross capacitance of {other(side)} {name} to top{side}")
         capacitance(array.parasitic(side), f"parasitic of top{side}")
     capacitance(array.coupling, "coupling between the top plates")
+    for pair, value in array.bottom.items():
+        capacitance(value, f"bottom-plate coupling {pair}")
 
     if number(array.vref, "vref") <= 0:
         raise ValueError(f"vref must be positive, got {array.vref}")
@@ -112,18 +122,31 @@ def checked_plates(array, plates, what="plates"):
 
 # charge of one move
 
-def node_charges(array, before, after):
-    """Charge into every bottom-plate node, keyed (side, group), over one move."""
+def top_moves(array, before, after):
+    """Move of each floating top plate over one move of the bottom plates."""
     start = converter.top_plates(array, FLOATING, before)
     end = converter.top_plates(array, FLOATING, after)
-    top = {side: end[index] - start[index] for index, side in enumerate(SIDES)}
+    return {side: end[index] - start[index] for index, side in enumerate(SIDES)}
+
+
+def node_charges(array, before, after, top=None):
+    """Charge into every bottom-plate node, keyed (side, group), over one move. The top plates
+    float unless top gives their moves."""
+    top = top_moves(array, before, after) if top is None else top
+    step = {(side, name): after[side][name] - before[side][name]
+            for side in SIDES for name in array.groups(side)}
+    step[GROUND] = 0.0
 
     charges = {}
     for side in SIDES:
         for name, own in array.groups(side).items():
-            step = after[side][name] - before[side][name]
             cross = array.cross(other(side)).get(name, 0.0)
-            charges[side, name] = own * (step - top[side]) + cross * (step - top[other(side)])
+            charges[side, name] = (own * (step[side, name] - top[side])
+                                   + cross * (step[side, name] - top[other(side)]))
+    for (a, b), value in array.bottom.items():
+        for node, far in ((a, b), (b, a)):
+            if node != GROUND:
+                charges[node] += value * (step[node] - step[far])
     return charges
 
 
@@ -176,6 +199,51 @@ def ssc_levels(array, code):
     # On an array with ideal levels that is the conversion of an input at the centre of the code.
     steps = converter.sequence(array, array.vcm, array.vcm, forced(code))
     return conversion_levels(array, steps)
+
+
+def conversion_supplies(array, code, vcm_levels=None):
+    """VREF's and VCM's charge over one period of a DC input that converts to code: the track
+    reset from the last levels of the same code at clock 0, then every move.
+
+    vcm_levels gives VCM during the track and each decision, eleven values, where VCM moves
+    through the conversion; the array's own VCM stands in for all of them by default. In the
+    reset the top plates return to the input, so each moves back by what it moved over the
+    conversion, and the state of the period's start is restored.
+    """
+    array = checked_array(array)
+    if not 0 <= code < 1 << array.bits:
+        raise ValueError(f"code {code} is outside 0 .. {(1 << array.bits) - 1}")
+    levels = [checked_plates(array, plates, f"levels {index}")
+              for index, plates in enumerate(ssc_levels(array, code))]
+    if vcm_levels is None:
+        vcm_levels = [array.vcm] * len(levels)
+    vcm_levels = [number(level, "VCM level") for level in vcm_levels]
+    if len(vcm_levels) != len(levels):
+        raise ValueError(f"{len(levels)} VCM levels are needed, got {len(vcm_levels)}")
+    if not all(0 < level < array.vref for level in vcm_levels):
+        raise ValueError(f"VCM levels must lie between ground and vref, got {vcm_levels}")
+
+    # each plate's source, and its voltage with VCM where the run had it
+    source = [{side: {name: level for name, level in plates[side].items()} for side in SIDES}
+              for plates in levels]
+    volts = [{side: {name: vcm if level == array.vcm else level
+                     for name, level in plates[side].items()} for side in SIDES}
+             for plates, vcm in zip(levels, vcm_levels)]
+
+    moves = []
+    shift = {side: 0.0 for side in SIDES}
+    for index in range(1, len(levels)):
+        top = top_moves(array, volts[index - 1], volts[index])
+        moves.append((index - 1, index, top))
+        for side in SIDES:
+            shift[side] += top[side]
+    moves.insert(0, (len(levels) - 1, 0, {side: -shift[side] for side in SIDES}))
+
+    drawn = {array.vref: 0.0, array.vcm: 0.0, 0.0: 0.0}
+    for before, after, top in moves:
+        for (side, name), charge in node_charges(array, volts[before], volts[after], top).items():
+            drawn[source[after][side][name]] += charge
+    return Supplies(drawn[array.vref], drawn[array.vcm])
 
 
 # textbook sequences

@@ -354,3 +354,72 @@ def test_levels_without_a_move_raise():
     array = converter.ideal_array()
     with pytest.raises(ValueError):
         energy.switching(array, [converter.track_plates(array)])
+
+
+# charge of whole conversions, the track reset and the bottom-plate wiring in
+
+@pytest.mark.parametrize("code", [0, 7, 511, 512, 768, 1023])
+def test_supplies_of_an_ideal_array(code):
+    array = converter.ideal_array()
+    supplies = energy.conversion_supplies(array, code)
+    # VREF recharges the 256 units that sit at VCM or ground after the last move, less what the
+    # sampled input returns, which is the 256 of finding 33 on top of the switching energy.
+    # VCM takes 256 C·VREF back at the second step for every code (192 lower, 64 higher).
+    assert supplies.vref == pytest.approx(energy.ssc_energies(array).per_code[code] + 256, rel=1e-12)
+    assert supplies.vcm == pytest.approx(-256, rel=1e-12)
+
+
+@pytest.mark.parametrize("code, lower", [(700, "n"), (300, "p")])
+def test_ground_wiring_of_the_lower_msb_draws_on_vref(code, lower):
+    array = converter.ideal_array()
+    plain = energy.conversion_supplies(array, code)
+    for side, extra in ((lower, 3.0), (converter.other(lower), 0.0)):
+        wired = replace(array, bottom={((side, "msb"), converter.GROUND): 3.0})
+        supplies = energy.conversion_supplies(wired, code)
+        # the lower MSB rises by VREF at the second step and falls to ground at the reset
+        assert supplies.vref - plain.vref == pytest.approx(extra, rel=1e-12)
+        assert supplies.vcm == pytest.approx(plain.vcm, rel=1e-12)
+
+
+def test_msb_to_termination_wiring_carries_vref_into_vcm():
+    array = converter.ideal_array()
+    plain = energy.conversion_supplies(array, 900)
+    wired = replace(array, bottom={(("n", "term"), ("n", "msb")): 2.0})
+    supplies = energy.conversion_supplies(wired, 900)
+    # Second step: the lower MSB rises 1 and the termination falls 0.5, so VREF gives 1.5 Cc and
+    # VCM takes 1.5 Cc back. Reset: the termination rises 0.5 from VCM while the MSB falls 1 to
+    # ground, so VREF gives 1.5 Cc more.
+    assert supplies.vref - plain.vref == pytest.approx(3 * 2.0, rel=1e-12)
+    assert supplies.vcm - plain.vcm == pytest.approx(-1.5 * 2.0, rel=1e-12)
+
+
+def test_supplies_scale_with_the_levels():
+    array = mismatched_array(seed=2)
+    low = replace(array, vref=0.9)
+    assert energy.conversion_supplies(low, 401).vref == pytest.approx(
+        0.9 * energy.conversion_supplies(array, 401).vref, rel=1e-12, abs=0)
+    # VCM 50 mV above VREF/2 leaves the second step a 0.45 V drop, and the ideal array then
+    # returns 256 * 0.55 - 384 = -243.2 to VCM at that step, a little less over the conversion
+    ideal = converter.ideal_array()
+    ratio = (energy.conversion_supplies(replace(ideal, vcm_level=0.55), 401).vcm
+             / energy.conversion_supplies(ideal, 401).vcm)
+    assert 0.90 < ratio < 243.2 / 256
+
+
+@pytest.mark.parametrize("change, error", [
+    ({"bottom": {(("p", "msb"), ("p", "b9")): 1.0}}, ValueError),
+    ({"bottom": {(("p", "msb"), ("p", "msb")): 1.0}}, ValueError),
+    ({"bottom": {(("p", "msb"),): 1.0}}, ValueError),
+], ids=["unknown group", "one node twice", "one node"])
+def test_garbled_bottom_wiring_is_refused(change, error):
+    with pytest.raises(error):
+        replace(converter.ideal_array(), **change)
+
+
+def test_negative_bottom_wiring_and_a_code_out_of_range_raise():
+    with pytest.raises(ValueError):
+        energy.conversion_supplies(replace(converter.ideal_array(),
+                                           bottom={(("p", "b3"), converter.GROUND): -1.0}), 5)
+    for code in (-1, 1024):
+        with pytest.raises(ValueError):
+            energy.conversion_supplies(converter.ideal_array(), code)
