@@ -95,23 +95,4 @@ XMs2 vout g mid vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.40p ad=1.90p ps=21.36u 
 * switch table ff_hot L 0.13u: 1.76 kohm.um at 0.5 V, under 0.1 mV from the leakage of Ms1
 XMmid mid se vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads, Metal2 at 0.1 fF/um
-* gate net 80 um, Ms1 gates 20 um
-XCwg g vss cparasitic c=8f
-XCwg1 g1 vss cparasitic c=2f
-* capacitor plates 40 um each
-XCwcbt cbt vss cparasitic c=4f
-XCwcbb cbb vss cparasitic c=4f
-* midpoint 30 um
-XCwmid mid vss cparasitic c=3f
-* q joins two capacitors and three devices, 50 um
-XCwq q vss cparasitic c=5f
-* local nets 20 um
-XCwp p vss cparasitic c=2f
-XCwsb sb vss cparasitic c=2f
-XCwsd sd vss cparasitic c=2f
-XCwse se vss cparasitic c=2f
-XCwsf sf vss cparasitic c=2f
-XCwsi si vss cparasitic c=2f
-XCwsh sh vss cparasitic c=2f
 .ends bootstrap_switch

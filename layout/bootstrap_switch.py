@@ -41,10 +41,10 @@ class Drawing:
     def square(self, spec, x, y, size):
         self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, metal, text, x, y, pin=False):
+    def label(self, metal, text, x, y, pin=False, size=0.2):
         """A net name on a metal; a port also gets its pin shape."""
         if pin:
-            self.square((metal[0], PIN), x, y, 0.2)
+            self.square((metal[0], PIN), x, y, size)
         spec = (metal[0], PIN if pin else TEXT)
         self.top.shapes(self.layer(spec)).insert(db.DText(text, db.DTrans(x, y)).to_itype(self.layout.dbu))
 
@@ -150,19 +150,17 @@ def top_plate_exit(draw, x0, y0, x1, y1, via_x, via_y):
 
 def switch_pair(draw):
     """Ms1, Ms2 and Mmid along the bottom edge, Ms2 at the right-hand corner."""
-    ms2 = Mos(draw, "nmos", 75.0, 1.2, 10, 0.13, ng=2)
+    ms2 = Mos(draw, "nmos", 75.0, 0.2, 10, 0.13, ng=2)
     ms1 = Mos(draw, "nmos", 71.0, 1.2, 30, 0.13, ng=4)
     mmid = Mos(draw, "nmos", 68.2, 1.2, 2, 0.13)
 
-    # output: Ms2's inner drain straight down to the edge
+    # output: the port is Ms2's inner drain strip itself, run out to the edge
     x = ms2.strip(1)
-    draw.vwire(M1, x, 0.3, ms2.y, 0.16)
-    draw.via(1, x, 0.45)
-    draw.rect(M2, x - 0.15, 0.0, x + 0.15, 0.6)
-    draw.label(M2, "vout", x, 0.3, pin=True)
+    draw.vwire(M1, x, 0.0, ms2.y, 0.16, ext=0)
+    draw.label(M1, "vout", x, 0.1, pin=True, size=0.16)
 
     # midpoint in Metal2 above the output's strip
-    y = 7.05
+    y = ms2.top + 0.85
     for i in (0, 2):
         ms2.up(i, y)
     for i in (1, 3):
@@ -199,9 +197,10 @@ def switch_pair(draw):
     draw.rect(GATPOLY, 67.7, mmid.top + 0.10, mmid.gate(0) + 0.065, mmid.top + 0.40)
     draw.gate_contact(67.85, mmid.top + 0.25)
     draw.stack(67.85, mmid.top + 0.25, 1, 3)
+    return gy
 
 
-def gate_drive(draw):
+def gate_drive(draw, gate_y):
     """Row of NMOS under the gate (sources and drains to the tracks below, gates above),
     the bootstrap PMOS in their own well at cbt, and the cascoded pull-down Moffc."""
     base = 11.0
@@ -301,7 +300,7 @@ def gate_drive(draw):
     # the gate net's spine
     for y in (15.83, 18.3, 24.3):
         draw.via(2, 74.55, y)
-    draw.vwire(M3, 74.55, 6.45, 24.3)
+    draw.vwire(M3, 74.55, gate_y, 24.3)
     draw.label(M3, "g", 74.55, 12.0)
 
 
@@ -476,8 +475,7 @@ def ties(draw):
 def build():
     draw = Drawing()
     capacitors(draw)
-    switch_pair(draw)
-    gate_drive(draw)
+    gate_drive(draw, switch_pair(draw))
     logic(draw)
     spines(draw)
     ties(draw)
