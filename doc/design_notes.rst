@@ -216,6 +216,38 @@ Input dip at the opening edge (listed case)
    device did not help, and moving Mchg onto Ms1's delayed gate put -42.9 mV on the
    pedestal at ss_cold.
 
+Drawn switch
+------------
+
+Output capacitance over its first-cut row
+   The kit's nmos cell draws Metal1 over every source and drain strip, full length and
+   0.35 um apart. In the extraction, Ms2's inner drain strip couples 1.03 fF to its two
+   source strips (the midpoint). That is about 0.1 fF per um of width whatever the finger
+   count, because every um of width has one drain edge facing a source strip. The first
+   drawing read 7.69 to 7.96 fF in ``switch_load`` against the 7.5 fF row. Ms2 now sits on
+   the bottom edge and its drain strip itself is the port, in place of a via and a Metal2
+   stub, which took the output's capacitance to ground from 0.14 to 0.03 fF. The row then
+   reads 7.62, 7.84 and 7.74 fF at tt, ss_cold and ff_hot (``signoff run
+   signoff/bootstrap_switch.toml``), against 6.65, 6.75 and 6.61 fF for the schematic
+   without wire loads in the same configuration. Most of the spread between corners is
+   where the operating point leaves the floating gate net (``switch_bench_operating_point``).
+   In a scratch copy of the bench with q and g held near -0.15 V through a resistor each,
+   the extraction reads 7.51, 7.57 and 7.47 fF and the schematic 6.49, 6.53 and 6.48 fF, so
+   the drawing adds 1.0 fF at every corner. The row is not met. A narrower Ms2 would meet it, but it trades directly against the on-resistance
+   (187 ohm at ss_cold on the extraction, against 200), so it is a sizing decision and not
+   one for the drawing.
+
+Buried layer neck in the cbt well (NBL.a)
+   The kit's deck derives an nBuLay under every NWell more than 3 um across (the well
+   shrunk by 1.5 um and grown by 0.5 um). A 1 x 1 um ntap1 in the corner of the cbt well
+   brought its own nBuLay, which met the derived one at a corner with a neck 0.8 um wide.
+   The tie now runs the whole 4 um height of the well, so the two make one shape.
+
+Second top cell in the GDS
+   The team's rule script (``layout/rules.py``) refused the first GDS, because KLayout
+   stores the PCells' parameters in a second top cell, ``$$$CONTEXT_INFO$$$``. The layout
+   script writes the file without that information, and the PCells go in as plain cells.
+
 Bottom-plate drivers
 --------------------
 

@@ -486,9 +486,57 @@ def build():
     return draw
 
 
+COLOURS = [(NWELL, "#c8e6c9", "NWell"), (ACTIV, "#17becf", "Activ"), (GATPOLY, "#d62728", "GatPoly"),
+           (M1, "#1f77b4", "Metal1"), (M2, "#9467bd", "Metal2"), (M3, "#2ca02c", "Metal3"),
+           (M5, "#8c564b", "Metal5 (bottom plates)"), (TM1, "#ff7f0e", "TopMetal1 (top plates)")]
+
+
+def picture(draw, path=PNG):
+    """A small picture of the layout for review (doc/bootstrap_switch_layout.png)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    flat = draw.layout.dup()
+    cell = flat.cell(CELL)
+    cell.flatten(True)
+    fig, ax = plt.subplots(figsize=(11, 7.0), dpi=100)
+    for spec, colour, _ in COLOURS:
+        region = db.Region(cell.shapes(flat.layer(*spec))).merged()
+        polys = [[(pt.x * flat.dbu, pt.y * flat.dbu) for pt in poly.each_point_hull()] for poly in region.each()]
+        alpha = 0.25 if spec in (M5, TM1, NWELL) else 0.6
+        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
+    texts = {}
+    for spec in (M1, M2, M3, M5, TM1):
+        for purpose in (PIN, TEXT):
+            for shape in cell.shapes(flat.layer(spec[0], purpose)).each():
+                if shape.is_text() and shape.text.string not in texts:
+                    texts[shape.text.string] = (shape.text.x * flat.dbu, shape.text.y * flat.dbu)
+    for text, (x, y) in texts.items():
+        ax.annotate(text, (x, y), fontsize=7, ha="center", va="center",
+                    bbox=dict(boxstyle="round,pad=0.1", fc="white", ec="none", alpha=0.7))
+    for text, (x, y) in (("Cres", (13.6, 13.6)), ("Cb", (43.8, 15.6)), ("Ck", (17.5, 36.5)),
+                         ("Ckick", (64.75, 31.35)), ("Cse", (73.25, 30.75))):
+        ax.annotate(text, (x, y), fontsize=11, ha="center", va="center", color="#5d4037")
+    ax.set_xlim(-1, WIDTH + 1)
+    ax.set_ylim(-1, HEIGHT + 1)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.set_title(f"bootstrap_switch, {WIDTH:g} x {HEIGHT:g} um: output on the bottom edge at Ms2 (lower right), input on the top edge")
+    handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.6) for _, colour, _ in COLOURS]
+    ax.legend(handles, [name for _, _, name in COLOURS], fontsize=7, loc="upper center",
+              bbox_to_anchor=(0.5, -0.09), ncol=8, frameon=False)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
 def main():
-    build()
-    print(f"wrote {GDS.relative_to(ROOT)}")
+    draw = build()
+    picture(draw)
+    print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}")
     return 0
 
 
