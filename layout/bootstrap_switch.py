@@ -95,10 +95,6 @@ class Mos:
     def top(self):
         return self.y + self.finger
 
-    @property
-    def right(self):
-        return self.x + 0.30 + self.ng * self.pitch
-
     def strip(self, i):
         return self.x + 0.15 + i * self.pitch
 
