@@ -39,14 +39,20 @@ build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk build/flow/constraint.sdc fl
 	$(PYTHON) flow/run_flow.py --run
 	$(PYTHON) flow/gates_to_spice.py
 
-layout: build/gds/cdac_array.gds
+DRAWN := cdac_array bootstrap_switch
+
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py circuits/gen_cdac_array.py
 	$(PYTHON) layout/cdac_array.py
 
-# the project's own measure of LU.b and the wide-metal spacing rules on the drawn array
+# blocks drawn from the kit's device PCells
+build/gds/%.gds: layout/%.py
+	$(PYTHON) layout/$*.py
+
+# the project's own measure of LU.b and the wide-metal spacing rules on every drawn block
 layout-rules: layout
-	$(PYTHON) layout/rules.py build/gds/cdac_array.gds
+	@status=0; for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds || status=1; done; exit $$status
 
 tables: build/sizing/gmid.csv
 

@@ -59,6 +59,7 @@ def main():
         array = blocks.measure_array(runs)
         switch = runs.run("switch_load", ["c_out_ff"])
         comparator = runs.run("comparator_load", ["load_p_ff", "load_n_ff", "cx_ff"])
+        strap = runs.run("strap_load", ["c_strap_ff"])
         divider = runs.run("vcm_level", ["vcm_v", "vref_drop_mv"])
         noise = runs.run("comparator_noise", ["noise_fast_mv", "noise_slow_mv"])
         driver = runs.run("driver_step", ["t_settle_ns", "tau_vcm_ns", "tau_vss_ns",
@@ -76,7 +77,7 @@ def main():
     except blocks.BlockError as error:
         fail(str(error))
 
-    rest, coupling = adc.block_load(switch, comparator)
+    rest, coupling = adc.block_load(switch, comparator, strap)
 
     # VREF at the pin: the divider's own drop and the DAC's average charge through 50 ohm
     static = reference - divider["vref_drop_mv"] * 1e-3

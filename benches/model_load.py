@@ -14,10 +14,11 @@ def main():
         whole = runs.run("top_plate_load", ["load_p_ff", "load_n_ff", "cx_ff"])
         switch = runs.run("switch_load", ["c_out_ff"])
         comparator = runs.run("comparator_load", ["load_p_ff", "load_n_ff", "cx_ff"])
+        strap = runs.run("strap_load", ["c_strap_ff"])
     except blocks.BlockError as error:
         print(f"model_load: {error}", file=sys.stderr)
         sys.exit(1)
-    rest, coupling = adc.block_load(switch, comparator)
+    rest, coupling = adc.block_load(switch, comparator, strap)
     print(f"load_closure_ff = {adc.load_closure(array, rest, coupling, whole):.3f}")
 
 

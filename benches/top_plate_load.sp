@@ -3,7 +3,8 @@
 * Each top plate is driven by its own source. Every bottom plate of a side carries the same AC
 * signal as its top plate, so the unit capacitors carry no current, and what each source draws
 * is the parasitic load alone. The switch is in hold with its input at 0.5 V, and the comparator
-* in reset, as while the DAC moves. The figure per side is Cp + 2 Cx, with Cx between the halves.
+* in reset, as while the DAC moves. The figure per side is Cp + 2 Cx, with Cx between the halves,
+* straps in.
 
 .param fprobe=1e6
 .csparam fprobe={fprobe}
@@ -25,6 +26,11 @@ Xswn inn topn sample vcm vdd 0 bootstrap_switch
 Xcmp topp topn clkc slow outp outn vdd 0 comparator
 Xinvp outp_n outp vdd 0 sg13g2_inv_1
 Xinvn outn_n outn vdd 0 sg13g2_inv_1
+
+* the straps' estimate, as adc_core holds it
+.include circuits/adc_core.sp
+Xstrapp topp 0 top_strap
+Xstrapn topn 0 top_strap
 
 Xarray topp topn p_msb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_term
 + n_msb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_term 0 cdac_array

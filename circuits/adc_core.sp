@@ -6,6 +6,10 @@
 Xswp vinp topp sample vcm vdd vss bootstrap_switch
 Xswn vinn topn sample vcm vdd vss bootstrap_switch
 
+* top-plate straps from the array's edge to the switch and the comparator
+Xstrapp topp vss top_strap
+Xstrapn topn vss top_strap
+
 * capacitor DAC
 Xarray topp topn p_bmsb p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 p_bterm n_bmsb n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_bterm vss cdac_array
 
@@ -115,3 +119,10 @@ XCwvcm vcm vss cparasitic c=40f
 XCwvref vref vss cparasitic c=40f
 
 .ends adc_core
+
+* Estimated load of one top-plate strap until the macro is drawn: TopMetal2 from the array's
+* top edge to the switch's output and on to the comparator's input, about 16 um, at the
+* 0.05 fF/um and via stack that the array's own strap extracts to.
+.subckt top_strap top vss
+XCwstrap top vss cparasitic c=1.0f
+.ends top_strap

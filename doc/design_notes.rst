@@ -402,6 +402,61 @@ Bottom plates heavier than estimated
    the schematic estimate. The second step settles in 9.63 ns at tt on the extracted array
    (``dac_settle``) against 4.74 ns on the schematic one, inside the 15 ns row.
 
+VREF charged VCM through the bottom plates (review findings 21 and 32)
+   The array's groups were spread by an ordered dither, and at one half that dither is a
+   checkerboard: every MSB unit had four neighbours of other groups. Plate to plate, with
+   the Metal4 legs under the slits, that coupled the MSB plate of a half to the other
+   groups' by 1.79 pF (1.02 pF of it to b7) in the extraction. At the second step the lower
+   MSB plate rises by VREF while the rest fall by VREF/2, so the coupling carried charge from
+   VREF into VCM. The waves bench at tt (code 768) with 0 V sources on the drivers' feeds
+   read 13.66 pC from VREF and -5.21 pC from VCM over the judged conversion, with VCM's peak
+   at 0.735 V. The same bench on the schematic array read 5.99 pC, -2.51 pC and 0.626 V, so
+   the drivers and the controller were not the path. Each half now holds the MSB in two
+   opposite quadrants and the other groups in the other two, tiled in 4 x 4 blocks that keep
+   every group point-symmetric about the centre. A row's track runs to the nearer of two
+   trunk bundles, one on the outer side and one on the axis side, which meet below the
+   array, so no track crosses the other quadrant's plates. The MSB's coupling to the other
+   groups is 0.10 pF and its whole bottom-plate wiring 0.51 pF (2.19 pF before), and the
+   bench reads 8.16 pC and -2.90 pC. What VCM still takes beyond the schematic's 2.51 pC is
+   the units' own extracted top-plate fringe (0.78 fF a unit), which the unit carries
+   whichever plate drives it. The axis-side bundle widens the gap at the axis from 8 to 11
+   um.
+
+Rows of MSB units on the dummy ring (tried and dropped)
+   Horizontal bands (MSB in the top and bottom four rows of a half) cut the MSB's coupling
+   to 0.10 pF too, but put 80 of the 92 edge units in the MSB. An edge unit's top plate
+   reaches the dummy plate joined to it, about 0.065 fF more than an inner unit, and the
+   nominal DNL went from 0.12 to 0.40 LSB (``linearity`` at tt). In the quadrants each large
+   group holds its share of the edge within a few units, and the b7 and b6 tiles were
+   placed so that their weight errors stay under 0.08 LSB. The nominal DNL is 0.093 LSB and
+   the worst of 100 seeds 0.310 LSB (0.122 and 0.244 on the dithered array, whose seeds
+   map to other units).
+
+Charge rows on the whole circuit (review findings 21, 32 and 33)
+   Every whole-circuit run integrates the drivers' VREF and VCM feeds from just before the
+   judged conversion's track reset to its output clock, and ``benches/model_agreement.py``
+   sets that against ``energy.conversion_supplies`` for the run's code. The routine counts
+   the track reset (the plates' return to VREF with the top plates back on the input) and
+   the bottom-plate wiring read from the extracted netlist, and takes VREF at the pin and
+   VCM at each decision from the run. With one VCM level for the whole conversion the VCM
+   charge read -15 % at ff_hot, because VCM stands 0.63 V after the second step and relaxes
+   to 0.51 V by the last decision, and the plates on VCM follow it. At ff_hot the feed also
+   carries about 1.3 uA at the end of a conversion, the off VCM gates' leakage into the
+   grounded plates, which the routine does not count: over the eight merged steps it is
+   about 0.3 pC of the 2.9 pC.
+
+VCM's peak and the order of the second step's moves
+   The spread-second-capacitor step moves the lower MSB and the other plates together, as
+   the specification gives it, and returns 256 C VREF to VCM at every conversion, 2.9 pC
+   with the units' wiring. On 22.5 pF that lifts VCM to 0.638 to 0.640 V at the three
+   corners (``dc_codes``, every code), under the 0.65 V to which the VCM gates are sized. A
+   fourth 7.5 pF capacitor took the peak to 0.615 V but lengthened VCM's time constant to
+   0.25 us, and then no one start level kept the judged conversion within 1 mV of VCM's
+   steady level at both ss_cold and ff_hot, so it was dropped. Moving the lower MSB first,
+   while the other plates still sit at VREF, would halve the charge into VCM and save
+   192 C VREF squared, but needs the other plates' move held back by a few nanoseconds in
+   every bit driver.
+
 Linearity bench
 ---------------
 

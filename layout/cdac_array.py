@@ -33,6 +33,7 @@ JOIN_APART = 1.6                  # extra space between the MSB's join line and 
 STRAP_OUT = 2.0                   # the TopMetal2 strap ends this far above the dummy ring
 LAST_MIM_X = (COLS - 1) * PX + MIM_X + UNIT / 2
 BRIDGE_W = 1.64                   # TM1.a
+FACE_W = PX - 1.64                # a dummy row's faces, TM1.b apart
 
 # bridge columns, gap g between rows g and g + 1
 # Magic gives the substrate the fringe of any top-plate edge that faces nothing on its own
@@ -229,6 +230,10 @@ class Half:
             along, across = 0.63, 0.82
             mx_, my_ = (along, across) if r not in (-1, ROWS) else (across, along)
             self.rect(TM1, min(vx, tx) - mx_, min(vy, ty) - my_, max(vx, tx) + mx_, max(vy, ty) + my_)
+            # a face over the dummy's MIM, so that the active strips' outer edges and ends
+            # face TopMetal1 of their own edge units and not the substrate
+            half = FACE_W / 2 if r in (-1, ROWS) else UNIT / 2 - 0.04
+            self.rect(TM1, mx - half, y0 + STRIP_Y[0], mx + half, y0 + STRIP_Y[1])
 
 
 def shield(cell):

@@ -39,13 +39,14 @@ class Terms:
         return replace(self, noise=0.0, ktc=False)
 
 
-def block_load(switch, comparator):
-    """Top-plate load a side beyond the array's own: the switch's output in hold and the
-    comparator's input in reset, in farads to ground, and the coupling between the top plates.
-    switch is its output capacitance, comparator its Cp + 2 Cx a side and its Cx (fF)."""
+def block_load(switch, comparator, strap):
+    """Top-plate load a side beyond the array's own: the strap, the switch's output in hold and
+    the comparator's input in reset, in farads to ground, and the coupling between the top
+    plates. switch is its output capacitance, strap its estimate, comparator its Cp + 2 Cx a side
+    and its Cx (fF)."""
     coupling = comparator["cx_ff"] * 1e-15
-    to_ground = {side: (switch["c_out_ff"] + comparator[f"load_{side}_ff"]) * 1e-15 - 2 * coupling
-                 for side in ("p", "n")}
+    to_ground = {side: (strap["c_strap_ff"] + switch["c_out_ff"] + comparator[f"load_{side}_ff"])
+                 * 1e-15 - 2 * coupling for side in ("p", "n")}
     return to_ground, coupling
 
 
@@ -56,8 +57,8 @@ def array_load(array, side):
 
 
 def load_closure(array, rest, coupling, whole):
-    """Largest gap, over both sides, between the load summed from the parts (array, switch and
-    comparator, from block_load) and the load of the assembled top plate, in fF."""
+    """Largest gap, over both sides, between the load summed from the parts (array, strap, switch
+    and comparator, from block_load) and the load of the assembled top plate, in fF."""
     gaps = [(array_load(array, side) + rest[side] + 2 * coupling) * 1e15
             - whole[f"load_{side}_ff"] for side in ("p", "n")]
     return max(gaps, key=abs)

@@ -117,6 +117,9 @@ class Blocks:
         lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
         while lines and lines[-1].strip().lower() in ("", ".end"):
             lines.pop()
+        # a bench's own includes name files of the project, from its root
+        lines = [re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{ROOT / m.group(2)}", line,
+                        flags=re.I) for line in lines]
         values = self.run_text(name or bench, lines[0], "\n".join(lines[1:]), params)
         absent = [figure for figure in wanted if figure not in values]
         if absent:

@@ -111,12 +111,13 @@ def test_reference_at_the_pin_scales_the_codes():
     assert adc.convert(array, adc.Terms(vref=0.98, ktc=False), 0.48) == 762
 
 
-def test_block_load_sums_switch_and_comparator_less_the_coupling():
+def test_block_load_sums_strap_switch_and_comparator_less_the_coupling():
     to_ground, coupling = adc.block_load({"c_out_ff": 6.0},
-                                         {"load_p_ff": 8.0, "load_n_ff": 9.0, "cx_ff": 0.5})
+                                         {"load_p_ff": 8.0, "load_n_ff": 9.0, "cx_ff": 0.5},
+                                         {"c_strap_ff": 1.5})
     assert coupling == pytest.approx(0.5e-15, abs=1e-21)
-    assert to_ground["p"] == pytest.approx(13e-15, abs=1e-21)
-    assert to_ground["n"] == pytest.approx(14e-15, abs=1e-21)
+    assert to_ground["p"] == pytest.approx(14.5e-15, abs=1e-21)
+    assert to_ground["n"] == pytest.approx(15.5e-15, abs=1e-21)
 
 
 def test_array_load_counts_its_coupling_twice():
@@ -139,16 +140,17 @@ def test_loaded_array_carries_the_terms():
 def closure_case(whole_p, whole_n):
     array = converter.ideal_array(unit=10e-15, parasitic=2e-15, coupling=0.25e-15)
     rest, coupling = adc.block_load({"c_out_ff": 6.0},
-                                    {"load_p_ff": 8.0, "load_n_ff": 9.0, "cx_ff": 0.5})
+                                    {"load_p_ff": 8.0, "load_n_ff": 9.0, "cx_ff": 0.5},
+                                    {"c_strap_ff": 1.0})
     return adc.load_closure(array, rest, coupling, {"load_p_ff": whole_p, "load_n_ff": whole_n})
 
 
 def test_load_closure_of_parts_that_add_up():
-    # array 2.5, switch 6 and comparator 8 or 9 fF, each Cp + 2 Cx a side
-    assert closure_case(16.5, 17.5) == pytest.approx(0.0, abs=1e-9)
+    # array 2.5, strap 1, switch 6 and comparator 8 or 9 fF, each Cp + 2 Cx a side
+    assert closure_case(17.5, 18.5) == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("whole_p, whole_n, gap", [(16.0, 17.3, 0.5), (16.3, 17.0, 0.5),
-                                                   (17.5, 17.3, -1.0), (16.4, 18.5, -1.0)])
+@pytest.mark.parametrize("whole_p, whole_n, gap", [(17.0, 18.3, 0.5), (17.3, 18.0, 0.5),
+                                                   (18.5, 18.3, -1.0), (17.4, 19.5, -1.0)])
 def test_load_closure_takes_the_larger_gap_with_its_sign(whole_p, whole_n, gap):
     assert closure_case(whole_p, whole_n) == pytest.approx(gap, abs=1e-9)
