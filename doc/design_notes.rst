@@ -233,9 +233,10 @@ Output capacitance over its first-cut row
    where the operating point leaves the floating gate net (``switch_bench_operating_point``).
    In a scratch copy of the bench with q and g held near -0.15 V through a resistor each,
    the extraction reads 7.51, 7.57 and 7.47 fF and the schematic 6.49, 6.53 and 6.48 fF, so
-   the drawing adds 1.0 fF at every corner. The row is not met. A narrower Ms2 would meet it, but it trades directly against the on-resistance
-   (187 ohm at ss_cold on the extraction, against 200), so it is a sizing decision and not
-   one for the drawing.
+   the drawing adds 1.0 fF at every corner. A narrower Ms2 would win some of it back, but it
+   trades directly against the on-resistance (187 ohm at ss_cold on the extraction, against
+   200). The 27 fF budget was written anew as block shares once every block was drawn (see
+   "Top-plate budget in shares"), and the switch keeps its 8 fF share.
 
 Buried layer neck in the cbt well (NBL.a)
    The kit's deck derives an nBuLay under every NWell more than 3 um across (the well
@@ -421,6 +422,17 @@ VREF charged VCM through the bottom plates (review findings 21 and 32)
    the units' own extracted top-plate fringe (0.78 fF a unit), which the unit carries
    whichever plate drives it. The axis-side bundle widens the gap at the axis from 8 to 11
    um.
+
+Fringe of the edge strips into the substrate
+   With the straps and both drawn blocks in, the top-plate load came to 28 fF against 27 at
+   tt. Half of the array's 9.7 fF was the fringe of the first and last rows' strips and of
+   every strip's ends, which faced nothing on TopMetal1 within Magic's reach. Each dummy now
+   carries a TopMetal1 face over its MIM, on its own top plate and so on the plate of the edge
+   unit beside it, 1.64 um from its neighbours (TM1.b). The strips' outer edges and ends then
+   face TopMetal1 of their own edge units, which adds about 0.08 fF to each edge unit's weight
+   and takes the array's load to 5.89 fF a side. The largest weight error of a group is 0.11
+   LSB (b5, whose tiles hold twice their share of the top and bottom rows), the nominal DNL
+   0.107 LSB and the worst of 100 seeds 0.322 LSB (``linearity`` at tt).
 
 Rows of MSB units on the dummy ring (tried and dropped)
    Horizontal bands (MSB in the top and bottom four rows of a half) cut the MSB's coupling
