@@ -54,14 +54,5 @@ XMlatchnn outn outp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u 
 XMholdp outp first_p vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMholdn outn first_n vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimated wire loads
-XCwfirstp first_p vss cparasitic c=1.2f
-XCwfirstn first_n vss cparasitic c=1.2f
-XCwoutp outp vss cparasitic c=1.3f
-XCwoutn outn vss cparasitic c=1.3f
-XCwtail1 tail1 vss cparasitic c=0.6f
-XCwtail2 tail2 vss cparasitic c=0.6f
-XCwplatep plate_p vss cparasitic c=0.5f
-XCwplaten plate_n vss cparasitic c=0.5f
-XCwclkb clkb vss cparasitic c=1f
+
 .ends comparator
