@@ -29,13 +29,14 @@ GATE_CONT = 0.35       # gate contact centre from the edge of its active
 WIRE = {M1: 0.16, M2: 0.20, M3: 0.20, M4: 0.20}
 TM1_WIDTH = 1.64
 
-# quad: two rows of four 1.75 um fingers, dummy, A, B, dummy over B, A
-QUAD_ROW1 = 1.6
-QUAD_CHANNEL = 1.3
-QUAD_GAP = 0.5         # between the two drains of a row
+# quad: two rows of four 1.75 um fingers, dummy, A, B, dummy over dummy, B, A, dummy
+QUAD_ROW1 = 0.8
+QUAD_CHANNEL = 1.32
+QUAD_GAP = 0.3         # between the two drains of a row
+NECK = 0.3             # channel contacts sit off the gate centre, away from each other
 FINGER = 1.75
-# M4 levels of the crossing that takes each row-2 drain pair to its own side
-CROSS_P, CROSS_N = 7.0, 7.5
+# M4 levels, above row 2, of the crossing that takes each row-2 drain to its own side
+CROSS_P, CROSS_N = 0.6, 1.1
 SPINE_X = 3.9          # first_p and first_n run up at -SPINE_X and +SPINE_X
 VSS_X = 3.65           # vss M1 between the substrate ties
 TIE_X = 3.95
@@ -73,14 +74,16 @@ class Block:
         w = width or WIRE[spec]
         self.rect(spec, x - w / 2, min(ya, yb) - w / 2, x + w / 2, max(ya, yb) + w / 2)
 
-    def via(self, x, y, lower, upper, pads=True):
-        """Vias from metal lower to metal upper (1 to 5) at (x, y), with their landing pads."""
+    def via(self, x, y, lower, upper, pads=True, inner=STACK_PAD):
+        """Vias from metal lower to metal upper (1 to 5) at (x, y), with their landing pads.
+        A metal that only joins two vias needs the larger pad; give inner=PAD where a wire
+        leaves it."""
         for level in range(lower, upper):
             self.square(VIAS[level - 1], x, y, VIA)
         if pads:
             for level in range(lower, upper + 1):
-                inner = lower < level < upper
-                self.square(METALS[level - 1], x, y, STACK_PAD if inner and level > 1 else PAD)
+                between = lower < level < upper
+                self.square(METALS[level - 1], x, y, inner if between and level > 1 else PAD)
 
     def label(self, spec, text, x, y, port=False):
         purpose = PIN if port else TEXT
@@ -127,6 +130,18 @@ class Mos:
             b.square(M1, g, yc, 0.31)
         return g, yc
 
+    def neck_contact(self, k, side, dx):
+        """A contact on a narrow poly neck at dx from the centre of gate k, as close to the
+        active as the rules allow: the least poly and metal on an input."""
+        b = self.block
+        x = self.gates[k] + dx
+        edge = self.y1 if side > 0 else self.y0
+        yc = edge + side * 0.25
+        b.rect(GATPOLY, x - 0.15, edge, x + 0.15, yc + side * 0.15)
+        b.square(CONT, x, yc, 0.16)
+        b.square(M1, x, yc, 0.30)
+        return x, yc
+
     def gate_bar(self, side, ks=None, reach=None):
         """A poly bar joining gates ks above or below the active, with its contact at x reach
         (default the middle). Returns the contact's centre."""
@@ -166,59 +181,64 @@ def draw():
     # input quad: each row is two halves, dummy and A over B and dummy, with the drains
     # facing each other across the axis, so the dummies share the source strips
     half = 2 * 1.38 + 0.3
-    row1 = [Mos(b, "nmos", 2 * FINGER, 1.0, 2, side * (QUAD_GAP + half) / 2, QUAD_ROW1) for side in (-1, +1)]
-    row2_y = row1[0].y1 + QUAD_CHANNEL
-    row2 = [Mos(b, "nmos", 2 * FINGER, 1.0, 2, side * (QUAD_GAP + half) / 2, row2_y) for side in (-1, +1)]
-    tie(b, "ptap1", -TIE_X, 0.3, TIE_X, 0.8)
+    centres = [side * (QUAD_GAP + half) / 2 for side in (-1, +1)]
+    row1 = [Mos(b, "nmos", 2 * FINGER, 1.0, 2, x, QUAD_ROW1) for x in centres]
+    row2 = [Mos(b, "nmos", 2 * FINGER, 1.0, 2, x, row1[0].y1 + QUAD_CHANNEL) for x in centres]
     high_tie = tie(b, "ptap1", -TIE_X, row2[0].y1 + 0.7, -0.6, row2[0].y1 + 1.2)
     tie(b, "ptap1", 0.6, row2[0].y1 + 0.7, TIE_X, row2[0].y1 + 1.2)
-    low_tie = 0.55
     high_tie = (high_tie[1] + high_tie[3]) / 2
 
-    # tail1: a bar below row 1 and above row 2 on every source strip and dummy gate
+    # tail1: bars below row 1 and above row 2 on the source strips and dummy gates, joined
+    # at the outer strips
     tail_x = [row1[0].strips[0], row1[0].strips[1], row1[1].strips[1], row1[1].strips[2]]
     low_bar = row1[0].y0 - GATE_CONT
     high_bar = row2[0].y1 + GATE_CONT
     for row, bar, side in ((row1, low_bar, -1), (row2, high_bar, +1)):
         row[0].gate_contact(0, side)
         row[1].gate_contact(1, side)
-        b.hwire(M1, bar, tail_x[0], tail_x[-1], 0.2)
         edge = row[0].y0 if side < 0 else row[0].y1
         for x in tail_x:
             b.vwire(M1, x, bar, edge - side * 0.1, 0.16)
-    for x in tail_x[1:3]:
+    b.hwire(M1, low_bar, tail_x[0], tail_x[1], 0.2)
+    b.hwire(M1, low_bar, tail_x[2], tail_x[3], 0.2)
+    b.hwire(M1, high_bar, tail_x[0], tail_x[3], 0.2)
+    for x in (tail_x[0], tail_x[3]):
         b.vwire(M1, x, row1[0].y1, row2[0].y0, 0.16)
-    b.label(M1, "tail1", tail_x[1], row1[0].y1 + QUAD_CHANNEL / 2)
+    b.label(M1, "tail1", tail_x[0], row1[0].y1 + QUAD_CHANNEL / 2)
 
-    # gates: A of row 1 and A of row 2 crosswise, inp on M2 and inn on M3 in the channel
-    ax1, yl = row1[0].gate_contact(1, +1)
-    bx1, _ = row1[1].gate_contact(0, +1)
-    bx2, yh = row2[0].gate_contact(1, -1)
-    ax2, _ = row2[1].gate_contact(0, -1)
-    b.via(ax1, yl, 1, 3)
-    b.via(bx1, yl, 1, 3)
-    b.via(ax2, yh, 1, 2)
-    b.via(bx2, yh, 1, 3)
-    jog = 0.15
-    b.hwire(M2, yl, ax1, jog)
-    b.vwire(M2, jog, yl, yh)
-    b.hwire(M2, yh, jog, ax2)
-    b.hwire(M3, yl, bx1, -jog)
-    b.vwire(M3, -jog, yl, yh)
-    b.hwire(M3, yh, -jog, bx2)
-    b.vwire(M3, ax1, 0.0, yl)
-    b.vwire(M3, bx1, 0.0, yl)
-    b.label(M3, "inp", ax1, 0.1, port=True)
-    b.label(M3, "inn", bx1, 0.1, port=True)
+    # gates: A of row 1 and A of row 2 crosswise. Each input arrives on M3 over its own row-1
+    # gate, which shields it from the substrate, and crosses the channel once: inp on M2,
+    # inn on M3, the two never side by side.
+    pad_a1 = row1[0].neck_contact(1, +1, -NECK)
+    pad_b1 = row1[1].neck_contact(0, +1, +NECK)
+    pad_b2 = row2[0].neck_contact(1, -1, +NECK)
+    pad_a2 = row2[1].neck_contact(0, -1, -NECK)
+    yl, yh = pad_a1[1], pad_a2[1]
+    y_inn = yl + 0.45
+    b.via(*pad_a1, 1, 3, inner=PAD)
+    b.via(*pad_a2, 1, 2)
+    b.via(*pad_b1, 1, 3)
+    b.via(*pad_b2, 1, 3)
+    b.hwire(M2, yl, pad_a1[0], pad_a2[0])
+    b.vwire(M2, pad_a2[0], yl, yh)
+    b.vwire(M3, pad_b1[0], yl, y_inn, PAD)
+    b.hwire(M3, y_inn, pad_b1[0], pad_b2[0])
+    b.vwire(M3, pad_b2[0], y_inn, yh, PAD)
+    for x in (pad_a1[0], pad_b1[0]):
+        b.vwire(M3, x, 0.0, yl)
+    b.label(M3, "inp", pad_a1[0], 0.0, port=True)
+    b.label(M3, "inn", pad_b1[0], 0.0, port=True)
 
-    # drains: row 1 out to its own side, row 2 across on M4
-    mid1, mid2 = row1[0].mid, row2[0].mid
+    # drains: row 1 down and out to its own side, row 2 up and across on M4
+    escape = row1[0].y0 - 0.5
     for side, dev in zip((-1, +1), row1):
         x = dev.strips[2 if side < 0 else 0]
-        b.via(x, mid1, 1, 2)
-        b.hwire(M2, mid1, x, side * SPINE_X)
-        b.via(side * SPINE_X, mid1, 2, 3)
-    for side, level in ((+1, CROSS_P), (-1, CROSS_N)):
+        b.vwire(M1, x, escape, dev.y0 + 0.1, 0.16)
+        b.via(x, escape, 1, 2)
+        b.hwire(M2, escape, x, side * SPINE_X)
+        b.via(side * SPINE_X, escape, 2, 3)
+    mid2 = row2[0].mid
+    for side, level in ((+1, row2[0].y1 + CROSS_P), (-1, row2[0].y1 + CROSS_N)):
         x = row2[1].strips[0] if side > 0 else row2[0].strips[2]
         b.via(x, mid2, 1, 3)
         b.vwire(M3, x, mid2, level)
@@ -312,7 +332,7 @@ def draw():
         b.hwire(M2, y, x, side * SPINE_X)
         b.via(side * SPINE_X, y, 2, 3)
     for side in (-1, +1):
-        b.vwire(M3, side * SPINE_X, mid1, hold[0][1])
+        b.vwire(M3, side * SPINE_X, escape, hold[0][1])
     b.label(M3, "first_p", -SPINE_X, (row2[0].y1 + tail1.y0) / 2)
     b.label(M3, "first_n", SPINE_X, (row2[0].y1 + tail1.y0) / 2)
 
@@ -354,8 +374,8 @@ def draw():
 
     # vss between the ties, on both sides
     for side in (-1, +1):
-        b.vwire(M1, side * VSS_X, low_tie, top_tie_y)
-    b.label(M1, "vss", -VSS_X, low_tie, port=True)
+        b.vwire(M1, side * VSS_X, high_tie, top_tie_y)
+    b.label(M1, "vss", -VSS_X, high_tie, port=True)
     b.label(M3, "vdd", -VDD_X, (vdd_low + vdd_high) / 2, port=True)
 
     # clkc and slow to the top edge, outputs beside them
@@ -438,7 +458,10 @@ def picture(b, path=PNG):
 def main():
     b = draw()
     GDS.parent.mkdir(parents=True, exist_ok=True)
-    b.layout.write(str(GDS))
+    # no PCell context cell, so that the file has the one top cell
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    b.layout.write(str(GDS), options)
     picture(b)
     box = b.top.dbbox()
     print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um")
