@@ -36,7 +36,7 @@ QUAD_GAP = 0.3         # between the two drains of a row
 NECK = 0.3             # channel contacts sit off the gate centre, away from each other
 FINGER = 1.75
 # M4 levels, above row 2, of the crossing that takes each row-2 drain to its own side
-CROSS_P, CROSS_N = 0.6, 1.1
+CROSS_P, CROSS_N = 0.45, 1.25
 SPINE_X = 3.9          # first_p and first_n run up at -SPINE_X and +SPINE_X
 VSS_X = 3.65           # vss M1 between the substrate ties
 TIE_X = 3.95
@@ -54,6 +54,7 @@ class Block:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("comparator")
         self.pcells = {}
+        self.marks = []
 
     def layer(self, spec, purpose=None):
         return self.layout.layer(spec[0], spec[1] if purpose is None else purpose)
@@ -206,9 +207,11 @@ def draw():
         b.vwire(M1, x, row1[0].y1, row2[0].y0, 0.16)
     b.label(M1, "tail1", tail_x[0], row1[0].y1 + QUAD_CHANNEL / 2)
 
-    # gates: A of row 1 and A of row 2 crosswise. Each input arrives on M3 over its own row-1
-    # gate, which shields it from the substrate, and crosses the channel once: inp on M2,
-    # inn on M3, the two never side by side.
+    # gates: A (inp) and B (inn) crosswise. Each input arrives on M3 over its own row-1 gate,
+    # which shields it from the substrate, and crosses the channel on its own layer (inp M2,
+    # inn M3) with a single right-angle crossing of the other.
+    for dev, k, name in ((row1[0], 1, "A"), (row1[1], 0, "B"), (row2[0], 1, "B"), (row2[1], 0, "A")):
+        b.marks.append((name, dev.gates[k], dev.mid))
     pad_a1 = row1[0].neck_contact(1, +1, -NECK)
     pad_b1 = row1[1].neck_contact(0, +1, +NECK)
     pad_b2 = row2[0].neck_contact(1, -1, +NECK)
@@ -440,6 +443,8 @@ def picture(b, path=PNG):
                     t = shape.text
                     ax.annotate(t.string, (t.x * dbu, t.y * dbu), fontsize=7, ha="center",
                                 va="top" if t.y * dbu < 1 else "bottom")
+    for text, x, y in b.marks:
+        ax.annotate(text, (x, y), fontsize=7, ha="center", va="center", color="white", weight="bold")
     box = b.top.dbbox()
     ax.set_xlim(box.left - 1, box.right + 1)
     ax.set_ylim(box.bottom - 1.5, box.top + 1.5)
