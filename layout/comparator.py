@@ -14,7 +14,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TV1, TM1 = (125, 0), (126, 0)
 METALS = [M1, M2, M3, M4, M5]
@@ -143,15 +143,14 @@ class Mos:
         b.square(M1, x, yc, 0.30)
         return x, yc
 
-    def gate_bar(self, side, ks=None, reach=None):
-        """A poly bar joining gates ks above or below the active, with its contact at x reach
-        (default the middle). Returns the contact's centre."""
+    def gate_bar(self, side):
+        """A poly bar joining all gates above or below the active, with its contact in the
+        middle. Returns the contact's centre."""
         b = self.block
-        ks = range(len(self.gates)) if ks is None else ks
         edge = self.y1 if side > 0 else self.y0
         yc = edge + side * GATE_CONT
-        xs = [self.gates[k] for k in ks]
-        cx = (min(xs) + max(xs)) / 2 if reach is None else reach
+        xs = self.gates
+        cx = (min(xs) + max(xs)) / 2
         for g in xs:
             b.rect(GATPOLY, g - self.l / 2, edge, g + self.l / 2, yc)
         lo = min(min(xs) - self.l / 2, cx - 0.15)
@@ -260,6 +259,7 @@ def draw():
     # reset, lift and fast-mode switches on the axis, one NWell
     reset = Mos(b, "pmos", 1.0, 0.13, 2, 0.0, tail1.y1 + 0.7)
     lift = Mos(b, "pmos", 1.0, 0.13, 2, 0.0, reset.y1 + 0.6)
+    # Mfast has one finger, so it sits half a pitch left with its drain on the axis.
     fast = Mos(b, "pmos", 0.5, 0.13, 1, -0.255, lift.y1 + 0.6)
     ground = Mos(b, "nmos", 2.0, 0.13, 2, 0.0, fast.y1 + 0.7)
     for k in (0, 1):
@@ -437,12 +437,11 @@ def picture(b, path=PNG):
         alpha = 0.25 if spec in ((36, 0), (126, 0)) else 0.6
         ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
     for spec in [M1, M2, M3]:
-        for purpose in (PIN,):
-            for shape in b.top.shapes(b.layer(spec, purpose)).each():
-                if shape.is_text():
-                    t = shape.text
-                    ax.annotate(t.string, (t.x * dbu, t.y * dbu), fontsize=7, ha="center",
-                                va="top" if t.y * dbu < 1 else "bottom")
+        for shape in b.top.shapes(b.layer(spec, PIN)).each():
+            if shape.is_text():
+                t = shape.text
+                ax.annotate(t.string, (t.x * dbu, t.y * dbu), fontsize=7, ha="center",
+                            va="top" if t.y * dbu < 1 else "bottom")
     for text, x, y in b.marks:
         ax.annotate(text, (x, y), fontsize=7, ha="center", va="center", color="white", weight="bold")
     box = b.top.dbbox()
