@@ -53,6 +53,4 @@ XMlatchnn outn outp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u 
 * hold: switch table tt L 0.5u, 1.69 kohm.um at 0 V, 845 ohm holds the outputs low in reset
 XMholdp outp first_p vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMholdn outn first_n vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-
 .ends comparator

@@ -370,6 +370,43 @@ Bottom plates heavier than estimated
    the schematic estimate. The second step settles in 9.63 ns at tt on the extracted array
    (``dac_settle``) against 4.74 ns on the schematic one, inside the 15 ns row.
 
+Drawn comparator
+----------------
+
+Dummies kept by LVS
+   The first quad had each row as dummy, A, B, dummy on one active, with the tail strip in
+   the middle and each dummy beside a drain (gate on vss, both strips on first_p or
+   first_n). LVS drops a dummy only when its gate, source and drain are one net, so it
+   reported two extra devices. Each row is now two halves whose drains face each other
+   across the axis, so every dummy lies between two tail1 strips and has its gate on tail1
+   too. The A and B gates of a row are then 1.98 um apart instead of 1.38 um.
+
+Top-plate load above its share
+   The first drawing loaded each top plate with 10.13 fF at tt (``comparator_load`` on the
+   extraction) against 7.65 fF on the schematic and the comparator's 8.5 fF share.
+   Extractions with parts of the input wiring removed showed where it went. Each 1.75 um
+   finger brings about 0.5 fF of its own before any wire (its two poly end caps, the gate
+   contact, and the PCell's Metal1 strips beside the gate), the M3 leads from the pins
+   added 0.2 fF, and the crossing in the channel 0.3 to 0.4 fF, much of it between inp and
+   inn, which counts twice. The channel contacts now sit on narrow poly necks as close to
+   the active as Cnt.e allows, each lead runs over its own row-1 gate, which shields it from
+   the substrate, and the inputs cross once at a right angle on different layers. That gives
+   9.40 and 9.43 fF at tt, 9.30 and 9.33 fF at ss_cold and 9.61 and 9.63 fF at ff_hot.
+   The four fingers alone come to about 8.5 fF, so a quad of these PCells cannot meet
+   8.5 fF with any wiring. The whole top plate with the drawn array and this extraction is
+   26.12, 26.06 and 26.03 fF at tt, ss_cold and ff_hot (``top_plate_load``), inside 27 fF.
+
+Tap Metal1 inset depends on the tap's size
+   ntap1 and ptap1 centre their contact array, so the Metal1 of a 1.2 x 1.6 um ntap stops
+   0.16 um inside its active. A vdd jog drawn to the active edge missed it, which gave an
+   M1.b error and an open source on Mfast in LVS. The script now reads each tap's Metal1 box
+   from the PCell and joins its wires inside it.
+
+Second top cell in the GDS
+   KLayout writes the PCell context into a cell of its own, ``$$$CONTEXT_INFO$$$``, and
+   ``layout/rules.py`` refused a file with two top cells. The GDS is now written without
+   context information.
+
 Linearity bench
 ---------------
 
