@@ -33,8 +33,13 @@ let cx_pn = $cx_pn
 let load_p_ff = total_p + cx_pn
 let load_n_ff = total_n + cx_np
 let cx_ff = (cx_pn + cx_np) / 2
+let comparator_load_ff = load_p_ff
+if load_n_ff > load_p_ff
+  let comparator_load_ff = load_n_ff
+end
 echo "load_p_ff = $&load_p_ff"
 echo "load_n_ff = $&load_n_ff"
 echo "cx_ff = $&cx_ff"
+echo "comparator_load_ff = $&comparator_load_ff"
 .endc
 .end
