@@ -828,3 +828,42 @@ its row, and the switch stress now does too.
    * - switch_stress: largest pair outside the boosted node, and the pull-down while on
      - 1.454 V, 1.360 V (commit 0a352d5)
      - 1.572 V, 1.532 V (commit 0a352d5)
+
+With the array reworked and the switch and the comparator drawn and extracted, the same
+benches were run at the two crossings (``signoff sim`` on a scratch copy of
+``signoff/adc.toml`` with the two corners added, 2026-12-25, commit 1af64a7). Every figure
+meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.08 V, 125 C, wcs
+     - ss, 1.32 V, -40 C, bcs
+   * - dc_codes at codes 7 and 1016 (model minus transistors)
+     - -2 and +2 LSB (-1 and +1)
+     - -3 and +3 LSB (0 and 0)
+   * - dc_codes: VCM's peak, VREF and VCM charge against the routine
+     - 0.639 V, +4.4 %, -5.6 %
+     - 0.638 V, +4.0 %, +7.2 %
+   * - dac_settle: second step to 0.5 LSB
+     - 5.39 ns
+     - 6.21 ns
+   * - comparator: slowest decision at 1 mV, 0.45 and 0.5 V, -40 and 125 C
+     - 2.78 ns
+     - 5.41 ns
+   * - comparator_noise: fast and slow mode
+     - 0.350 and 0.225 mV
+     - 0.209 and 0.127 mV
+   * - comparator_load, switch_load and top_plate_load
+     - 9.68, 7.56 and 24.38 fF
+     - 9.29, 7.73 and 23.96 fF
+   * - hold_droop: worst of the three plate levels, fast and slow clock
+     - 0.033 and 0.143 mV
+     - 0.0003 and 0.0005 mV
+   * - switch_ron
+     - 165 ohm
+     - 109 ohm
+   * - switch_stress: largest pair outside the boosted node, and the pull-down while on
+     - 1.525 V, 1.333 V
+     - 1.546 V, 1.507 V

@@ -219,8 +219,11 @@ around it, and are taken up with the drawn switches and comparator; they stand o
        second step, and VREF delivers 4.4 to 4.6 pC after that edge where the MSB move needs
        1.72 pC.
      - serious
-     - Open: the array's bottom-plate coupling (finding 32), mended with the drawn blocks.
-     - ``signoff/pending`` row ``vref_to_vcm_charge``.
+     - The array's bottom plates are grouped so that few plates of different groups meet
+       (finding 32); 0 V sources on the drivers' VREF and VCM feeds in ``adc_core`` show the
+       charge of every conversion.
+     - Rows ``vcm_peak`` (0.65 V), ``vref_charge`` and ``vcm_charge`` (10 % of the
+       switching-energy routine) on every ``dc_codes`` run at every corner.
    * - 22
      - Comparator offset sigma 9.2 mV in fast mode, set by the kit's length mismatch and an
        exposed latch.
@@ -234,13 +237,15 @@ around it, and are taken up with the drawn switches and comparator; they stand o
    * - 23
      - The top plates carry no wire from the array's edge to the switch and comparator.
      - serious
-     - Open: straps at the row that faces the blocks, taken with the drawn blocks.
-     - ``signoff/pending`` row ``top_plate_straps``.
+     - The straps leave the array over the top row's inner unit, and ``adc_core`` and the
+       load bench carry 1.0 fF a side for the wire beyond it (``top_strap``), which the model
+       sums as a block run of its own.
+     - Rows ``top_plate_load`` (27 fF) and ``model_load_closure``.
    * - 24
      - The planted top-plate fault says it mistypes a strap estimate that the product lacks.
      - minor
-     - Open: the patch mistypes the strap once finding 23 puts it in.
-     - ``signoff/pending`` row ``top_plate_straps``.
+     - The patch types the strap estimate in picofarads for femtofarads, and says so.
+     - Fault ``top_plate_strap_load`` on row ``dc_error_ends_tt``.
    * - 25
      - A flipped settling or coupling sign, or a doubled droop, in the model leaves every
        test passing.
@@ -294,19 +299,27 @@ around it, and are taken up with the drawn switches and comparator; they stand o
      - The extraction puts 2.18 pF on each MSB plate, which carries 2.1 to 2.9 pC from VREF
        to VCM at the second step.
      - serious
-     - Open: plates of different groups kept apart or shielded in the drawn array.
-     - ``signoff/pending`` row ``vref_to_vcm_charge``.
+     - Each half holds the MSB in two opposite quadrants, and each row's track runs to the
+       nearer of two trunk bundles: 0.10 pF from the MSB plate to the other groups, 0.51 pF
+       in all (design notes).
+     - Rows ``vcm_peak``, ``vref_charge`` and ``vcm_charge``; ``dnl`` and ``dnl_nominal``
+       for the new placement.
    * - 33
      - A VREF-charge row over the whole period fails on a correct circuit.
      - serious
-     - Open: sense sources on the drivers' feeds and rows against the routine's figure.
-     - ``signoff/pending`` row ``vref_to_vcm_charge``.
+     - The rows read the drivers' feeds alone. The routine (``energy.conversion_supplies``)
+       counts the track reset and the extracted bottom-plate wiring, and takes VREF at the
+       pin and VCM at each decision from the run.
+     - Rows ``vref_charge`` and ``vcm_charge``; known-answer tests in
+       ``tests/test_energy.py``.
    * - 34
      - Straps leaving the array at mid-height would be 54 um, and the block shares add to
        30 fF before any strap.
      - serious
-     - Open: straps at the row that faces the blocks, the 27 fF written as shares.
-     - ``signoff/pending`` row ``top_plate_straps``.
+     - Straps from the top row; the 27 fF is array 6.5, straps 1.0, switch 8, comparator 10
+       and 1.5 for the macro's wiring, each block's row at its share.
+     - Rows ``array_top_plate_load`` (``signoff/cdac_array.toml``), ``switch_load`` (both
+       configurations), ``comparator_load``, ``top_plate_load``.
    * - 35
      - An ``.ic`` on a capacitor that extraction renamed leaves it empty with only a warning.
      - serious
@@ -324,3 +337,63 @@ around it, and are taken up with the drawn switches and comparator; they stand o
        8c797d6 and 7,696 CPU-s (128) for that of commit 87a39dc, over the 125 allowed; of it
        553 to 559 and 606 s in ``power_fast`` and ``power_slow``, against 8 and 10 minutes
        aimed at (design notes).
+
+Faults found while drawing the core
+-----------------------------------
+
+Drawing the switch and the comparator, reworking the array and wiring the charge rows
+uncovered these. They are numbered apart from the review's own findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's nmos cell draws Metal1 over every source and drain strip, so Ms2's drain
+       couples 1.03 fF to the midpoint and the drawn switch loads the top plate with 7.6 to
+       7.8 fF against 6.6 fF on the schematic.
+     - moderate
+     - Ms2's drain strip is the output port itself; the switch keeps an 8 fF share of the
+       budget rather than a narrower Ms2, which its on-resistance (187 ohm at ss_cold) does
+       not allow.
+     - Row ``switch_load`` in ``signoff/bootstrap_switch.toml`` and ``signoff/adc.toml``.
+   * - D2
+     - Each 1.75 um finger of the comparator's input quad brings about 0.5 fF of its own
+       (poly end caps, gate contact, the cell's Metal1), so the drawn comparator loads each
+       top plate with 9.3 to 9.6 fF against 7.65 fF on the schematic.
+     - moderate
+     - Short gate leads over their own gates and one crossing at a right angle; the
+       comparator's share is 10 fF, the architecture's input budget.
+     - Row ``comparator_load``.
+   * - D3
+     - Bands of MSB rows on the top and bottom edges put 80 of 92 edge units in the MSB, and
+       the nominal DNL rose from 0.12 to 0.40 LSB.
+     - serious
+     - The MSB in two opposite quadrants of each half, b7 and b6 tiles placed for their
+       share of the edge.
+     - Rows ``dnl_nominal`` and ``dnl``.
+   * - D4
+     - Half of the array's 9.7 fF top-plate load was the fringe of the edge strips into the
+       substrate; with the straps and the drawn blocks the whole came to 28 fF.
+     - serious
+     - A TopMetal1 face over each dummy's MIM, on its own plate: 5.89 fF.
+     - Row ``array_top_plate_load`` (6.5 fF) and ``top_plate_load``.
+   * - D5
+     - The drivers' side of the new sense sources started at 0 V under ``uic``, and their
+       junctions took 4 mV off the VCM decoupling in the first step.
+     - moderate
+     - ``charged.inc`` sets those nets too.
+     - Rows ``start_state_*``.
+   * - D6
+     - With one VCM level for the conversion the routine's VCM charge was 15 % off at
+       ff_hot, because VCM falls from 0.63 to 0.51 V after the second step and the plates on
+       it follow.
+     - moderate
+     - The routine takes VCM at each decision from the run; the off VCM gates' leakage at
+       ff_hot (about 1.3 uA) is not counted and stays inside the 10 %.
+     - Row ``vcm_charge``.

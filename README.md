@@ -12,9 +12,10 @@ Merged-capacitor switching resolves the last eight bits. Every analog block is a
 ngspice subcircuit on sg13_lv MOS, cap_cmim and rppd, and the controller is synthesisable
 SystemVerilog. The whole-circuit benches run it inside ngspice through d_cosim and Verilator,
 and the power benches hold its routed gates from the kit's stock OpenROAD flow as kit-cell
-SPICE with their wire loads. The capacitor array is
-drawn (two mirrored common-centroid halves with their dummy rings and a grounded shield
-between them), and every bench that holds it simulates its extraction.
+SPICE with their wire loads. The capacitor array, the bootstrapped switch and the comparator
+are drawn, each by a short script in `layout/`, and every bench that holds one of them
+simulates its extraction. The bit drivers, the VCM divider and the nets between the blocks
+are still schematics with estimated junction areas and wire loads.
 
 ```
  vinp ─[bootstrap_switch]─┬─ topp ──────────────┐
@@ -119,7 +120,7 @@ SIGNOFF OPEN means that everything that failed is on the open list `signoff/pend
 |---|---|
 | `make conversion` | converts the eight DC inputs at tt on the whole circuit and prints a line for each: input, expected code, code and error (about 2 to 3 minutes on 8 cores) |
 | `make flow` | runs the comparator-delay deck at ss_cold and ff_hot, writes their delays into the controller's constraints (`build/flow/constraint.sdc`), takes `sar_ctrl` through the stock flow into `build/flow` and writes its gate netlist, `build/flow/sar_ctrl_gates.sp` (about 2.5 minutes) |
-| `make layout` | draws the capacitor array into `build/gds/cdac_array.gds` and its picture into `doc/cdac_array_layout.png` |
+| `make layout` | draws the capacitor array, the switch and the comparator into `build/gds` and their pictures into `doc` |
 | `make linearity` | DNL and missing codes of 100 mismatch seeds at tt, from the bit-true model on the extracted array |
 | `make vcm-ripple` | VCM at the start of six back-to-back conversions at tt, against its steady ripple |
 | `make sine-ff-hot` | converts a 64-point sine on the whole circuit at ff_hot in eight runs and plots its spectrum to `build/plots/sine_ff_hot.png` (about 10 minutes on 8 cores) |
@@ -161,43 +162,86 @@ The DAC moves at each rising edge and settles while the clock is high, and the c
 evaluates while it is low. After `rst_n` rises, clock 0 of the first conversion comes at the
 third rising edge, and that conversion raises no `valid`.
 
-## Capacitor array layout
+## Drawn blocks
+
+| Block | Size | Checks of its own | Row on the block alone |
+|---|---|---|---|
+| cdac_array | 379 x 121 um | `signoff/cdac_array.toml`: DRC, LVS, extraction, planted LVS fault | top-plate load Cp + 2 Cx, at most 6.5 fF |
+| bootstrap_switch | 77 x 44 um | `signoff/bootstrap_switch.toml`: DRC, LVS, extraction | load on the top plate in hold, at most 8 fF |
+| comparator | 25 x 27 um | `signoff/comparator.toml`: DRC, LVS, extraction, planted LVS fault | decision at 1 mV in slow mode, -40 and 125 C, at most 8 ns |
+
+Each block places the kit's device PCells (or, for the array, its MIM units) and wires them
+with plain shapes, labels its ports on metal, and ties its wells and substrate inside. The
+project's own measure of LU.b and the wide-metal rules (`layout/rules.py`) runs on all three.
+`signoff/adc.toml` holds each block's layout key, so the whole-circuit runs, the offset runs
+and the model's block runs simulate the extractions (capacitance only).
+
+The 27 fF top-plate budget a side is written as shares: array 6.5 fF, straps 1.0 fF, switch
+8 fF, comparator 10 fF and 1.5 fF for the wiring that drawing the macro will add.
+
+These nets are still estimates: each top-plate strap beyond the array's edge (1.0 fF a side,
+`top_strap` in `circuits/adc_core.sp`), the top-level nets of `adc_core` (clkc, sample, VCM and
+VREF), and every net inside the bit drivers and the VCM divider, which are schematics with
+estimated junction areas and wire loads.
+
+### Capacitor array
 
 Each half of `cdac_array` is its own common-centroid array of 16 x 32 units (2.6 x 2.6 um
-cap_cmim at a 5 x 6 um pitch): a unit and its point image belong to the same group, the groups
-are spread by an ordered dither, and b0 and the termination unit sit on the two cells beside the
-centre. The N half is the mirror image of the P half about the comparator's axis, where a
+cap_cmim at a 5 x 6 um pitch). The MSB fills two opposite quadrants of the half and the other
+groups the other two, in tiles of 4 x 4 units that keep every group point-symmetric about the
+half's centre, and b0 and the termination unit sit on the two cells beside the centre. Few
+plates of the MSB then border another group's, so the second step, which lifts the lower MSB
+plate while every other plate falls, carries almost no charge from VREF into VCM through the
+wiring. The N half is the mirror image of the P half about the comparator's axis, where a
 grounded substrate-tie shield runs between them. A ring of dummy units at the same pitch
 surrounds each half. Each dummy sits on its own Metal5 plate, joined to the edge unit beside it
-with its top plate shorted to that plate, so that nothing on vss comes within the extractor's
-8 um reach of a top plate.
+with its top plate shorted to that plate and carrying a TopMetal1 face, so that the edge strips
+face their own units' plates rather than the substrate.
 
 Every unit has its own Metal5 bottom plate, with Metal4 under the slits between plates, and
-drops onto its group's Metal3 track. The tracks run out to ten alike Metal2 trunks on the outer
-side, which end in the ports below the array. The top plates are TopMetal1 strips over each
-row, joined by short TopMetal1 bridges between rows, and one TopMetal2 strap at mid-height
-runs to the axis. The two straps meet end to end, so no strap of one half runs beside the
-other's. The half measures about 186 x 111 um and the array 373 x 111 um.
+drops onto its group's Metal3 track. Each row's track runs to the nearer of two bundles of ten
+Metal2 trunks, one on the outer side and one on the axis side, which meet below the array and
+end in the ports there. The top plates are TopMetal1 strips over each row, joined by short
+TopMetal1 bridges between rows, and a TopMetal2 strap leaves each half over its top row's
+inner unit, on the edge that faces the switches and the comparator.
 
 ![cdac_array layout](doc/cdac_array_layout.png)
+
+### Bootstrapped switch
+
+One cell, mirrored for the N side. The output (the top plate) is Ms2's drain strip on the
+bottom edge, near the corner that faces the comparator, and the boosted gate net keeps to the
+far side of Ms2 on its own Metal3 line. The capacitors fill the left of the cell.
+
+![bootstrap_switch layout](doc/bootstrap_switch_layout.png)
+
+### Comparator
+
+The input pair is a common-centroid quad, each device split in two halves placed crosswise
+with dummy fingers at the row ends, and the first stage and the latch are mirrored about the
+cell's vertical axis, with the shared tails on it. The integration capacitors sit on either
+side, and `inp` and `inn` are pins on the bottom edge, left and right of the axis, facing the
+two straps.
+
+![comparator layout](doc/comparator_layout.png)
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and `adc_core`, which joins them with the kit cells and the controller |
-| layout/ | the gdstk script that draws `cdac_array`, and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
+| layout/ | the scripts that draw `cdac_array` (gdstk), `bootstrap_switch` and `comparator` (the kit's PCells through KLayout's Python module), and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
 | rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
 | flow/ | the stock-flow configuration and the constraints of `sar_ctrl` with the comparator delays left open, the script that fills them from the comparator-delay deck's runs, the flow bench, and the gate-netlist writer |
 | benches/ | ngspice testbenches, the model's command benches, and in `benches/logic` the cocotb bench and the reset test of the controller |
 | sizing/ | the gm/ID, switch and delay tables, built from the kit (`tables.md` is generated) |
 | model/ | the bit-true converter, the model with its error terms and the block runs that feed it, the DNL, SNDR and switching-energy routines, and the noise budget |
-| signoff/ | the sign-off configurations (`adc.toml` for every row, `cdac_array.toml` for the drawn array), the locked limits and the open items |
+| signoff/ | the sign-off configurations (`adc.toml` for every row, `cdac_array.toml`, `bootstrap_switch.toml` and `comparator.toml` for the drawn blocks), the locked limits and the open items |
 | doc/ | the datasheet with its figures, design review findings and design notes |
 | tests/ | unit tests and planted faults |
 
 `circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, `sizing/tables.md` by
-`sizing/tables.py`, `doc/cdac_array_layout.png` by `layout/cdac_array.py`, the curves in
+`sizing/tables.py`, each `doc/BLOCK_layout.png` by its `layout/BLOCK.py`, the curves in
 `doc/figures` by `tools/datasheet_figures.py` (`make figures`, from the run named in each), and the block of
 per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.py`. The long bracketed bridge lists of `circuits/sar_ctrl_cosim.sp` and the
 controller's port list in `circuits/adc_core.sp` were typed out by one-off scripts that are
