@@ -12,6 +12,7 @@ KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+from picture import finish  # noqa: E402
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map; datatype 2 is pin, 25 text
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -517,16 +518,9 @@ def picture(draw, path=PNG):
         ax.annotate(text, (x, y), fontsize=11, ha="center", va="center", color="#5d4037")
     ax.set_xlim(-1, WIDTH + 1)
     ax.set_ylim(-1, HEIGHT + 1)
-    ax.set_aspect("equal")
-    ax.set_xlabel("um")
     ax.set_title(f"bootstrap_switch, {WIDTH:g} x {HEIGHT:g} um: output on the bottom edge at Ms2 (lower right), input on the top edge")
-    handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.6) for _, colour, _ in COLOURS]
-    ax.legend(handles, [name for _, _, name in COLOURS], fontsize=7, loc="upper center",
-              bbox_to_anchor=(0.5, -0.09), ncol=8, frameon=False)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
+    finish(fig, ax, path, [colour for _, colour, _ in COLOURS], [name for _, _, name in COLOURS],
+           8, -0.09, alpha=0.6)
 
 
 def main():

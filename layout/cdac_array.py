@@ -45,6 +45,7 @@ BRIDGE_SHARE = {"msb": 15, "b7": 7, "b6": 4, "b5": 2, "b4": 1, "b3": 1}
 # groups and their unit counts, as the schematic has them
 sys.path.insert(0, str(ROOT / "circuits"))
 from gen_cdac_array import GROUPS as UNIT_GROUPS  # noqa: E402
+from picture import finish  # noqa: E402
 
 GROUPS = [name for name, _ in UNIT_GROUPS]
 COUNT = dict(UNIT_GROUPS)
@@ -317,19 +318,12 @@ def picture(cell, path=PNG):
     (x0, y0), (x1, y1) = cell.bounding_box()
     ax.set_xlim(x0 - 2, x1 + 2)
     ax.set_ylim(y0 - 4, y1 + 2)
-    ax.set_aspect("equal")
-    ax.set_xlabel("um")
     ax.set_title("cdac_array: P half (left) and N half (right), MSB in two opposite quadrants of each, dummy rings, vss shield on the axis", fontsize=10)
     names = {M2: "Metal2 trunks", M3: "Metal3 tracks", M4: "Metal4 legs", M5: "Metal5 bottom plates",
              TM1: "TopMetal1", TM2: "TopMetal2 strap", ACTIV: "substrate tie"}
-    handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in names]
-    handles += [plt.Rectangle((0, 0), 1, 1, color=colour) for colour in GROUP_COLOURS.values()]
+    swatches = [COLOURS[k] for k in names] + list(GROUP_COLOURS.values())
     labels = list(names.values()) + ["MIM: msb", "b7", "b6", "b5", "b4 to term", "dummy"]
-    ax.legend(handles, labels, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.13), ncol=7, frameon=False)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
+    finish(fig, ax, path, swatches, labels, 7, -0.13)
 
 
 def main():

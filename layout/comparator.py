@@ -12,6 +12,7 @@ KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "
 sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+from picture import finish  # noqa: E402
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map
 GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
@@ -447,16 +448,9 @@ def picture(b, path=PNG):
     box = b.top.dbbox()
     ax.set_xlim(box.left - 1, box.right + 1)
     ax.set_ylim(box.bottom - 1.5, box.top + 1.5)
-    ax.set_aspect("equal")
-    ax.set_xlabel("um")
     ax.set_title("comparator: P path left, N path right, tails on the axis", fontsize=9)
-    handles = [plt.Rectangle((0, 0), 1, 1, color=c, alpha=0.6) for _, c, _ in LAYER_STYLE]
-    ax.legend(handles, [n for _, _, n in LAYER_STYLE], fontsize=7, loc="upper center",
-              bbox_to_anchor=(0.5, -0.08), ncol=5, frameon=False)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
+    finish(fig, ax, path, [c for _, c, _ in LAYER_STYLE], [n for _, _, n in LAYER_STYLE], 5, -0.08,
+           alpha=0.6)
 
 
 def main():
