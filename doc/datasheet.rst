@@ -36,7 +36,7 @@ Ports
    * - ``vinp``, ``vinn``
      - analog in
      - Differential input, ±1.0 V around a 0.5 V common mode. Each side loads its source with
-       5.8 pF while it tracks (three clocks), and with the switch's 6.6 to 6.9 fF in hold.
+       5.8 pF while it tracks (three clocks), and with the switch's 7.6 to 7.8 fF in hold.
    * - ``vref``
      - analog in
      - 1.0 V reference. The block draws its VCM divider's current and the DAC's charge from
@@ -99,12 +99,14 @@ below -511 LSB and code 1023 every input above +511 LSB.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 8c797d6 on 2026-12-25 (``bash .ci/run`` on a
-clean clone, which runs ``signoff run`` on ``signoff/adc.toml``), unless a row names another
-run. The last column says what each figure was computed on: the whole circuit on transistors
-with the extracted array ("extracted"), a block on its schematic with estimated junction areas
-and wire loads ("schematic"), or the model, whose parameters come from block runs at the same
-corner on the extracted array ("model"). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+The figures below come from the CI run of commit ec0fec6 on 2026-12-25 (``bash .ci/run`` on a
+clean clone, which runs ``signoff run`` on every configuration in ``signoff/``), unless a row
+names another run. The last column says what each figure was computed on: the whole circuit on
+transistors with the drawn array, switch and comparator extracted and the drivers and the
+divider as schematics ("extracted"), a drawn block's own extraction ("extracted" with the
+block named), a block on its schematic with estimated junction areas and wire loads
+("schematic"), or the model, whose parameters come from block runs at the same corner on the
+same netlists ("model"). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C) and ff_hot (ff, 1.32 V, 125 C). Noise figures from ``.noise`` are estimates, because
 ngspice has no periodic noise analysis.
 
@@ -144,15 +146,15 @@ ngspice has no periodic noise analysis.
      - extracted
    * - Comparator offset sigma over 30 mismatch seeds (mV)
      - fast, slow
-     - 3.86, 3.72
-     - 3.77, 3.71
-     - 4.07, 3.87
-     - schematic
+     - 4.36, 4.17
+     - 4.11, 3.97
+     - 4.91, 4.69
+     - extracted comparator
    * - Largest DNL, worst of 100 mismatch seeds (LSB)
      - both
-     - 0.244
-     - 0.234
-     - 0.255
+     - 0.322
+     - 0.319
+     - 0.325
      - model
    * - Missing codes, 100 mismatch seeds
      - both
@@ -162,15 +164,15 @@ ngspice has no periodic noise analysis.
      - model
    * - SNDR at -0.5 dBFS, 747.56 kHz (fast) or 186.89 kHz (slow), worst of 10 mismatch seeds (dB)
      - fast
-     - 60.10
-     - 60.42
-     - 59.65
+     - 59.91
+     - 60.20
+     - 59.45
      - model
    * -
      - slow
-     - 60.61
-     - 60.83
-     - 60.41
+     - 60.38
+     - 60.56
+     - 60.22
      - model
    * - SFDR of the same record (dB)
      - fast, slow
@@ -180,31 +182,31 @@ ngspice has no periodic noise analysis.
      - model
    * - Comparator noise, input-referred, an estimate (mV rms)
      - fast, slow
-     - 0.286, 0.169
-     - 0.235, 0.133
-     - 0.358, 0.220
-     - schematic
+     - 0.269, 0.167
+     - 0.221, 0.133
+     - 0.337, 0.218
+     - extracted comparator
    * - Comparator decision at 1 mV, -40 and 125 C, 0.5 V common mode (ns)
      - slow
-     - 2.34, 2.74
-     - 3.29, 3.46
-     - 1.75, 2.22
-     - schematic
+     - 2.37, 2.74
+     - 3.32, 3.46
+     - 1.77, 2.23
+     - extracted comparator
    * - The same at 0.45 V common mode (ns)
      - slow
-     - 3.38, 3.35
-     - 5.18, 4.34
-     - 2.37, 2.66
-     - schematic
+     - 3.44, 3.38
+     - 5.28, 4.37
+     - 2.42, 2.69
+     - extracted comparator
    * - Second-step DAC settling to 0.5 LSB (ns)
      - fast
-     - 9.62
-     - 11.28
-     - 8.07
+     - 5.68
+     - 5.57
+     - 4.76
      - extracted array, schematic drivers
    * - Power from vdd and vref, one conversion period at mid-scale (uW)
      - fast
-     - 124.3
+     - 113.7
      -
      -
      - schematic, routed controller
@@ -216,7 +218,7 @@ ngspice has no periodic noise analysis.
      - schematic, routed controller
    * - Power from vdd and vref (uW)
      - slow
-     - 54.2
+     - 51.5
      -
      -
      - schematic, routed controller
@@ -234,19 +236,31 @@ ngspice has no periodic noise analysis.
      - extracted array
    * - Switch on-resistance, 0 to 1.0 V (ohm)
      - both
-     - 131
-     - 192
-     - 124
-     - schematic
-   * - Top-plate load a side in hold, Cp + 2 Cx (fF)
+     - 129
+     - 187
+     - 122
+     - extracted switch
+   * - Top-plate load a side in hold, Cp + 2 Cx, straps' estimate in (fF)
      - both
-     - 24.3
-     - 24.3
-     - 24.3
+     - 24.1
+     - 24.2
+     - 24.0
+     - extracted
+   * - VCM's highest level after the second step (V)
+     - fast
+     - 0.638
+     - 0.638
+     - 0.641
+     - extracted
+   * - Drivers' VREF and VCM charge over a conversion, track reset in, at code 768 (pC)
+     - fast
+     - 8.13, -2.91
+     -
+     -
      - extracted
    * - Reference current, average (uA)
      - fast
-     - 52.9
+     - 41.9
      -
      -
      - schematic
@@ -262,15 +276,15 @@ ngspice has no periodic noise analysis.
      -
      -
      - model, ideal array (``tests/test_energy.py``)
-   * - Area of the drawn capacitor array (um)
+   * - Area of the drawn capacitor array, switch and comparator (um)
      - both
-     - 373 x 111
+     - 379 x 121, 77 x 44, 25 x 27
      -
      -
      - layout
 
-The offset of a part is set by its comparator's mismatch: a sigma near 4 mV in both modes is
-about 2 LSB, and it adds to the gain error above, untrimmed. The routed controller has 296
+The offset of a part is set by its comparator's mismatch: a sigma of 4 to 5 mV in both modes is
+about 2 to 2.5 LSB, and it adds to the gain error above, untrimmed. The routed controller has 296
 cells (39 registers) on 4,199 um² and meets timing at both of the kit's Liberty corners with a
 5 % derate read back from the timing tool (setup slack 0.578 ns at 28 MHz, hold slack
 0.126 ns, recovery and removal of its synchronised reset 34.3 and 0.24 ns, no routing
@@ -290,6 +304,10 @@ paper (Energy-efficient Spread Second Capacitor Capacitive DAC for SAR ADC, Tabl
 26.4 for its own sequence, which moves the MSB at the first step and only the higher side's
 non-MSB units to VCM at the second. Our sequence keeps the two moves of the second step
 together, so that both top plates move by VREF/4 toward each other at a fixed common mode.
+Over a whole period, the plates' return to VREF at the next track included, VREF gives 554
+C·VREF in an average conversion and VCM takes 256 C·VREF back at every second step. The
+drivers' feeds are held to the same routine, run on the extracted array with its bottom-plate
+wiring, in every whole-circuit run.
 
 Curves
 ------
@@ -310,8 +328,17 @@ Curves
 
 .. figure:: cdac_array_layout.png
 
-   The drawn capacitor array: two mirrored common-centroid halves with their dummy rings and
-   a grounded shield between them.
+   The drawn capacitor array: two mirrored common-centroid halves, the MSB in two opposite
+   quadrants of each, with their dummy rings and a grounded shield between them.
+
+.. figure:: bootstrap_switch_layout.png
+
+   The drawn bootstrapped switch, output on the bottom edge at Ms2.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator: the input quad at the bottom, the first stage and the latch mirrored
+   about the vertical axis, the integration capacitors on either side.
 
 Simulating adc_core outside signoff
 -----------------------------------
@@ -319,16 +346,18 @@ Simulating adc_core outside signoff
 ``adc_core`` in ``circuits/adc_core.sp`` holds the analog blocks and the kit cells at the logic
 boundary. It instantiates the controller as ``sar_ctrl``, which comes from one of two files.
 
-1. Build the controller and the array: ``make cosim layout`` writes
-   ``build/cosim/sar_ctrl_cosim.so`` and ``build/gds/cdac_array.gds``; ``make flow`` writes
-   the routed controller's netlist, ``build/flow/sar_ctrl_gates.sp``.
+1. Build the controller and the drawn blocks: ``make cosim layout`` writes
+   ``build/cosim/sar_ctrl_cosim.so`` and the GDS of the array, the switch and the comparator in
+   ``build/gds``; ``make flow`` writes the routed controller's netlist,
+   ``build/flow/sar_ctrl_gates.sp``. ``signoff extract signoff/BLOCK.toml`` writes a drawn
+   block's extraction to ``build/extracted/BLOCK.spice``.
 2. Load the kit: the ``.lib`` sections of ``cornerMOSlv.lib``, ``cornerRES.lib`` and
    ``cornerCAP.lib`` for the corner, and the kit's ``sg13g2_stdcell.spice``. Put the kit's
    OSDI models in the ``.spiceinit`` (``osdi`` lines for every file in
    ``libs.tech/ngspice/osdi``), with ``set num_threads=1``.
-3. Include ``circuits/bootstrap_switch.sp``, ``comparator.sp``, ``dac_driver.sp``,
-   ``vcm_divider.sp`` and ``cdac_array.sp`` (the schematic array; signoff simulates the
-   extraction of the drawn one in its place), then ``circuits/adc_core.sp`` and either
+3. Include the extractions of the array, the switch and the comparator (their schematics
+   in ``circuits/`` hold no wiring, since they are drawn), ``circuits/dac_driver.sp`` and
+   ``vcm_divider.sp``, then ``circuits/adc_core.sp`` and either
    ``circuits/sar_ctrl_cosim.sp`` (with ``$ROOT`` in its ``d_cosim`` line replaced by the
    checkout's path, and a global ``.param clk_delay = 100p``) or
    ``build/flow/sar_ctrl_gates.sp``.

@@ -593,6 +593,14 @@ Start state (review findings 27 and 35)
    against the sixth, put the judged conversion 0.33 mV below steady where that run's own
    estimate said 0.46 mV.
 
+   With the reworked array VCM takes 2.9 pC a conversion in place of about 5 pC, and its
+   steady level at a conversion's start fell to some 20 mV above VREF/2. The 65 mV start then
+   left the judged conversion 1.0 to 1.5 mV from steady, so the fast start is now 38 mV, in
+   the middle of the 21 to 54 mV that serve all three corners (``dc_codes`` at code 768). In
+   the CI run of commit ec0fec6 the judged conversion starts +0.06 mV from steady at tt,
+   -0.23 mV at ss_cold and +0.61 to +0.70 mV at ff_hot. The drivers' side of the new sense
+   sources is set too (review table, D5).
+
    Slow mode first started 5 mV above VREF/2. At ff_hot the drivers take 5 to 6 mV off VCM
    in the first 2 ns, while their gates settle, so almost nothing was left to relax, the
    time constant read 2.7 to 3.0 us, and the estimate came out 10.5 to 12.5 mV (the CI run of
@@ -748,6 +756,12 @@ CI run time (review finding 36)
    over the 125. What is left is structural: the power runs (19
    CPU-minutes), the whole-circuit runs at about 2 CPU-minutes each, and the offset bench's
    1,440 transients.
+
+   With the array reworked and the switch and the comparator drawn, the CI run of commit
+   ec0fec6 took 7,410 CPU-s (123 CPU-minutes) and 22 minutes of wall time, inside the 145
+   allowed at this stage. The lighter bottom plates shortened the whole-circuit runs about as
+   much as the extracted blocks lengthened them (``dc_codes`` 102 s a run on average, the
+   longest 113 s), and the power runs took 509 and 558 s.
 
 Corner crossings
 ----------------

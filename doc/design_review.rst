@@ -334,9 +334,10 @@ around it, and are taken up with the drawn switches and comparator; they stand o
      - ``rst_n`` held for a quarter clock with the clock's first edge a quarter clock later;
        power over one period from clock 1 of the first conversion.
      - ``.ci/run`` prints the total: 7,538 CPU-s (125 CPU-minutes) for the CI run of commit
-       8c797d6 and 7,696 CPU-s (128) for that of commit 87a39dc, over the 125 allowed; of it
-       553 to 559 and 606 s in ``power_fast`` and ``power_slow``, against 8 and 10 minutes
-       aimed at (design notes).
+       8c797d6 and 7,696 CPU-s (128) for that of commit 87a39dc, over the 125 allowed then;
+       7,410 CPU-s (123) with the drawn switch and comparator (commit ec0fec6), inside the
+       145 allowed at that stage, of it 509 and 558 s in ``power_fast`` and ``power_slow``
+       (design notes).
 
 Faults found while drawing the core
 -----------------------------------

@@ -29,30 +29,33 @@ are still schematics with estimated junction areas and wire loads.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 8c797d6 (`bash .ci/run` with an
-empty HOME, which runs `signoff run` on both configurations). Both configurations end in
-SIGNOFF PASS: `signoff/adc.toml` with all 55 rows met and its eight planted faults caught, and
-`signoff/cdac_array.toml` with DRC, LVS, extraction, its coupling row and its planted LVS fault.
-The whole-circuit and block benches hold every analog block as transistors with estimated
-junction areas and wire loads, and the capacitor array as its Magic extraction (capacitance
-only). The controller runs in d_cosim in the whole-circuit benches and as its routed kit cells,
-with the flow's wire loads, in the power benches. The model takes its parameters from block
-runs at the same corner. The datasheet, `doc/datasheet.rst`, gives the same figures per corner
-and mode with its curves.
+Figures from the CI run of 2026-12-25 on a clean clone of commit ec0fec6 (`bash .ci/run` with an
+empty HOME, which runs `signoff run` on all four configurations). Every configuration ends in
+SIGNOFF PASS: `signoff/adc.toml` with all 59 rows met and its eight planted faults caught, and
+`signoff/cdac_array.toml`, `signoff/bootstrap_switch.toml` and `signoff/comparator.toml` each with
+DRC, LVS, extraction and its row, the array and the comparator with their planted LVS faults.
+The whole-circuit and block benches hold the array, the switch and the comparator as their
+Magic extractions (capacitance only) and the bit drivers and the VCM divider as transistors with
+estimated junction areas and wire loads. The controller runs in d_cosim in the whole-circuit
+benches and as its routed kit cells, with the flow's wire loads, in the power benches. The
+model takes its parameters from block runs at the same corner. The datasheet,
+`doc/datasheet.rst`, gives the same figures per corner and mode with its curves. signoff marks
+a row "met on the schematic" while any cell a bench holds (the drivers, the divider, the kit
+cells) has no layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | transistors, extracted array |
-| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | transistors, extracted array |
-| Model code minus transistor code, eight inputs (model_agreement) | ±2 LSB | -1 to +1 | -1 to +1 | 0 | model and transistors |
-| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 60.10 | 60.42 | 59.65 | model |
-| SNDR, slow mode (stretch) | ≥ 59 dB | 60.61 | 60.83 | 60.41 | model |
-| DNL, worst of 100 seeds | ≤ 0.8 LSB | 0.244 | 0.234 | 0.255 | model, extracted array |
+| DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | transistors, extracted blocks |
+| DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | transistors, extracted blocks |
+| Model code minus transistor code, eight inputs (model_agreement) | ±2 LSB | -1 to +1 | -1 to +1 | -1 to +1 | model and transistors |
+| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 59.91 | 60.20 | 59.45 | model |
+| SNDR, slow mode (stretch) | ≥ 59 dB | 60.38 | 60.56 | 60.22 | model |
+| DNL, worst of 100 seeds | ≤ 0.8 LSB | 0.322 | 0.319 | 0.325 | model, extracted array |
 | Missing codes, 100 seeds | 0 | 0 | 0 | 0 | model, extracted array |
-| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 2.34, 2.74 | 3.29, 3.46 | 1.75, 2.22 | schematic |
-| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 9.62 | 11.28 | 8.07 | extracted array |
-| Power, fast mode, with the routed controller (57.3 of it) | ≤ 300 µW | 124.3 | | | transistors |
-| Power, slow mode, with the routed controller (14.4 of it; stretch) | ≤ 90 µW | 54.2 | | | transistors |
+| Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 2.37, 2.74 | 3.32, 3.46 | 1.77, 2.23 | extracted comparator |
+| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 5.68 | 5.57 | 4.76 | extracted array, schematic drivers |
+| Power, fast mode, with the routed controller (57.3 of it) | ≤ 300 µW | 113.7 | | | transistors |
+| Power, slow mode, with the routed controller (14.4 of it; stretch) | ≤ 90 µW | 51.5 | | | transistors |
 | Controller against the model, every code in both modes | 0 failures, ≥ 2048 codes | 0, 2048 | | | cocotb on Icarus |
 | Unknown controller outputs after reset | 0 | 0 | | | Icarus |
 | Routed controller: violations, setup slack (slow), hold slack (fast), derate read back | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.578 ns, 0.126 ns, 5.00 % | | | stock OpenROAD flow |
@@ -61,51 +64,50 @@ Rows of the project's own, from the design review and the budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Whole top-plate load per side in hold (switch, comparator, extracted array) | ≤ 27 fF | 24.34 | 24.27 | 24.27 |
-| Load the model sums from its parts, minus the assembled top plate's | ±1 fF | -0.252 | -0.030 | 0.000 |
-| DC error at code 1016 (the planted top-plate fault's row) | ±5 LSB | +3 | | |
-| Array alone, Cp + 2 Cx from the extraction (cdac_array configuration) | ≤ 12 fF | 9.79 | 9.79 | 9.79 |
-| DNL of the nominal extracted array (the planted count slip's row) | ≤ 0.8 LSB | 0.122 | 0.112 | 0.134 |
-| Switch alone at the top plate in hold | ≤ 8 fF | 6.65 | 6.92 | 6.61 |
-| Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 6 mV | 3.86, 3.72 | 3.77, 3.71 | 4.07, 3.87 |
-| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | 0.83, 0.65 | 0.78, 0.64 | 1.01, 0.74 |
+| Whole top-plate load per side in hold (array, straps, switch, comparator) | ≤ 27 fF | 24.12 | 24.15 | 23.99 |
+| Array alone, Cp + 2 Cx (cdac_array configuration) | ≤ 6.5 fF | 5.89 | 5.89 | 5.89 |
+| Switch alone at the top plate in hold (bootstrap_switch configuration, and in adc.toml) | ≤ 8 fF | 7.62, 7.62 | 7.84, 7.72 | 7.74, 7.57 |
+| Comparator alone on each top plate in reset | ≤ 10 fF | 9.43 | 9.33 | 9.63 |
+| Comparator decision at 1 mV, slow mode, -40 and 125 C (comparator configuration) | ≤ 8 ns | 2.36, 2.73 | 3.31, 3.44 | 1.76, 2.22 |
+| Load the model sums from its parts, minus the assembled top plate's | ±1 fF | -0.177 | -0.116 | 0.000 |
+| DC error at code 1016 (the planted strap fault's row) | ±5 LSB | +3 | | |
+| VCM's peak from the second step on, every code | ≤ 0.65 V | 0.638 | 0.638 | 0.641 |
+| Drivers' VREF charge over a conversion against the switching-energy routine, every code | ±10 % | +3.0 to +3.7 | +2.7 to +3.3 | +3.5 to +4.8 |
+| Drivers' VCM charge, the same | ±10 % | +6.0 to +6.1 | +4.4 to +4.5 | -5.8 to -4.9 |
+| DNL of the nominal extracted array (the planted count slip's row) | ≤ 0.8 LSB | 0.107 | 0.098 | 0.117 |
+| Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 6 mV | 4.36, 4.17 | 4.11, 3.97 | 4.91, 4.69 |
+| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | -0.43, -0.44 | -0.36, -0.37 | -0.58, -0.58 |
 | Code change with the controller clock 0.5 ns late | 0 LSB | | 0 | 0 |
 | First valid conversion after start-up from empty capacitors, 1 us reset | ±5 LSB | | +1 | +2 |
 | DC error, slow mode, codes 7 and 1016 | ±5 LSB | | | -4, +4 |
-| Hold droop over one clock, worst of the plate at 0, 0.5 and 1.0 V, fast and slow | ≤ 0.98 mV | | | 0.026, 0.127 |
-| Switch stress with SWSOA, largest pair apart from the boosted node | ≤ 1.6 V | | 1.567 at 1.32 V | 1.523 |
-| Switch gate pull-down (Moffc, Mi2n, Mq), drain to source while each conducts | ≤ 1.6 V | | 1.555 at 1.32 V | 1.418 |
-| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 131 | 192 | 124 |
-| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.986 | 0.983 |
-| Slow-mode capacitance on a first-stage output | 62 to 88 fF | | 80.0 | 65.6 |
-| Comparator decision at 0.45 V common mode, slow mode, -40 and 125 C | ≤ 8 ns | 3.38, 3.35 | 5.18, 4.34 | 2.37, 2.66 |
-| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.286, 0.169 | 0.235, 0.133 | 0.358, 0.220 |
+| Hold droop over one clock, worst of the plate at 0, 0.5 and 1.0 V, fast and slow | ≤ 0.98 mV | | | 0.033, 0.151 |
+| Switch stress with SWSOA, largest pair apart from the boosted node | ≤ 1.6 V | | 1.546 at 1.32 V | 1.484 |
+| Switch gate pull-down (Moffc, Mi2n, Mq), drain to source while each conducts | ≤ 1.6 V | | 1.529 at 1.32 V | 1.392 |
+| Switch pair on-resistance, 0 to 1.0 V | ≤ 200 Ω | 129 | 187 | 122 |
+| Slow over fast slope ratio, against the capacitance ratio | 0.8 to 1.25 | | 0.961 | 0.961 |
+| Slow-mode capacitance on a first-stage output | 62 to 88 fF | | 79.2 | 64.7 |
+| Comparator decision at 0.45 V common mode, slow mode, -40 and 125 C | ≤ 8 ns | 3.44, 3.38 | 5.28, 4.37 | 2.42, 2.69 |
+| Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.269, 0.167 | 0.221, 0.133 | 0.337, 0.218 |
 | Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.58 | 5.59 | 3.81 |
 | VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
 | Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
 | Charged capacitors at the first time point, every charged run | ≤ 1 mV | 0.28 | 0.24 | 0.34 |
-| VCM from its steady level at the judged conversion, fast mode | ±1 mV | -0.08 to -0.07 | -0.71 to -0.70 | +0.60 to +0.65 |
+| VCM from its steady level at the judged conversion, fast mode | ±1 mV | +0.06 | -0.23 | +0.61 to +0.70 |
 | The same, slow mode | ±1 mV | 0.0002 | | 0.0001 |
-| VCM from steady at the first conversion, where the power window starts, fast and slow | ±5 mV | 0.35, 3.35 | | |
+| VCM from steady at the first conversion, where the power window starts, fast and slow | ±5 mV | 2.57, 3.53 | | |
 
-The planted faults are a VCM gate sized as another bit's (driver_settle, 21.0 ns at ss_cold),
-1 % more top-plate load (dc_error_ends_tt, +7 LSB at code 1016), the comparator's load left out
-of the model (model_load_closure, -6.3 to -7.3 fF), the b2 and b1 unit counts swapped in the
-array generator (dnl_nominal, 4.0 LSB), D9 taken a clock early in the controller
-(logic_failures, 1014), a flipped settling sign, a flipped coupling sign and a doubled droop in
-the model (each fails `tests/test_model_terms.py`), and a termination unit drawn on the b0
-track (LVS of the array). The run took
-7,538 CPU-s, printed as 125 CPU-minutes (`.ci/run` counts the CPU time of every process it
-starts), and 24 minutes of wall time on 8 cores; the two power benches with the routed
-controller are 19 of those CPU-minutes. On a 2-core machine that is about 65 minutes, inside
-CI's 120. It meets the 125 CPU-minutes allowed only at the edge, and not the 115 aimed at: the
-run of commit f9a5161 took 129, and the run of commit 87a39dc (the same benches, with the step
-settings in one place, and every figure the same) took 7,696 CPU-s, 128 CPU-minutes, over the
-125. Open items and the cases listed
-with their figures (the switch's boosted node, its pedestal at ff_hot, the switch benches'
-operating point, and the two findings of the design review that the drawn switches and
-comparator take up: VREF's charge into VCM and the top-plate straps) are in `signoff/pending`,
-which CI prints.
+The planted faults are a VCM gate sized as another bit's (driver_settle), the strap estimate
+typed in picofarads for femtofarads (dc_error_ends_tt), the comparator's load left out of the
+model (model_load_closure), the b2 and b1 unit counts swapped in the array generator
+(dnl_nominal), D9 taken a clock early in the controller (logic_failures), a flipped settling
+sign, a flipped coupling sign and a doubled droop in the model (each fails
+`tests/test_model_terms.py`), a termination unit drawn on the b0 track (LVS of the array) and
+the comparator's row-2 drains left uncrossed (LVS of the comparator). The run took 7,410 CPU-s,
+printed as 123 CPU-minutes (`.ci/run` counts the CPU time of every process it starts), and
+22 minutes of wall time on 8 cores. The whole-circuit runs (dc_codes, dc_codes_slow, the
+late-clock and start-up runs) are 69 of those CPU-minutes and the two power benches 18. Open
+items and the cases listed with their figures (the switch's boosted node, its pedestal at
+ff_hot and the switch benches' operating point) are in `signoff/pending`, which CI prints.
 
 ## Getting started
 
