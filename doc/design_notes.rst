@@ -761,7 +761,9 @@ CI run time (review finding 36)
    ec0fec6 took 7,410 CPU-s (123 CPU-minutes) and 22 minutes of wall time, inside the 145
    allowed at this stage. The lighter bottom plates shortened the whole-circuit runs about as
    much as the extracted blocks lengthened them (``dc_codes`` 102 s a run on average, the
-   longest 113 s), and the power runs took 509 and 558 s.
+   longest 113 s), and the power runs took 509 and 558 s. The run of commit 0a74a8a gave
+   every figure the same in 6,647 CPU-s (110 CPU-minutes), which shows again how much the
+   total moves from run to run.
 
 Corner crossings
 ----------------
