@@ -223,9 +223,7 @@ def conversion_supplies(array, code, vcm_levels=None):
     if not all(0 < level < array.vref for level in vcm_levels):
         raise ValueError(f"VCM levels must lie between ground and vref, got {vcm_levels}")
 
-    # each plate's source, and its voltage with VCM where the run had it
-    source = [{side: {name: level for name, level in plates[side].items()} for side in SIDES}
-              for plates in levels]
+    # each plate's voltage, with VCM where the run had it; levels keeps its source
     volts = [{side: {name: vcm if level == array.vcm else level
                      for name, level in plates[side].items()} for side in SIDES}
              for plates, vcm in zip(levels, vcm_levels)]
@@ -242,7 +240,7 @@ def conversion_supplies(array, code, vcm_levels=None):
     drawn = {array.vref: 0.0, array.vcm: 0.0, 0.0: 0.0}
     for before, after, top in moves:
         for (side, name), charge in node_charges(array, volts[before], volts[after], top).items():
-            drawn[source[after][side][name]] += charge
+            drawn[levels[after][side][name]] += charge
     return Supplies(drawn[array.vref], drawn[array.vcm])
 
 
