@@ -43,11 +43,11 @@ DRAWN := cdac_array bootstrap_switch comparator
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py circuits/gen_cdac_array.py
+build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py layout/picture.py circuits/gen_cdac_array.py
 	$(PYTHON) layout/cdac_array.py
 
 # blocks drawn from the kit's device PCells
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/picture.py
 	$(PYTHON) layout/$*.py
 
 # the project's own measure of LU.b and the wide-metal spacing rules on every drawn block

@@ -418,7 +418,8 @@ VREF charged VCM through the bottom plates (review findings 21 and 32)
    trunk bundles, one on the outer side and one on the axis side, which meet below the
    array, so no track crosses the other quadrant's plates. The MSB's coupling to the other
    groups is 0.10 pF and its whole bottom-plate wiring 0.51 pF (2.19 pF before), and the
-   bench reads 8.16 pC and -2.90 pC. What VCM still takes beyond the schematic's 2.51 pC is
+   bench reads 8.16 pC and -2.90 pC. These waves runs were made on the working tree of commit
+   a676880 with the sense sources in, the first one with the array script of commit ae26a1c. What VCM still takes beyond the schematic's 2.51 pC is
    the units' own extracted top-plate fringe (0.78 fF a unit), which the unit carries
    whichever plate drives it. The axis-side bundle widens the gap at the axis from 8 to 11
    um.

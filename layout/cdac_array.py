@@ -34,6 +34,7 @@ STRAP_OUT = 2.0                   # the TopMetal2 strap ends this far above the 
 LAST_MIM_X = (COLS - 1) * PX + MIM_X + UNIT / 2
 BRIDGE_W = 1.64                   # TM1.a
 FACE_W = PX - 1.64                # a dummy row's faces, TM1.b apart
+AXIS = (COLS + 1) * PX + GAP      # a half's own x of the axis
 
 # bridge columns, gap g between rows g and g + 1
 # Magic gives the substrate the fringe of any top-plate edge that faces nothing on its own
@@ -104,7 +105,7 @@ class Half:
     def __init__(self, cell, side):
         self.cell, self.side = cell, side
         self.mirror = side == "n"
-        self.inner = (COLS + 1) * PX + GAP   # the half's own x of the axis
+        self.inner = AXIS
 
     def x(self, local):
         return local - self.inner if not self.mirror else self.inner - local
@@ -285,8 +286,7 @@ GROUP_COLOURS = {"msb": "#ff7f0e", "b7": "#1f77b4", "b6": "#2ca02c", "b5": "#946
 
 def unit_group(group_of, x, y):
     """Group of the unit whose MIM is centred at chip (x, y), small groups together."""
-    inner = (COLS + 1) * PX + GAP
-    local = x + inner if x < 0 else inner - x
+    local = x + AXIS if x < 0 else AXIS - x
     r, c = int(y // PY), int(local // PX)
     group = group_of.get((r, c), "dummy")
     return group if group in ("msb", "b7", "b6", "b5", "dummy") else "small"

@@ -6,10 +6,10 @@ from numbers import Real
 from model import converter
 from model.converter import GROUND, SIDES, other
 
-# The energy is VREF times the net charge that the VREF source delivers, with the top plates
-# floating, into the plates that sit at VREF after each move. What VCM's source and ground deliver
-# is not counted, nor is the reset of the plates at the next track, made with the top plates on
-# the input.
+# The switching energy is VREF times the net charge that the VREF source delivers, with the top
+# plates floating, into the plates that sit at VREF after each move. It leaves out what VCM's
+# source and ground deliver and the plates' reset at the next track, made with the top plates on
+# the input; conversion_supplies counts both over a whole period.
 
 # Only differences of the top plates matter, so their conserved charges are taken as zero.
 FLOATING = {"p": 0.0, "n": 0.0}
