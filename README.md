@@ -107,7 +107,9 @@ printed as 123 CPU-minutes (`.ci/run` counts the CPU time of every process it st
 22 minutes of wall time on 8 cores. The run of commit 0a74a8a, whose code differs only in the
 helper that ends the layout pictures and in refreshed fault patches, gave every figure the
 same in 6,647 CPU-s (110 CPU-minutes) and 20 minutes, and the run of commit 0764646 (tests of
-the bottom-plate wiring parser added) in 6,833 CPU-s (113 CPU-minutes) and 21 minutes. The whole-circuit runs (dc_codes, dc_codes_slow, the
+the bottom-plate wiring parser added) in 6,833 CPU-s (113 CPU-minutes) and 21 minutes, and that
+of commit 07d35d8 (the array's axis in one constant, no change to the drawing) in 7,122 CPU-s
+(118 CPU-minutes) and 22 minutes. The whole-circuit runs (dc_codes, dc_codes_slow, the
 late-clock and start-up runs) are 69 of those CPU-minutes and the two power benches 18. Open
 items and the cases listed with their figures (the switch's boosted node, its pedestal at
 ff_hot and the switch benches' operating point) are in `signoff/pending`, which CI prints.
