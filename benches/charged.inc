@@ -11,7 +11,7 @@
 * during reset and track, from which the check below reads VCM's time constant. At ff_hot the
 * drivers take 5 to 6 mV off VCM in the first 2 ns, while their gates settle, and a 5 mV start
 * left too little to read.
-.param vcm_start = {slow_level > 0 ? 0.4 * vref + 20m : 0.4 * vref + 38m}
+.param vcm_start = {slow_level > 0 ? 0.375 * vref + 20m : 0.375 * vref + 38m}
 * The supply starts at its level too: with uic it would rise from 0 V in the first step and
 * lift VREF and VCM by a few millivolts through the junctions of the PMOS switches on them.
 * The nets are set only so that they do not start at 0 V and draw on their capacitors.

@@ -24,7 +24,7 @@ set num_threads=1
 set xtrtol=7
 
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid)
-save v(vref) v(xadc.vcm)
+save v(vref) v(xadc.vcm) v(xadc.topp) v(xadc.topn)
 save i(v.xadc.vdrvref_p) i(v.xadc.vdrvref_n) i(v.xadc.vdrvcm_p) i(v.xadc.vdrvcm_n)
 tran $&t_print $&t_stop 0 $&t_step uic
 
@@ -58,12 +58,29 @@ let vcm_charge_pc = (charge_cm_p + charge_cm_n) * 1e12
 echo "vref_charge_pc = $&vref_charge_pc"
 echo "vcm_charge_pc = $&vcm_charge_pc"
 
-* VCM at each decision of the judged conversion, at the comparator's clock edge
+* VCM and the top plates' common mode at each decision of the judged conversion, at the
+* comparator's clock edge
 foreach bit 9 8 7 6 5 4 3 2 1 0
   let t_at = t_start + (26.75 - $bit) * period
   meas tran vcm_decision find v(xadc.vcm) at=$&t_at
+  meas tran topp_decision find v(xadc.topp) at=$&t_at
+  meas tran topn_decision find v(xadc.topn) at=$&t_at
+  let cm_decision = (topp_decision + topn_decision) / 2
   echo "vcm_at_d$bit = $&vcm_decision"
+  echo "cm_at_d$bit = $&cm_decision"
+  if $bit = 9
+    let cm_d9 = cm_decision
+    let cm_worst_mv = 0
+  else
+    let cm_from_d9_mv = (cm_decision - cm_d9) * 1e3
+    echo "cm_from_d9_mv_at_d$bit = $&cm_from_d9_mv"
+    if abs(cm_from_d9_mv) gt abs(cm_worst_mv)
+      let cm_worst_mv = cm_from_d9_mv
+    end
+  end
 end
+* the decision whose common mode lies furthest from D9's, with its sign
+echo "cm_from_d9_mv = $&cm_worst_mv"
 
 * VCM's peak over both conversions from the first one's second step
 meas tran vcm_peak_v max v(xadc.vcm) from=$&t_second_step to=$&t_cycle_end

@@ -5,7 +5,7 @@
 * off through a strong device and on through a weak one, and no switch turns on fewer stages
 * after an input edge than the switch it replaces turns off. The ground gate is one stage
 * behind the VCM gates, and the VCM PMOS gate one behind the NMOS gate, for that reason.
-* The VCM gate is sized at ss_cold over VCM = 0.40 to 0.65 V. With Wp = 2 Wn the pair is
+* The VCM gate is sized at ss_cold over VCM = 0.35 to 0.65 V. With Wp = 2 Wn the pair is
 * worst at 0.60 V, where neither device has more than 0.2 V of overdrive.
 .subckt dac_bit_driver up dn plate vref vcm vdd vss
 + wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u cgate=4f
