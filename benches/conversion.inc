@@ -10,6 +10,7 @@
 .csparam t_read = {t_reset + 27.35 * tclk}
 * one whole period of the sequence, from the first conversion's output clock to the second's
 .csparam t_cycle = {t_reset + 13.25 * tclk}
+.csparam t_first_end = {t_reset + 14 * tclk}
 .csparam t_cycle_end = {t_reset + 27.25 * tclk}
 * the judged conversion from just before its track reset to its output clock, and the first
 * conversion's second step
@@ -28,8 +29,12 @@ save v(vref) v(xadc.vcm) v(xadc.topp) v(xadc.topn)
 save i(v.xadc.vdrvref_p) i(v.xadc.vdrvref_n) i(v.xadc.vdrvcm_p) i(v.xadc.vdrvcm_n)
 tran $&t_print $&t_stop 0 $&t_step uic
 
-* the first conversion after reset raises no valid, so the first valid edge is the second's
-meas tran t_valid when v(valid)=$&half rise=1
+* The first conversion after reset raises no valid, so the first valid edge is the second's.
+* Under uic the kit buffer on valid glitches over half the supply in the first picoseconds, so
+* both measures start at the first conversion.
+meas tran valid_first_peak max v(valid) from=$&t_start to=$&t_first_end
+let valid_first = valid_first_peak gt half
+meas tran t_valid when v(valid)=$&half rise=1 from=$&t_start
 let valid_clock = floor((t_valid - t_start) / period)
 
 let code = 0
@@ -88,6 +93,7 @@ echo "vcm_peak_v = $&vcm_peak_v"
 echo "vin_diff_v = $&vin_diff"
 echo "code_expected = $&code_target"
 echo "code = $&code"
+echo "valid_first = $&valid_first"
 echo "valid_clock = $&valid_clock"
 echo "error_lsb = $&error_lsb"
 .endc
