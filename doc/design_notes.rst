@@ -612,6 +612,45 @@ Start state (review findings 27 and 35)
    window's first conversion 4.98 mV from steady at tt, at the edge of its 5 mV row, so the
    slow start is now 20 mV.
 
+Common mode at the decisions after the second step (review findings 37, 39, 46 and 47)
+   The second step moves half of each array onto VCM, so the top plates' common mode at D8
+   stands half of VCM's distance from VREF/2 away from D9's, at D7 a quarter and at D6 an
+   eighth. The comparator's offset moves with its common mode (about 23 uV per mV for the
+   worst of 100 seeds), and without redundancy D8's offset less D9's is a DNL step at codes
+   256 and 768. With the divider's tap at VREF/2, VCM stood 0.63 V at D8 in fast mode and the
+   common mode about 60 mV high.
+
+   The second step returns Q = 256 C VREF to VCM at every conversion, whatever the code,
+   with the lower side's MSB and the other plates moved together as the specification gives
+   them (2.9 pC with the units' wiring; the whole circuit shows a kick of about 0.14 V on the
+   22.5 pF decoupling). In steady operation VCM at a time t after the second step stands
+
+      dV(t) = (Q / C) exp(-t / tau) / (1 - exp(-T / tau))
+
+   above the divider's tap, with tau = R_th C (about 0.2 us) and T the conversion period
+   (0.5 us fast, 2 us slow). D8 comes about 19 ns after the step in fast mode and 72 ns in
+   slow mode, so dV at D8 is about 0.15 V fast and 0.11 V slow. Neither the second step's
+   differential move nor the merged steps' depends on VCM, so the tap can sit below VREF/2
+   to cancel most of it. Decoupling alone would have needed 114 to 196 pF, and a Thevenin
+   resistance low enough about 1.2 kohm, 0.2 mA and a 10 mV drop of VREF against its 2 mV
+   row.
+
+   A first attempt put the tap at 0.4 VREF (five equal units): at tt, code 768, VCM stood
+   0.550 V at D8 and the common mode 25.2 mV above D9's in fast mode. The tap is now at
+   3/8 VREF, eight equal rppd units of 4.75 kohm, five above and three below, so that the
+   fast D8 and the slow D7 sit about equally far on either side. R_th stays 8.9 kohm
+   (``vcm_level`` at tt: VCM 0.3745 V, 8.91 kohm), the divider draws 26 uA in place of 28 uA
+   and VREF drops 1.32 mV in place of 1.35 mV across its 50 ohm source, so the tap costs
+   nothing in power or in the reference. ``dc_codes`` at code 7 put the largest common-mode
+   step at D8, +15.0 mV at tt, +16.5 mV at ss_cold and +13.4 mV at ff_hot in fast mode, and
+   ``dc_codes_slow`` at ss_cold, code 768, put it at D7, -13.4 mV (D8 -4.2 mV, D6 -10.3 mV).
+   VCM now runs from 0.374 to about 0.54 V, so the drivers' VCM gates are judged at 0.35 and
+   0.65 V: ``driver_step`` at ss_cold settles in 6.25, 5.99, 4.63 and 5.59 ns at 0.35, 0.40,
+   0.50 and 0.65 V, and at ff_hot in 4.07 and 3.81 ns at 0.35 and 0.65 V (schematic
+   drivers). VCM's fast start in ``charged.inc`` moved to 48 mV above the tap, which put the
+   judged conversion -0.71 and +0.71 mV from steady at ss_cold and ff_hot (code 7).
+
+
 Model
 -----
 
