@@ -15,6 +15,10 @@ XRbot1 vcm mid5 vss rppd w=1u l=18.2u
 XRbot2 mid5 mid6 vss rppd w=1u l=18.2u
 XRbot3 mid6 vss vss rppd w=1u l=18.2u
 
+* dummy units at the ends of the drawn row, both ends on vss
+XRdummy1 vss vss vss rppd w=1u l=18.2u
+XRdummy2 vss vss vss rppd w=1u l=18.2u
+
 * VCM decoupling, 3 x 7.5 pF = 22.5 pF: 2.7 pC per conversion lifts VCM by at most 0.12 V
 XCvcm1 vcm vss cap_cmim w=70u l=70u
 XCvcm2 vcm vss cap_cmim w=70u l=70u
@@ -22,8 +26,4 @@ XCvcm3 vcm vss cap_cmim w=70u l=70u
 
 * VREF decoupling at the pin, 7.5 pF: with the 50 ohm source, tau 0.4 ns
 XCvref vref vss cap_cmim w=70u l=70u
-
-* estimated wire loads: 200 um of Metal2 on each net
-XCwvcm vcm vss cparasitic c=20f
-XCwvref vref vss cparasitic c=20f
 .ends vcm_divider
