@@ -15,12 +15,12 @@
 * The supply starts at its level too: with uic it would rise from 0 V in the first step and
 * lift VREF and VCM by a few millivolts through the junctions of the PMOS switches on them.
 * The nets are set only so that they do not start at 0 V and draw on their capacitors.
-.ic v(vdd)={vdd} v(vref)={vref} v(xadc.xvcm.xcvref.1)={vref}
-.ic v(xadc.vcm)={vcm_start} v(xadc.xvcm.xcvcm1.1)={vcm_start} v(xadc.xvcm.xcvcm2.1)={vcm_start} v(xadc.xvcm.xcvcm3.1)={vcm_start}
+.ic v(vdd)={vdd} v(vref)={vref} v(xadc.xvcm.x13.1)={vref}
+.ic v(xadc.vcm)={vcm_start} v(xadc.xvcm.x4.1)={vcm_start} v(xadc.xvcm.x5.1)={vcm_start} v(xadc.xvcm.x10.1)={vcm_start}
 * the drivers' side of the sense sources, whose junctions would otherwise charge from the
 * decoupling in the first step
 .ic v(xadc.vref_p)={vref} v(xadc.vref_n)={vref} v(xadc.vcm_p)={vcm_start} v(xadc.vcm_n)={vcm_start}
-.save v(vdd) v(xadc.xvcm.xcvref.1) v(xadc.xvcm.xcvcm1.1) v(xadc.xvcm.xcvcm2.1) v(xadc.xvcm.xcvcm3.1)
+.save v(vdd) v(xadc.xvcm.x13.1) v(xadc.xvcm.x4.1) v(xadc.xvcm.x5.1) v(xadc.xvcm.x10.1)
 .csparam vdd_start = {vdd}
 .csparam vref_start = {vref}
 .csparam vcm_start = {vcm_start}
@@ -38,9 +38,9 @@ if first_time_ps gt 0.5
   quit 1
 end
 let start_state_mv = abs(v(vdd)[0] - vdd_start) * 1e3
-let error_mv = abs(v(xadc.xvcm.xcvref.1)[0] - vref_start) * 1e3
+let error_mv = abs(v(xadc.xvcm.x13.1)[0] - vref_start) * 1e3
 let start_state_mv = (error_mv gt start_state_mv) ? error_mv : start_state_mv
-foreach node xadc.xvcm.xcvcm1.1 xadc.xvcm.xcvcm2.1 xadc.xvcm.xcvcm3.1
+foreach node xadc.xvcm.x4.1 xadc.xvcm.x5.1 xadc.xvcm.x10.1
   let error_mv = abs(v($node)[0] - vcm_start) * 1e3
   let start_state_mv = (error_mv gt start_state_mv) ? error_mv : start_state_mv
 end

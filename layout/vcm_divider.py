@@ -38,8 +38,8 @@ RES_W, RES_L, PITCH = 1.0, 18.2, 2.0
 ROW_X = WIDTH / 2 - 9.5            # slot 0's left edge, so that the row is centred
 ROW_Y = 4.0
 # Slots 1 to 8 hold T1 B1 T2 T3 B2 T4 B3 T5 (T above the tap, B below). Five against three
-# can't share a centroid in eight slots; this order leaves the two groups' centroids 0.27 of
-# a pitch apart and gives both the same spread about the middle of the row.
+# can't share a centroid in eight slots. This order leaves the two centroids 0.27 of a pitch
+# apart, the least there is, and keeps the B units spread along the row.
 ORDER = ("T1", "B1", "T2", "T3", "B2", "T4", "B3", "T5")
 # (bottom net, top net) of each unit, the chain running vref - T1 .. T5 - vcm - B1 .. B3 - vss
 ENDS = {"T1": ("vref", "mid1"), "T2": ("mid2", "mid1"), "T3": ("mid2", "mid3"), "T4": ("mid4", "mid3"),
