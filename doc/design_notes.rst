@@ -514,17 +514,20 @@ Drawn VCM divider
 Start state named the schematic's capacitors
    ``benches/charged.inc`` set and checked the decoupling capacitors' inner nodes under the
    schematic's instance names (``xadc.xvcm.xcvcm1.1`` and so on). The benches simulate the
-   divider's Magic extraction, where the devices are numbered X0 to X13, so none of those
-   nodes exists and ngspice stops on the first ``.ic``. In the extraction of the drawn block
-   the VCM capacitors are X4, X5 and X10 and the VREF capacitor is X13, and
-   ``charged.inc`` now names ``xadc.xvcm.x4.1``, ``x5.1``, ``x10.1`` and ``x13.1``. Two
-   extractions of one GDS give the same netlist, but the numbers follow the drawing: in
-   scratch builds, raising the resistor row by 0.5 um gave X3, X4, X8 and X11, and moving
-   the plane by 2 um gave X2, X3, X8 and X11. After any change to the drawing the names in
-   ``build/extracted/vcm_divider.spice`` must be compared with ``charged.inc``. A name that
-   went to a resistor stops the run, because the kit's ``rppd`` has no inner node ``1``, but
-   a VCM capacitor and the VREF capacitor that trade numbers would be charged to each
-   other's level, and the start-state check would not see it.
+   divider's Magic extraction, where the devices are numbered X0 to X13, so none of those nodes
+   exists. ngspice only warns of an ``.ic`` on a missing node, and the check's read of the node
+   is an error, which voids the run. In the extraction of the drawn block the VCM capacitors
+   are X4, X5 and X10 and the VREF capacitor is X13, and ``charged.inc`` now names
+   ``xadc.xvcm.x4.1``, ``x5.1``, ``x10.1`` and ``x13.1``. With them the dc_codes run of code
+   768 at tt on the extraction reads ``start_state_mv`` 0.168 and ``vcm_from_steady_mv``
+   -0.760, against 0.171 and -0.743 with the schematic divider. Two extractions of one GDS give the
+   same netlist, but the numbers follow the drawing: in scratch builds, raising the resistor
+   row by 0.5 um gave X3, X4, X8 and X11, and moving the plane by 2 um gave X2, X3, X8 and X11.
+   After any change to the drawing the names in ``build/extracted/vcm_divider.spice`` must be
+   compared with ``charged.inc``. A name that went to a resistor voids the run the same way,
+   because the kit's ``rppd`` has no inner node ``1``, but a VCM capacitor and the VREF
+   capacitor that trade numbers would be charged to each other's level, and the start-state
+   check would not see it.
 
 Linearity bench
 ---------------
