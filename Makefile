@@ -39,7 +39,7 @@ build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk build/flow/constraint.sdc fl
 	$(PYTHON) flow/run_flow.py --run
 	$(PYTHON) flow/gates_to_spice.py
 
-DRAWN := cdac_array bootstrap_switch comparator
+DRAWN := cdac_array bootstrap_switch comparator vcm_divider
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

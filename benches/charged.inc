@@ -15,6 +15,9 @@
 * The supply starts at its level too: with uic it would rise from 0 V in the first step and
 * lift VREF and VCM by a few millivolts through the junctions of the PMOS switches on them.
 * The nets are set only so that they do not start at 0 V and draw on their capacitors.
+* The decoupling capacitors go by the names that Magic gives them in the divider's extraction
+* (X4, X5 and X10 on VCM, X13 on VREF). Any change to the divider's drawing can renumber them,
+* and a name that no longer exists fails the check below.
 .ic v(vdd)={vdd} v(vref)={vref} v(xadc.xvcm.x13.1)={vref}
 .ic v(xadc.vcm)={vcm_start} v(xadc.xvcm.x4.1)={vcm_start} v(xadc.xvcm.x5.1)={vcm_start} v(xadc.xvcm.x10.1)={vcm_start}
 * the drivers' side of the sense sources, whose junctions would otherwise charge from the

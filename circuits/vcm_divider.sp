@@ -19,7 +19,7 @@ XRbot3 mid6 vss vss rppd w=1u l=18.2u
 XRdummy1 vss vss vss rppd w=1u l=18.2u
 XRdummy2 vss vss vss rppd w=1u l=18.2u
 
-* VCM decoupling, 3 x 7.5 pF = 22.5 pF: 2.7 pC per conversion lifts VCM by at most 0.12 V
+* VCM decoupling, 3 x 7.5 pF = 22.5 pF: about 3 pC a conversion lifts VCM by about 0.14 V
 XCvcm1 vcm vss cap_cmim w=70u l=70u
 XCvcm2 vcm vss cap_cmim w=70u l=70u
 XCvcm3 vcm vss cap_cmim w=70u l=70u
