@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
-"""DNL and missing codes of one corner and mismatch sample of cdac_array, from the bit-true model."""
+"""DNL and missing codes of one corner and mismatch sample of cdac_array, from the bit-true model
+with the comparator's offset at each decision's common mode, in both modes."""
 import os
+import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import blocks, converter, linearity  # noqa: E402
+from model import adc, blocks, converter, linearity  # noqa: E402
 
 BITS = 10
 GROUPS = blocks.GROUPS
 TOPS = blocks.TOPS
+CLOCK_HZ = {"fast": 28e6, "slow": 7e6}
+OFFSET_FIGURES = ["offset_fast_mv", "offset_slow_mv", "offset_change_fast_uv",
+                  "offset_change_slow_uv", "cm_step_mv"]
 
 
 def fail(message):
@@ -17,7 +23,7 @@ def fail(message):
     sys.exit(1)
 
 
-def report(array, values, result):
+def report(array, values, result, missing_codes):
     # ratio to the group's share of its own half
     print(f"{'group':<8}{'P (fF)':>12}{'N (fF)':>12}{'P ratio':>10}{'N ratio':>10}")
     unit = {side: sum(array.groups(side).values()) / (1 << (BITS - 1)) for side in TOPS}
@@ -39,28 +45,81 @@ def report(array, values, result):
     print(f"cp_topn_ff = {array.parasitic_n * 1e15:.4f}")
     print(f"c_msb_p_ff = {array.p['msb'] * 1e15:.4f}")
     print(f"dnl_max_lsb = {result.dnl_max:.5f}")
-    print(f"missing_codes = {result.missing_codes}")
+    print(f"missing_codes = {missing_codes}")
+
+
+def mismatch_seed(header):
+    """The seed of the run's mismatch sample, from its header's options; none in a nominal run,
+    whose header names no mismatch models."""
+    if not re.search(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", header, re.IGNORECASE | re.MULTILINE):
+        return None
+    found = re.search(r"^\.option.*\bseed=(\d+)", header, re.IGNORECASE | re.MULTILINE)
+    return int(found.group(1)) if found else None
+
+
+def mode_terms(array, offset, divider, mode, vref):
+    """Quiet terms of one mode: VCM at each decision from the second step's charge on this
+    array and the divider, and the offset at VREF/2 with its change over the common-mode step."""
+    levels, _ = adc.steady_vcm(array, divider["vcm_v"], divider["vcm_rth_kohm"] * 1e3,
+                               divider["vcm_cap_pf"] * 1e-12, CLOCK_HZ[mode])
+    return adc.Terms(vref=vref, vcm=sum(levels[1:]) / len(levels[1:]), vcm_decisions=levels,
+                     ktc=False, **adc.offset_terms(
+                         offset[f"offset_{mode}_mv"] * 1e-3,
+                         offset[f"offset_change_{mode}_uv"] * 1e-6,
+                         offset["cm_step_mv"] * 1e-3, vref / 2))
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+
+    # Each sample's header carries that sample's mismatch for every cell of the run, so the
+    # comparator and the divider below are the sample's own: array sample N is paired with
+    # comparator seed N, and a corner's 100 samples hold 100 comparators.
     try:
-        values = blocks.array_values(blocks.Blocks.of_command(subfolder="."))
+        runs = blocks.Blocks.of_command(subfolder=".")
+        values = blocks.array_values(runs)
         array = blocks.array_from(values, vref)
+        wired = replace(array, bottom=blocks.bottom_couplings(runs.netlist))
+        offset = runs.run("comparator_cm_offset", OFFSET_FIGURES)
+        divider = runs.run("vcm_level", ["vcm_v", "vcm_rth_kohm", "vcm_cap_pf"])
     except blocks.BlockError as error:
         fail(str(error))
-    levels = converter.transition_levels(array)
-    result = linearity.dnl(levels, bits=BITS)
 
-    # per-code table for the datasheet plots
+    results = {}
+    for mode in CLOCK_HZ:
+        terms = mode_terms(wired, offset, divider, mode, vref)
+        try:
+            levels, flat_levels = adc.transition_levels_pair(array, terms)
+            result = linearity.dnl(levels, bits=BITS)
+            flat = linearity.dnl(flat_levels, bits=BITS)
+        except ValueError as error:
+            fail(f"{mode} mode: {error}")
+        common = adc.common_modes(array, terms)
+        results[mode] = (result, flat, levels, common)
+    worst = max(results, key=lambda mode: results[mode][0].dnl_max)
+    result, _, levels, _ = results[worst]
+
+    # per-code table for the datasheet plots, of the worse mode
     rows = ["code,level_v,dnl_lsb"]
     for code, level in enumerate(levels, start=1):
         dnl = f"{result.dnl[code - 1]:.6f}" if code <= len(result.dnl) else ""
         rows.append(f"{code},{level:.9e},{dnl}")
     (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
 
-    report(array, values, result)
+    seed = mismatch_seed(runs.header)
+    if seed is not None:
+        print(f"mismatch_seed = {seed}")
+    for mode, (mode_result, flat, _, common) in results.items():
+        print(f"offset_{mode}_mv = {offset[f'offset_{mode}_mv']:.4f}")
+        print(f"offset_change_{mode}_uv = {offset[f'offset_change_{mode}_uv']:.1f}")
+        print(f"cm_from_d9_mv_at_d8_{mode} = {(common[1] - common[0]) * 1e3:.3f}")
+        print(f"dnl_{mode}_without_term_lsb = {flat.dnl_max:.5f}")
+        print(f"dnl_{mode}_lsb = {mode_result.dnl_max:.5f}")
+    print(f"dnl_without_term_lsb = "
+          f"{max(flat.dnl_max for _, flat, _, _ in results.values()):.5f}")
+    print(f"worse mode: {worst}")
+    report(array, values, result, max(item[0].missing_codes for item in results.values()))
 
 
 if __name__ == "__main__":

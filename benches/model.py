@@ -16,6 +16,8 @@ REFERENCE_OHM = 50
 MISMATCH_SEEDS = range(1, 11)
 CLOCK_HZ = {"fast": 28e6, "slow": 7e6}
 SEEDS = {"fast": 1, "slow": 2}
+OFFSET_FIGURES = ["offset_fast_mv", "offset_slow_mv", "offset_change_fast_uv",
+                  "offset_change_slow_uv", "cm_step_mv"]
 
 
 def fail(message):
@@ -60,7 +62,8 @@ def main():
         switch = runs.run("switch_load", ["c_out_ff"])
         comparator = runs.run("comparator_load", ["load_p_ff", "load_n_ff", "cx_ff"])
         strap = runs.run("strap_load", ["c_strap_ff"])
-        divider = runs.run("vcm_level", ["vcm_v", "vref_drop_mv"])
+        wiring = blocks.bottom_couplings(runs.netlist)
+        divider = runs.run("vcm_level", ["vcm_v", "vref_drop_mv", "vcm_rth_kohm", "vcm_cap_pf"])
         noise = runs.run("comparator_noise", ["noise_fast_mv", "noise_slow_mv"])
         driver = runs.run("driver_step", ["t_settle_ns", "tau_vcm_ns", "tau_vss_ns",
                                           "tau_vref_ns", "tau_msb_ns"])
@@ -71,8 +74,8 @@ def main():
         for seed in MISMATCH_SEEDS:
             mismatched = runs.with_mismatch(seed)
             sample_array = blocks.measure_array(mismatched)
-            offset = mismatched.run("comparator_offset", ["offset_fast_mv", "offset_slow_mv"],
-                                    name=f"comparator_offset_{seed}")
+            offset = mismatched.run("comparator_cm_offset", OFFSET_FIGURES,
+                                    name=f"comparator_cm_offset_{seed}")
             samples.append((seed, sample_array, offset))
     except blocks.BlockError as error:
         fail(str(error))
@@ -81,43 +84,74 @@ def main():
 
     # VREF at the pin: the divider's own drop and the DAC's average charge through 50 ohm
     static = reference - divider["vref_drop_mv"] * 1e-3
-    probe = replace(array, vref=static, vcm_level=divider["vcm_v"])
+    base = adc.Terms(vref=static, vcm=reference / 2, load_p=rest["p"], load_n=rest["n"],
+                     coupling=coupling)
+    wired = replace(adc.loaded(array, base), bottom=wiring)
+    tap, capacitance = divider["vcm_v"], divider["vcm_cap_pf"] * 1e-12
+    resistance = divider["vcm_rth_kohm"] * 1e3
 
     for mode, clock_hz in CLOCK_HZ.items():
         rate = clock_hz / adc.CLOCKS
+
+        # VCM at each decision from the second step's charge and the divider
+        levels, charge = adc.steady_vcm(wired, tap, resistance, capacitance, clock_hz)
+        settled = sum(levels[1:]) / len(levels[1:])
+        probe = replace(array, vref=static, vcm_level=settled)
         vref = static - REFERENCE_OHM * reference_charge(probe) * rate
         nominal = adc.Terms(
-            vref=vref, vcm=divider["vcm_v"], load_p=rest["p"], load_n=rest["n"],
+            vref=vref, vcm=settled, vcm_decisions=levels, load_p=rest["p"], load_n=rest["n"],
             coupling=coupling, noise=noise[f"noise_{mode}_mv"] * 1e-3,
             droop=tuple((plate, run[f"drift_{mode}_mv"] * 1e-3) for plate, run in droop.items()),
             settling=settling_share(driver, vref, clock_hz), temperature=temperature)
 
-        # every mismatch sample of the array, each with its own comparator offset
+        # every mismatch sample of the array, each with its own comparator, with the offset at
+        # each decision's common mode and with the offset of VREF/2 throughout
         results = []
         for seed, sample_array, offset in samples:
-            terms = replace(nominal, offset=offset[f"offset_{mode}_mv"] * 1e-3)
-            record = adc.sine_record(sample_array, terms, POINTS, SIGNAL_BIN, LEVEL_DBFS,
-                                     seed=seed)
+            terms = replace(nominal, **adc.offset_terms(
+                offset[f"offset_{mode}_mv"] * 1e-3, offset[f"offset_change_{mode}_uv"] * 1e-6,
+                offset["cm_step_mv"] * 1e-3, reference / 2))
+            flat = replace(terms, offset_slope=0.0)
             try:
+                record = adc.sine_record(sample_array, terms, POINTS, SIGNAL_BIN, LEVEL_DBFS,
+                                         seed=seed)
                 result = spectrum.analyse(record, SIGNAL_BIN, POINTS)
-                dnl = linearity.dnl(adc.transition_levels(sample_array, terms), bits=adc.BITS)
+                flat_sndr = spectrum.analyse(
+                    adc.sine_record(sample_array, flat, POINTS, SIGNAL_BIN, LEVEL_DBFS, seed=seed),
+                    SIGNAL_BIN, POINTS).sndr
+                levels, flat_levels = adc.transition_levels_pair(sample_array, terms)
+                dnl = linearity.dnl(levels, bits=adc.BITS)
+                flat_dnl = linearity.dnl(flat_levels, bits=adc.BITS)
             except ValueError as error:
                 fail(f"{mode} mode, seed {seed}: {error}")
-            results.append((result.sndr, seed, terms, result, dnl, record))
-        sndr, seed, terms, result, _, record = min(results, key=lambda item: item[0])
+            results.append((result.sndr, seed, terms, result, dnl, record, offset, flat_sndr,
+                            flat_dnl))
+        sndr, seed, terms, result, _, record, offset, _, _ = min(results, key=lambda item: item[0])
         dnl = max((item[4] for item in results), key=lambda item: item.dnl_max)
+        flat_dnl = max(item[8].dnl_max for item in results)
+        flat_sndr = min(item[7] for item in results)
+        change = max((item[6][f"offset_change_{mode}_uv"] for item in results), key=abs)
+        common = adc.common_modes(array, terms)
 
         ktc = math.sqrt(2) * adc.ktc_sigma(adc.loaded(array, terms), terms, "p")
         print(f"vref_pin_{mode}_v = {vref:.6f}")
         print(f"noise_{mode}_mv = {terms.noise * 1e3:.4f}")
         print(f"ktc_{mode}_uv = {ktc * 1e6:.2f}")
         print(f"settling_share_{mode} = {terms.settling:.3e}")
+        print(f"second_step_charge_{mode}_pc = {charge * 1e12:.4f}")
+        for bit, level, top in zip(range(adc.BITS - 1, -1, -1), levels, common):
+            print(f"vcm_at_d{bit}_{mode}_v = {level:.5f}")
+            print(f"cm_at_d{bit}_{mode}_v = {top:.5f}")
         print(f"worst_seed_{mode} = {seed}")
-        print(f"offset_{mode}_mv = {terms.offset * 1e3:.3f}")
+        print(f"offset_{mode}_mv = {offset[f'offset_{mode}_mv']:.3f}")
+        print(f"offset_change_{mode}_uv = {offset[f'offset_change_{mode}_uv']:.1f}")
+        print(f"offset_change_largest_{mode}_uv = {change:.1f}")
         print(f"sfdr_{mode}_db = {result.sfdr:.2f}")
         print(f"enob_{mode} = {result.enob:.3f}")
+        print(f"dnl_{mode}_without_term_lsb = {flat_dnl:.4f}")
         print(f"dnl_{mode}_lsb = {dnl.dnl_max:.4f}")
         print(f"missing_codes_{mode} = {max(item[4].missing_codes for item in results)}")
+        print(f"sndr_{mode}_without_term_db = {flat_sndr:.2f}")
         print(f"sndr_{mode}_db = {sndr:.2f}")
 
         # the worst sample's record and spectrum, for the datasheet

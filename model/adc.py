@@ -3,7 +3,7 @@ import math
 import random
 from dataclasses import dataclass, field, replace
 
-from model import converter
+from model import converter, energy
 
 BOLTZMANN = 1.380649e-23
 BITS = 10
@@ -11,6 +11,8 @@ CLOCKS = 14
 
 # clocks between the switch opening and each decision: D9 is taken in the low half of clock 3
 DECISION_CLOCKS = [0.5 + step for step in range(BITS)]
+# the second step comes at the rising edge of clock 4
+SECOND_STEP_CLOCK = 1.0
 
 
 @dataclass(frozen=True)
@@ -20,7 +22,11 @@ class Terms:
     load_p and load_n are the top-plate loads beyond the array's own parasitics (switch and
     comparator, Cp + 2 Cx a side). droop maps a top-plate level to its drift over one clock in
     hold. settling is the share of each top-plate move still unsettled when the comparator
-    decides. offset and noise are input-referred, noise as an rms per decision.
+    decides. offset and noise are input-referred, noise as an rms per decision. offset is what
+    the comparator adds to its input with the top plates' common mode at offset_common_mode,
+    and it changes by offset_slope for every volt of common mode beyond that. vcm_decisions
+    holds VCM at each decision, D9 first, where it moves through the conversion; vcm stands for
+    it otherwise.
     """
     vref: float = 1.0
     vcm: float = 0.5
@@ -28,6 +34,9 @@ class Terms:
     load_n: float = 0.0
     coupling: float = 0.0
     offset: float = 0.0
+    offset_slope: float = 0.0
+    offset_common_mode: float = 0.5
+    vcm_decisions: tuple = ()
     noise: float = 0.0
     droop: tuple = ()
     settling: float = 0.0
@@ -71,7 +80,59 @@ def loaded(array, terms):
                    parasitic_p=array.parasitic_p + terms.load_p,
                    parasitic_n=array.parasitic_n + terms.load_n,
                    coupling=array.coupling + terms.coupling,
-                   vref=terms.vref, vcm_level=terms.vcm)
+                   vref=terms.vref, vcm_level=terms.vcm,
+                   vcm_decisions=tuple(terms.vcm_decisions))
+
+
+def offset_terms(threshold, change, step, common_mode):
+    """offset, offset_slope and offset_common_mode from the offset bench, which gives the input
+    at which the decision flips (threshold, at common_mode) and how far that moves over a
+    common-mode step, all in volts. The comparator decides 1 above its threshold, so what it
+    adds to its input is the threshold's negative."""
+    return {"offset": -threshold, "offset_slope": -change / step,
+            "offset_common_mode": common_mode}
+
+
+def offset_at(terms, common_mode):
+    return terms.offset + terms.offset_slope * (common_mode - terms.offset_common_mode)
+
+
+# VCM through the conversion
+
+def vcm_at_decisions(tap, resistance, capacitance, charge, clock_hz):
+    """VCM at each decision, D9 first, in steady operation.
+
+    The second step returns charge to VCM's decoupling at every conversion, and it relaxes
+    through the divider's Thevenin resistance towards the tap. A time t after the step VCM stands
+    (Q / C) e^(-t / tau) / (1 - e^(-T / tau)) above the tap, with T the conversion period. D9
+    comes before the step, so its t runs from the last conversion's step.
+    """
+    tau = resistance * capacitance
+    clock = 1 / clock_hz
+    period = CLOCKS * clock
+    lift = charge / capacitance / (1 - math.exp(-period / tau))
+    levels = []
+    for clocks in DECISION_CLOCKS:
+        since = (clocks - SECOND_STEP_CLOCK) * clock
+        if since < 0:
+            since += period
+        levels.append(tap + lift * math.exp(-since / tau))
+    return tuple(levels)
+
+
+def vcm_just_after_step(tap, resistance, capacitance, charge, clock_hz):
+    period = CLOCKS / clock_hz
+    return tap + charge / capacitance / (1 - math.exp(-period / (resistance * capacitance)))
+
+
+def steady_vcm(array, tap, resistance, capacitance, clock_hz, rounds=4):
+    """VCM at each decision and the charge the second step returns, found together: the charge
+    falls as the level the plates go to rises, by about 10 % of the level's change a round."""
+    level = array.vcm
+    for _ in range(rounds):
+        charge = energy.second_step_return(replace(array, vcm_level=level, vcm_decisions=()))
+        level = vcm_just_after_step(tap, resistance, capacitance, charge, clock_hz)
+    return vcm_at_decisions(tap, resistance, capacitance, charge, clock_hz), charge
 
 
 def droop_per_clock(terms, level):
@@ -91,8 +152,8 @@ class Comparator(converter.Comparator):
     """The comparator as the converter's plates reach it, decision by decision.
 
     Each top plate has drifted by the droop of every clock since the switch opened, and still
-    lags its last move by the settling share. The comparator adds its offset and, unless quiet,
-    a noise sample.
+    lags its last move by the settling share. The comparator adds its offset at the common mode
+    of the plates it sees and, unless quiet, a noise sample.
     """
 
     def __init__(self, terms, rng=None):
@@ -101,6 +162,7 @@ class Comparator(converter.Comparator):
         self.previous = None
         self.drift = {"p": 0.0, "n": 0.0}
         self.clock = 0.0
+        self.shift = 0.0
 
     def fresh(self):
         return Comparator(self.terms, self.rng)
@@ -117,7 +179,10 @@ class Comparator(converter.Comparator):
             seen_n -= self.terms.settling * (topn - self.previous[1])
         self.previous = (topp, topn)
 
-        difference = seen_p - seen_n + self.terms.offset
+        # the part of the offset that the common mode adds, kept for transition_levels_pair
+        offset = offset_at(self.terms, (seen_p + seen_n) / 2)
+        self.shift = offset - self.terms.offset
+        difference = seen_p - seen_n + offset
         if self.rng is not None and self.terms.noise > 0:
             difference += self.rng.gauss(0.0, self.terms.noise)
         return difference
@@ -160,3 +225,43 @@ def transition_levels(array, terms, common_mode=0.5):
     input on a line between two inputs, which holds but for the small pull of the droop."""
     return converter.transition_levels(loaded(array, terms), common_mode,
                                        Comparator(terms.quiet()))
+
+
+def deciding(array, code, vin, common_mode, comparator):
+    """Comparator input at the decision that separates code - 1 from code, as
+    converter.comparison gives it, and the common-mode part of the offset in it."""
+    bit = (code & -code).bit_length() - 1
+    steps = converter.sequence(array, common_mode + vin / 2, common_mode - vin / 2,
+                               lambda step_bit, topp, topn: (code >> step_bit) & 1)
+    comparator = comparator.fresh()
+    for step in steps:
+        difference = comparator.difference(step.bit, step.topp, step.topn)
+        if step.bit == bit:
+            return difference, comparator.shift
+    raise ValueError(f"no decision on bit {bit}")
+
+
+def transition_levels_pair(array, terms, common_mode=0.5):
+    """Transition levels of the quiet part with the offset at each decision's common mode, and
+    with the offset of offset_common_mode throughout. Both come from the same comparisons: the
+    second takes the common-mode part of the offset off each."""
+    array = loaded(array, terms)
+    comparator = Comparator(terms.quiet())
+    low, high = -array.vref, array.vref
+    with_term, without = [], []
+    for code in range(1, 1 << array.bits):
+        (at_low, shift_low), (at_high, shift_high) = (
+            deciding(array, code, vin, common_mode, comparator) for vin in (low, high))
+        with_term.append(low - at_low * (high - low) / (at_high - at_low))
+        at_low, at_high = at_low - shift_low, at_high - shift_high
+        without.append(low - at_low * (high - low) / (at_high - at_low))
+    return with_term, without
+
+
+def common_modes(array, terms, vin=0.0, common_mode=0.5):
+    """The top plates' common mode at each decision, D9 first, in the quiet conversion of vin."""
+    array = loaded(array, terms)
+    comparator = Comparator(terms.quiet())
+    steps = converter.sequence(array, common_mode + vin / 2, common_mode - vin / 2,
+                               comparator.decide)
+    return [(step.topp + step.topn) / 2 for step in steps]

@@ -20,10 +20,24 @@ PROBE_HZ = 1e6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.MULTILINE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+SCALED = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+))(t|g|meg|k|m|u|n|p|f)", re.IGNORECASE)
 
 
 class BlockError(RuntimeError):
     pass
+
+
+def spice_number(text):
+    """A plain number, or a mantissa with one scale suffix as a hand-written netlist has it
+    (130f); anything else, such as an exponent with a suffix, raises ValueError."""
+    if re.fullmatch(NUMBER, text):
+        return float(text)
+    scaled = SCALED.fullmatch(text)
+    if not scaled:
+        raise ValueError(f"not a number: {text!r}")
+    return float(scaled.group(1)) * SCALES[scaled.group(2).lower()]
 
 
 def printed_values(text):
@@ -210,7 +224,7 @@ def bottom_couplings(netlist):
         if a not in nodes or b not in nodes:
             raise BlockError(f"capacitor on a net that is no port of the array: {line!r}")
         try:
-            value = float(words[3])
+            value = spice_number(words[3])
         except ValueError:
             raise BlockError(f"capacitor value not read: {line!r}") from None
         if a != b:

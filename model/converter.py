@@ -12,7 +12,9 @@ class Array:
     top plates to ground and to each other. cross_p maps groups of the N half to their
     capacitance to topp, and cross_n the P groups to topn. bottom maps pairs of bottom-plate
     nodes, (side, group) or GROUND, to the wiring capacitance between them; it loads the drivers
-    and never the top plates. VCM is VREF/2 unless vcm_level is given."""
+    and never the top plates. VCM is VREF/2 unless vcm_level is given. vcm_decisions holds VCM at
+    each decision, D(bits-1) first, where it moves through the conversion; the plates on VCM
+    then sit at that decision's level, and vcm_level stands for it everywhere else."""
     p: dict
     n: dict
     parasitic_p: float = 0.0
@@ -23,6 +25,7 @@ class Array:
     cross_n: dict = field(default_factory=dict)
     vcm_level: float = None
     bottom: dict = field(default_factory=dict)
+    vcm_decisions: tuple = ()
 
     def __post_init__(self):
         expected = set(group_names(self.bits))
@@ -36,6 +39,9 @@ class Array:
         for pair in self.bottom:
             if len(pair) != 2 or not set(pair) <= nodes or pair[0] == pair[1]:
                 raise ValueError(f"bottom-plate coupling between {pair} names no pair of nodes")
+        if self.vcm_decisions and len(self.vcm_decisions) != self.bits:
+            raise ValueError(f"{self.bits} VCM levels are needed, one a decision, "
+                             f"got {len(self.vcm_decisions)}")
 
     @property
     def bits(self):
@@ -44,6 +50,12 @@ class Array:
     @property
     def vcm(self):
         return self.vref / 2 if self.vcm_level is None else self.vcm_level
+
+    def vcm_at(self, bit):
+        """VCM at the decision on bit."""
+        if not self.vcm_decisions:
+            return self.vcm
+        return self.vcm_decisions[self.bits - 1 - bit]
 
     def groups(self, side):
         return self.p if side == "p" else self.n
@@ -121,10 +133,19 @@ def track_plates(array):
     return plates
 
 
-def bottom_drive(array, side, plates):
-    """sum_g C_g V_g + sum_g X_g V_g,other, the bottom plates' pull on one top plate."""
-    own = sum(c * plates[side][name] for name, c in array.groups(side).items())
-    cross = sum(c * plates[other(side)][name] for name, c in array.cross(side).items())
+def bottom_drive(array, side, plates, vcm=None):
+    """sum_g C_g V_g + sum_g X_g V_g,other, the bottom plates' pull on one top plate; the plates
+    on VCM sit at vcm where it is given."""
+    mine, theirs = plates[side], plates[other(side)]
+    if vcm is None or vcm == array.vcm:
+        own = sum(c * mine[name] for name, c in array.groups(side).items())
+        cross = sum(c * theirs[name] for name, c in array.cross(side).items())
+        return own + cross
+    level = array.vcm
+    own = sum(c * (vcm if mine[name] == level else mine[name])
+              for name, c in array.groups(side).items())
+    cross = sum(c * (vcm if theirs[name] == level else theirs[name])
+                for name, c in array.cross(side).items())
     return own + cross
 
 
@@ -133,10 +154,12 @@ def charge(array, side, top, opposite, plates):
             - bottom_drive(array, side, plates))
 
 
-def top_plates(array, charges, plates):
-    """Solve both charge equations for the top-plate voltages, given the bottom plates."""
-    drive = {side: charges[side] + bottom_drive(array, side, plates) for side in SIDES}
-    a, b, x = array.total("p"), array.total("n"), array.coupling
+def top_plates(array, charges, plates, vcm=None, totals=None):
+    """Solve both charge equations for the top-plate voltages, given the bottom plates; the
+    plates on VCM sit at vcm where it is given. totals can carry both sides' totals."""
+    drive = {side: charges[side] + bottom_drive(array, side, plates, vcm) for side in SIDES}
+    a, b = totals or (array.total("p"), array.total("n"))
+    x = array.coupling
     det = a * b - x * x
     topp = (b * drive["p"] + x * drive["n"]) / det
     topn = (a * drive["n"] + x * drive["p"]) / det
@@ -170,9 +193,10 @@ def sequence(array, vinp, vinn, decide):
     charges = {"p": charge(array, "p", vinp, vinn, plates),
                "n": charge(array, "n", vinn, vinp, plates)}
     steps = []
+    totals = (array.total("p"), array.total("n"))
 
     def decision(clock, bit):
-        topp, topn = top_plates(array, charges, plates)
+        topp, topn = top_plates(array, charges, plates, array.vcm_at(bit), totals)
         result = bool(decide(bit, topp, topn))
         held = {side: dict(plates[side]) for side in SIDES}
         steps.append(Step(clock, bit, topp, topn, result, held))

@@ -244,6 +244,22 @@ def conversion_supplies(array, code, vcm_levels=None):
     return Supplies(drawn[array.vref], drawn[array.vcm])
 
 
+def second_step_return(array):
+    """Charge that the second step returns to VCM, in coulombs, with the top plates floating and
+    the bottom-plate wiring in. It is the mean over both outcomes of D9, which a symmetric array
+    makes equal."""
+    array = checked_array(array)
+    half = 1 << (array.bits - 1)
+    returned = []
+    for code in (half, half - 1):
+        before, after = [checked_plates(array, plates, "levels")
+                         for plates in ssc_levels(array, code)[1:3]]
+        charges = node_charges(array, before, after)
+        returned.append(-sum(charge for (side, name), charge in charges.items()
+                             if after[side][name] == array.vcm))
+    return sum(returned) / 2
+
+
 # textbook sequences
 
 def conventional_array(bits=10):

@@ -156,18 +156,39 @@ def test_levels_that_are_not_a_sequence_raise():
         linearity.dnl(None)
 
 
-# linearity bench on a lumped array of known capacitances
+# linearity bench on a lumped array of known capacitances, with the kit's comparator and
+# divider at tt
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cdac_lumped.sp"
 FEMTO = 1e-15
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")]
+DEVICES = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
-def run_bench(folder, netlist):
+def run_bench(folder, array_netlist):
+    """The bench as signoff runs it at tt: a header with the kit's models, a start-up file that
+    loads their compiled devices, and the lumped array beside the project's own cells."""
     header = folder / "header.spice"
-    header.write_text("* no models: the lumped array holds plain capacitors\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VREF="1.0")
+    header.write_text("\n".join(["* tt"] + [f".lib {KIT / 'models' / name} {section}"
+                                           for name, section in LIBRARIES]
+                                 + [".option method=gear reltol=1e-4", ".temp 27",
+                                    ".param vdd=1.2", ".param vref=1.0", ""]))
+    start = folder / "start"
+    start.mkdir(exist_ok=True)
+    (start / ".spiceinit").write_text("\n".join(
+        ["set num_threads=1", "set ng_nomodcheck"]
+        + [f"osdi {KIT / 'osdi' / name}" for name in DEVICES]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in (
+        array_netlist, ROOT / "circuits" / "comparator.sp", ROOT / "circuits" / "vcm_divider.sp")))
+    work = folder / "run"
+    work.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VREF="1.0",
+                       SPICE_USERINIT_DIR=str(start))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "linearity.py")], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
@@ -194,8 +215,11 @@ def test_bench_measures_the_lumped_array(tmp_path):
     assert printed["c_msb_p_ff"] == pytest.approx(2560, abs=1e-3)
     # The heavy N b3 leaves the N MSB 1.5 units short of the rest of its half, so code 512 is lost.
     assert expected.missing_codes == 1
-    assert printed["dnl_max_lsb"] == pytest.approx(expected.dnl_max, abs=1e-4)
+    # the nominal comparator's offset moves by a few tens of uV over the whole step at most
+    assert printed["dnl_without_term_lsb"] == pytest.approx(expected.dnl_max, abs=1e-3)
+    assert printed["dnl_max_lsb"] == pytest.approx(expected.dnl_max, abs=0.01)
     assert printed["missing_codes"] == expected.missing_codes
+    assert "mismatch_seed" not in printed
 
 
 def test_bench_catches_swapped_msb_wiring(tmp_path):
