@@ -69,6 +69,11 @@ def mode_terms(array, offset, divider, mode, vref):
                          offset["cm_step_mv"] * 1e-3, vref / 2))
 
 
+def worse_mode(results):
+    """The mode whose DNL with the term is the larger; results maps a mode to its DNL first."""
+    return max(results, key=lambda mode: results[mode][0].dnl_max)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
@@ -81,8 +86,8 @@ def main():
         values = blocks.array_values(runs)
         array = blocks.array_from(values, vref)
         wired = replace(array, bottom=blocks.bottom_couplings(runs.netlist))
-        offset = runs.run("comparator_cm_offset", OFFSET_FIGURES)
         divider = runs.run("vcm_level", ["vcm_v", "vcm_rth_kohm", "vcm_cap_pf"])
+        offset = runs.run("comparator_cm_offset", OFFSET_FIGURES)
     except blocks.BlockError as error:
         fail(str(error))
 
@@ -97,7 +102,7 @@ def main():
             fail(f"{mode} mode: {error}")
         common = adc.common_modes(array, terms)
         results[mode] = (result, flat, levels, common)
-    worst = max(results, key=lambda mode: results[mode][0].dnl_max)
+    worst = worse_mode(results)
     result, _, levels, _ = results[worst]
 
     # per-code table for the datasheet plots, of the worse mode

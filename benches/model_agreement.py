@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model code, with noise off, for the input of one dc_codes run, minus the transistors' code,
-and the drivers' VREF and VCM charge against the switching-energy routine's for that code."""
+the model's common mode at D8 against the transistors', and the drivers' VREF and VCM charge
+against the switching-energy routine's for that code."""
 import dataclasses
 import os
 import sys
@@ -10,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import adc, blocks, energy  # noqa: E402
 
 COMMON_MODE = 0.5
+CLOCK_HZ = 28e6
+OFFSET_FIGURES = ["offset_fast_mv", "offset_change_fast_uv", "cm_step_mv"]
 
 
 def fail(message):
@@ -24,6 +27,7 @@ def transistor_run(folder):
     values = blocks.printed_values(log.read_text())
     wanted = ["code", "vin_diff_v", "vref_pin_v", "vcm_v", "vref_charge_pc", "vcm_charge_pc"]
     wanted += [f"vcm_at_d{bit}" for bit in range(9, -1, -1)]
+    wanted += [f"cm_at_d{bit}" for bit in range(9, -1, -1)]
     absent = [name for name in wanted if name not in values]
     if absent:
         fail(f"the transient printed no {', '.join(absent)}")
@@ -43,28 +47,50 @@ def terms_of(array, load, run):
                      load_n=rest["n"], coupling=coupling, ktc=False)
 
 
+def with_comparator(terms, wired, divider, offset, reference):
+    """The model's own VCM at each decision, from the second step's charge and the divider, and
+    the comparator's offset at each decision's common mode."""
+    levels, _ = adc.steady_vcm(wired, divider["vcm_v"], divider["vcm_rth_kohm"] * 1e3,
+                               divider["vcm_cap_pf"] * 1e-12, CLOCK_HZ)
+    return dataclasses.replace(
+        terms, vcm=sum(levels[1:]) / len(levels[1:]), vcm_decisions=levels,
+        **adc.offset_terms(offset["offset_fast_mv"] * 1e-3, offset["offset_change_fast_uv"] * 1e-6,
+                           offset["cm_step_mv"] * 1e-3, reference / 2))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     run = transistor_run(folder)
+    reference = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     try:
         parts = blocks.Blocks.of_run(folder, subfolder="model")
         array = blocks.measure_array(parts)
         load = parts.run("top_plate_load", ["load_p_ff", "load_n_ff", "cx_ff"])
+        divider = parts.run("vcm_level", ["vcm_v", "vcm_rth_kohm", "vcm_cap_pf"])
+        offset = parts.run("comparator_cm_offset", OFFSET_FIGURES)
+        wiring = blocks.bottom_couplings(parts.netlist)
     except blocks.BlockError as error:
         fail(str(error))
 
     terms = terms_of(array, load, run)
-    code = adc.convert(array, terms.quiet(), run["vin_diff_v"], COMMON_MODE)
+    modelled = with_comparator(
+        terms, dataclasses.replace(adc.loaded(array, terms), bottom=wiring), divider, offset,
+        reference)
+    code = adc.convert(array, modelled.quiet(), run["vin_diff_v"], COMMON_MODE)
     print(f"model_code = {code}")
     print(f"model_delta_lsb = {code - round(run['code'])}")
 
+    # the top plates' common mode at D8
+    common = adc.common_modes(array, modelled, run["vin_diff_v"], COMMON_MODE)
+    print(f"vcm_d8_model_v = {modelled.vcm_decisions[1]:.5f}")
+    print(f"cm_d8_model_v = {common[1]:.5f}")
+    print(f"cm_d8_transistors_v = {run['cm_at_d8']:.5f}")
+    print(f"cm_d8_model_error_mv = {(common[1] - run['cm_at_d8']) * 1e3:.3f}")
+
     # the routine on the extracted capacitances, with VREF and VCM as the run had them; no plate
     # sits at VCM in the track, which takes D9's level
-    try:
-        wired = dataclasses.replace(array, vref=run["vref_pin_v"], vcm_level=run["vcm_v"],
-                                    bottom=blocks.bottom_couplings(parts.netlist))
-    except blocks.BlockError as error:
-        fail(str(error))
+    wired = dataclasses.replace(array, vref=run["vref_pin_v"], vcm_level=run["vcm_v"],
+                                bottom=wiring)
     vcm_levels = [run["vcm_at_d9"]] + [run[f"vcm_at_d{bit}"] for bit in range(9, -1, -1)]
     supplies = energy.conversion_supplies(wired, round(run["code"]), vcm_levels)
     for name, model in (("vref", supplies.vref), ("vcm", supplies.vcm)):
