@@ -119,9 +119,9 @@ def main():
                 flat_sndr = spectrum.analyse(
                     adc.sine_record(sample_array, flat, POINTS, SIGNAL_BIN, LEVEL_DBFS, seed=seed),
                     SIGNAL_BIN, POINTS).sndr
-                levels, flat_levels = adc.transition_levels_pair(sample_array, terms)
-                dnl = linearity.dnl(levels, bits=adc.BITS)
-                flat_dnl = linearity.dnl(flat_levels, bits=adc.BITS)
+                transitions, flat_transitions = adc.transition_levels_pair(sample_array, terms)
+                dnl = linearity.dnl(transitions, bits=adc.BITS)
+                flat_dnl = linearity.dnl(flat_transitions, bits=adc.BITS)
             except ValueError as error:
                 fail(f"{mode} mode, seed {seed}: {error}")
             results.append((result.sndr, seed, terms, result, dnl, record, offset, flat_sndr,
