@@ -38,7 +38,7 @@ def report(array, values, result, missing_codes):
           f"{values['c_topp_vss'] * 1e15:.3f} and {values['c_topn_vss'] * 1e15:.3f}")
     print(f"topp to topn (fF): {array.coupling * 1e15:.3f}")
     print(f"largest cross coupling to the other half (fF): "
-          f"{max(list(array.cross_p.values()) + list(array.cross_n.values())) * 1e15:.4f}")
+          f"{max([*array.cross_p.values(), *array.cross_n.values()], default=0.0) * 1e15:.4f}")
     print(f"worst code {result.worst_code}, DNL {result.worst:+.4f} LSB, "
           f"average width {result.lsb * 1e3:.5f} mV")
     print(f"cp_topp_ff = {array.parasitic_p * 1e15:.4f}")

@@ -193,6 +193,9 @@ def array_from(values, vref=1.0):
                 raise BlockError(f"group {side}_{name} measured {value:g} F")
         if parasitic[side] < -1e-18:
             raise BlockError(f"parasitic of top{side} came out at {parasitic[side]:g} F")
+    # a shielded array couples nothing across its axis, and the converter need not add zeros
+    cross = {side: {name: value for name, value in groups.items() if value != 0}
+             for side, groups in cross.items()}
     return converter.Array(halves["p"], halves["n"], parasitic["p"], parasitic["n"], coupling,
                            vref, cross_p=cross["p"], cross_n=cross["n"])
 
