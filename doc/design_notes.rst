@@ -884,3 +884,157 @@ meets its row.
    * - switch_stress: largest pair outside the boosted node, and the pull-down while on
      - 1.525 V, 1.333 V
      - 1.546 V, 1.507 V
+
+Offset at each decision's common mode
+-------------------------------------
+
+The comparator's offset moves with its input common mode, and the top plates' common mode is
+not the same at every decision. D9 sees the sampled input's 0.5 V. From the second step on, half
+of each array sits on VCM, so the plates carry half of VCM's distance from VREF/2 at D8, a
+quarter at D7 and an eighth at D6, and VCM itself is still relaxing from the charge that the
+second step returned to it. Without redundancy, the difference between D8's offset and D9's is a
+DNL step at codes 256 and 768.
+
+The model gives the converter a VCM that moves from decision to decision
+(``converter.Array.vcm_decisions``), and the comparator adds its offset at the common mode of
+the plates it sees. We move VCM in the converter rather than compute the common mode beside it,
+because the converter's charge equations then give the share of each array on VCM, the
+attenuation by the top-plate load and whatever differential part a mismatched array makes of a
+VCM move, with no second formula to keep in step with the first. In steady operation VCM a time
+t after the second step stands
+
+.. code-block:: text
+
+   VCM(t) = tap + (Q / C) exp(-t / tau) / (1 - exp(-T / tau)),   tau = R_th C
+
+above the divider's tap, with T the conversion period. The step comes at the rising edge of
+clock 4, one clock after the switches open, so D8 is taken half a clock after it and D9 13.5
+clocks after the last conversion's step (``adc.vcm_at_decisions``). Q is the switching-energy
+routine's charge into VCM over the second step on the measured array, with its bottom-plate
+wiring and the rest of the top-plate load (``energy.second_step_return``). On an ideal array it
+is 384 C VREF less 256 C times the level that the plates go to, so Q and the level after the step
+are found together in a few rounds. The tap, R_th and C come from a ``vcm_level`` run, which now
+also prints the decoupling (``vcm_cap_pf``, from VCM's admittance at 1 MHz).
+
+``benches/comparator_cm_offset.sp`` measures, on one comparator, the offset at VREF/2 and its
+change over a 60 mV step of the common mode, in both modes, and the model applies the change
+linearly. The bench gives the input at which the decision flips, and the comparator adds the
+negative of that to its input. ``benches/model.py`` runs it on each of its ten seeds, and
+``benches/linearity.py`` on its own sample: the run's header carries sample N's mismatch for
+every cell, so array sample N is paired with comparator seed N, which gives 100 comparators a
+corner. ``benches/model_agreement.py`` runs it on the nominal comparator of each dc_codes run.
+
+At tt the model and the transistors (dc_codes at code 768, tap at 3/8 VREF) put the top plates'
+common mode here, in volts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - D9
+     - D8
+     - D7
+     - D6
+     - D5
+     - D4
+     - D0
+   * - Transistors, fast mode
+     - 0.4979
+     - 0.5129
+     - 0.4996
+     - 0.4963
+     - 0.4960
+     - 0.4964
+     - 0.4976
+   * - Model, fast mode
+     - 0.5000
+     - 0.5104
+     - 0.4992
+     - 0.4970
+     - 0.4975
+     - 0.4983
+     - 0.4998
+   * - Model, slow mode
+     - 0.5000
+     - 0.4893
+     - 0.4813
+     - 0.4874
+     - 0.4929
+     - 0.4963
+     - 0.4997
+
+The transistors' D9 sits 2.1 mV low, which is the switch's pedestal and not in the model. VCM
+jumps from 0.390 to 0.530 V between D9 and D8 on the transistors and from 0.388 to 0.520 V in
+the model, whose 3.24 pC is short of the drivers' charge by about the 7 % that the ``vcm_charge``
+row shows. The row ``cm_d8_model`` holds the model's D8 common mode to the transistors' within
+10 mV, and it reads -2.6 mV at code 768. With the tap at 3/8 VREF, a slow period of ten time
+constants lets VCM relax to the tap before D9, so slow mode's D7 sits 19 mV low.
+
+The largest change over the 60 mV step among the model's ten seeds is -1.18 mV in fast mode and
+-0.46 mV in slow mode, some 20 uV per mV as in the whole-circuit seeds. At 10 mV of common mode
+that is 0.2 mV, or 0.1 LSB at codes 256 and 768 for that seed alone. The worst DNL of the ten
+seeds is 0.2827 LSB with the term and 0.2828 LSB without in fast mode, and 0.2832 and 0.2830 LSB
+in slow mode, and the worst SNDR is 59.97 and 60.47 dB either way (``model`` at tt). The
+DNL bench prints its figure with the term, the worse of the two modes (``dnl_max_lsb``), and
+beside it ``dnl_without_term_lsb``.
+
+A fresh start for every bisection step was too slow for every sample
+   ``comparator_offset`` takes each step as a 25 ns transient from ``uic`` with 5 ns of reset,
+   16 steps of 0.19 mV in about 7 CPU-s. The term needs both offsets to about 12 uV, so four
+   searches of that kind would have cost some 25 CPU-s a sample. In the new bench each step
+   starts from the operating point with the clock high, which is the end of a long reset, and
+   ``alter`` moves the inputs, where ``alterparam`` and ``reset`` reparsed the netlist at about
+   0.13 CPU-s a step. Without ``.nodeset`` on the first-stage outputs and the clocks the
+   operating point took about 170 Newton iterations, and with it 24. A step ends once an
+   output passes 0.8 vdd. Fast mode is searched over +-12 mV (+-24 mV where the result lies at
+   the edge), slow mode over +-3 mV about the fast result, and each shifted common mode over
+   +-1.5 mV about its own mode's result, all to 11.7 uV in 36 steps. The bench takes 2.7 CPU-s
+   on the extracted comparator at tt. A shorter reset from ``uic`` was tried first, but after
+   1.5 ns of reset from 0 V seed 1's slow-mode offset read 1.8 mV high.
+
+Resolution against the integrator
+   Against runs at reltol 1e-6 with steps of 20 ps at most, the bench at the project's reltol
+   of 1e-4 gave the change over the step within 35 uV on seeds 1 and 2 at tt, and a largest
+   step of 100 ps in place of 1 ns moved the fast-mode change by up to 60 uV. The integrator,
+   not the 11.7 uV step, sets the accuracy, about 1 uV per mV of common mode, which is 20 uV or
+   0.01 LSB at the 20 mV that a decision meets. The trapezoidal method gave a slow-mode change
+   of 1.13 mV on seed 1 against 0.18 mV, and stays out.
+
+The comparator's mismatch followed the cells before it
+   With the input capacitors and the kit cells placed ahead of the comparator, as in
+   ``comparator_offset``, plain capacitors in place of the two ``cap_cmim`` moved seed 1's
+   fast-mode offset from 1.61 to 2.46 mV, and three kit cells fewer moved it to 6.94 mV,
+   because the kit draws every device's mismatch in netlist order. The comparator now comes
+   first, so its mismatch depends on the seed alone and a seed is the same comparator in the
+   model's runs and the DNL bench's.
+
+The slow pin's kit buffer stays
+   With the slow pin on an ideal source, seed 1's fast-mode offset moved by 0.19 mV and its
+   change over the step by 0.35 mV, so the pin's own impedance matters while the comparator
+   decides. The NAND latch behind the output inverters changed no figure of that seed and is
+   left out.
+
+A comparator without mismatch cannot decide on no input
+   The schematic comparator at its nominal corner gave no decision at 0 V, where the first
+   search began. The first search is now centred a quarter step off zero.
+
+Sign of the offset in the model
+   ``benches/model.py`` passed the bench's offset to the model with its sign unchanged, where
+   the comparator decides 1 above its threshold and the model adds the offset to its input.
+   With one offset for every decision that moved no DNL or SNDR figure, but it turns the sign
+   of the common-mode term, so ``adc.offset_terms`` now takes the threshold and its change and
+   returns the model's terms. ``tests/test_cm_offset_term.py`` gives the term a known answer:
+   an ideal array whose threshold rises 1.2 mV over the 60 mV step, with VCM 40 mV high at D8
+   alone, moves the transitions at codes 256 and 768 up by 0.4 mV and puts -0.2048 LSB of DNL
+   on both codes. The planted fault ``cm_offset_term_sign`` turns the sign and fails it.
+
+Cost
+   A DNL sample took 1.15 CPU-s before the term and takes 4.3 CPU-s with it (``linearity`` at
+   tt, five runs, 2026-12-25, on this machine with other work running): 2.7 CPU-s for the
+   comparator, 0.3 CPU-s for the divider and the rest for the two modes' transition levels.
+   Each mode's levels with and without the term come from the same comparisons, and the array
+   no longer carries cross couplings of zero, which halved the converter's sums. Over 300
+   samples that adds about 16 CPU-minutes. The model's run at tt took 124 CPU-s before and
+   90 CPU-s with the new bench in place of ``comparator_offset``, although it now also makes
+   each record and DNL without the term. Each dc_codes run adds about 3 CPU-s for its
+   agreement.
