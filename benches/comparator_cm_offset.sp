@@ -29,12 +29,13 @@ vslow slow_src 0 0
 Rslow slow_src slow_in 100
 Xslowbuf slow slow_in vdd 0 sg13g2_buf_1
 
-* decision latch load; the NAND pair behind the inverters changed no result and is left out
+* decision latch load; the NAND pair behind the inverters changed no figure of one seed and is
+* left out
 Xinvp set_n outp vdd 0 sg13g2_inv_1
 Xinvn reset_n outn vdd 0 sg13g2_inv_1
 
 * Each evaluation starts from the operating point with the clock high, which is the end of a
-* long reset. Without these the operating point took about 170 Newton iterations a step.
+* long reset. Without the node sets the operating point took about 170 Newton iterations a step.
 .nodeset v(xdut.first_p)={vdd} v(xdut.first_n)={vdd} v(xdut.clkb)={vdd} v(clkc)=0 v(outp)=0 v(outn)=0
 
 .control
