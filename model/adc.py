@@ -179,10 +179,10 @@ class Comparator(converter.Comparator):
             seen_n -= self.terms.settling * (topn - self.previous[1])
         self.previous = (topp, topn)
 
+        difference = seen_p - seen_n + self.terms.offset
         # the part of the offset that the common mode adds, kept for transition_levels_pair
-        offset = offset_at(self.terms, (seen_p + seen_n) / 2)
-        self.shift = offset - self.terms.offset
-        difference = seen_p - seen_n + offset
+        self.shift = offset_at(self.terms, (seen_p + seen_n) / 2) - self.terms.offset
+        difference += self.shift
         if self.rng is not None and self.terms.noise > 0:
             difference += self.rng.gauss(0.0, self.terms.noise)
         return difference
