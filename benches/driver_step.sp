@@ -69,23 +69,14 @@ Xbdn0 dn0 c_dn0 vdd_buf 0 sg13g2_buf_1
 Xdut msb up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + b_msb b7 b6 b5 b4 b3 b2 b1 b0 term vref_pin vcm_pin vdd_dut 0 dac_driver
 
-* array groups, cap_cmim of 64 units (21.17 um square) and smaller
-XCmsb1 top b_msb cap_cmim w=21.169u l=21.169u
-XCmsb2 top b_msb cap_cmim w=21.169u l=21.169u
-XCmsb3 top b_msb cap_cmim w=21.169u l=21.169u
-XCmsb4 top b_msb cap_cmim w=21.169u l=21.169u
-XCb7a top b7 cap_cmim w=21.169u l=21.169u
-XCb7b top b7 cap_cmim w=21.169u l=21.169u
-XCb6 top b6 cap_cmim w=21.169u l=21.169u
-XCb5 top b5 cap_cmim w=14.953u l=14.953u
-XCb4 top b4 cap_cmim w=10.558u l=10.558u
-XCb3 top b3 cap_cmim w=7.45u l=7.45u
-XCb2 top b2 cap_cmim w=5.253u l=5.253u
-XCb1 top b1 cap_cmim w=3.699u l=3.699u
-XCb0 top b0 cap_cmim w=2.6u l=2.6u
-XCterm top term cap_cmim w=2.6u l=2.6u
+* the array, P half driven, N half held with its bottom plates on ground and its top plate
+* near 0.5 V at DC only
+Xarray top topn b_msb b7 b6 b5 b4 b3 b2 b1 b0 term
++ 0 0 0 0 0 0 0 0 0 0 0 cdac_array
+Vtopn topn_src 0 0.5
+Rtopn topn_src topn 1G
 
-* top plate: wiring and comparator input, held near 0.5 V only at DC
+* top plate: straps, switch and comparator input, held near 0.5 V only at DC
 XCtop top 0 cparasitic c=30f
 Vtop top_src 0 0.5
 Rtop top_src top 1G
