@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Draws dac_driver into build/gds/dac_driver.gds and makes doc/dac_driver_layout.png from it."""
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,9 +12,14 @@ PNG = ROOT / "doc" / "dac_driver_layout.png"
 
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+# The kit's PCell library writes fixed file names into the temp folder while it loads, and two
+# builds at once (the fault runs) delete each other's files, so each build loads it in its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dac_driver_")
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 from picture import finish  # noqa: E402
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map; datatype 2 is pin, 25 text
 ACTIV, GATPOLY, PSD, CONT, NWELL = (1, 0), (5, 0), (14, 0), (6, 0), (31, 0)
@@ -60,10 +67,10 @@ SOURCE_BAR = SWITCH_TOP + 0.45
 PLATE_BUS = SOURCE_BAR + 1.0
 SWITCH_TIE = 3.0       # height of the substrate tie beside the ground switch
 
-# VREF and VCM carry the second step's 3 pC. On Metal4, Metal5 and TopMetal1 together
-# (12.7 mohm/sq) a 5 um rail is under 0.4 ohm from end to end of the row.
+# VREF and VCM carry the second step's 3 pC. A 6 um rail of Metal4, Metal5 and TopMetal1
+# together is 2.4 mohm per um of row, under 0.4 ohm from end to end.
 RAIL_GAP = 0.6
-RAILS = [("vref", 5.0), ("vcm", 5.0), ("vss", 3.0)]
+RAILS = [("vref", 6.0), ("vcm", 6.0), ("vss", 3.0)]
 RAIL_Y0 = SOURCE_BAR + 0.35
 TM1_INSET = 0.52       # TopMetal1 1.64 um apart between rails 0.6 um apart
 
@@ -351,14 +358,13 @@ def cell(b, x0, name, columns, switches, ports):
         b.via(xp, IN_TRACK[net], 2, 3)
         b.label(M3, port, xp, 0.1, port=True)
 
-    # sources into their rails; the ground switch's column is the vss riser of the left edge
+    # sources into their rails, the ground switch's also into the vss riser of the cell's edge
     spans = {}
     for rail in ("vref", "vcm", "vss"):
         for lo, hi in routes.get("@" + rail, []):
             a, c = spans.get(rail, (lo, hi))
             spans[rail] = (min(a, lo), max(c, hi))
-    lo, hi = spans.pop("vss")
-    b.rect(M3, strap - 0.25, SOURCE_BAR - PAD / 2, hi, SOURCE_BAR + PAD / 2)
+    b.rect(M3, strap - 0.25, SOURCE_BAR - PAD / 2, spans["vss"][1], SOURCE_BAR + PAD / 2)
     b.rect(M3, strap - 0.25, VSS_LOW[0], strap + 0.25, RAIL["vss"][1] - 0.2)
     b.via(strap, (VSS_LOW[0] + VSS_LOW[1]) / 2, 1, 3)
     rail_column(b, strap - 0.25, strap + 0.25, "vss")
