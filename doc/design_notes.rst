@@ -279,6 +279,44 @@ VCM gate worst in mid-range
    0.50 to 0.65 V range: the NMOS at L 0.5 um is at 40 kohm.um and the PMOS at L 0.18 um at
    48 kohm.um there. The 0.55 V and 0.60 V columns were added to the table summary.
 
+Drawn bit drivers
+-----------------
+
+Gaps in pSD between neighbouring PMOS (pSD.b)
+   The kit's pmos cell draws its own pSD 0.18 um beyond its active, so two logic PMOS 0.44 um
+   apart, and the VCM PMOS 0.5 um from the VREF PMOS, left pSD gaps of 0.08 and 0.14 um, 31
+   errors in all. One pSD rectangle now covers the logic's PMOS row along the whole driver,
+   and another each cell's switch well.
+
+Vias of one net crowded in the channel (V1.a, V1.b, V2.a)
+   In b5 the weak NMOS of the VCM PMOS gate (L 0.18 um) has its drain 0.05 um from the drain
+   of the PMOS above it, and in b4 (L 0.5 um) 0.37 um, both on vcm_gate_p, so their two
+   Via1s overlapped or stood 0.18 um apart. In b6 the riser to the VCM NMOS gate fell
+   0.19 um from the riser that takes the same net down to the gate contact of the weak
+   NMOS, and the two Via2s merged. Strips of one net in a column now meet in Metal1 on their track, with a via only
+   where there is room for one, and a riser that crowds another of its own net joins it in
+   Metal3 on the track.
+
+Gate contacts of the switches below the Metal1 area (M1.d)
+   The switches' gate contacts end in a via stack with nothing else on Metal1, and a pad of
+   0.29 um square is 0.084 um2 against 0.09. Every gate contact's pad is now 0.31 um.
+
+Fault builds deleted each other's PCell code
+   The first whole run of ``signoff/dac_driver.toml`` caught the swapped-input fault but not
+   the b7 one, whose build stopped on a missing ``/tmp/bondpad_code_pre.py``. The kit's PCell
+   library writes its preprocessed code under fixed names in the temp folder while it loads
+   and deletes them after, and the two fault builds ran at once. The layout script now gives
+   the library a temp folder of its own while it loads.
+
+Schematic without wire loads overlaps at ss_cold
+   With the estimated wire loads taken out of the schematic, ``driver_step`` in
+   ``signoff/adc.toml`` on the schematic drivers reads a dead time of -11.5 ps at ss_cold
+   (55 ps at tt, 63 ps at ff_hot), where it read 51 ps with them. The weak turn-on paths
+   counted on the loads. The extraction carries 5 to 6.7 fF of wiring on each switch gate,
+   and the same runs with the driver's layout in the configuration read 98, 78 and 137 ps at
+   tt, ss_cold and ff_hot. Every bench that holds the driver must therefore hold its
+   extraction, and the schematic stays the LVS reference only.
+
 Comparator
 ----------
 

@@ -180,7 +180,7 @@ class Column:
 
     def __init__(self, gate, nmos, pmos=None):
         self.gate, self.nmos, self.pmos = gate, nmos, pmos
-        self.width = max(w_l_width(spec) for spec in (nmos, pmos) if spec)
+        self.width = max(spec[1] + 0.68 for spec in (nmos, pmos) if spec)
 
     def draw(self, b, x0, routes):
         wn, ln, n_roles = self.nmos
@@ -234,10 +234,6 @@ class Column:
             routes.setdefault(self.gate, []).append(xc)
             routes.setdefault(self.gate + "@riser", []).append(xc)
         return xc
-
-
-def w_l_width(spec):
-    return spec[1] + 0.68
 
 
 def logic_columns(wdrv, won, lon):
@@ -340,7 +336,6 @@ def cell(b, x0, name, columns, switches, ports):
                 b.hwire(M3, y, near[0], xc)
             else:
                 b.via(xc, y, 2, 3)
-            routes[net].append(xc)
 
     # channel tracks
     for net, points in routes.items():
