@@ -1,5 +1,8 @@
 * dac_driver: one side's bottom-plate drivers for the capacitor DAC
 
+* drawn by layout/dac_driver.py: the wiring's capacitance comes from its extraction,
+* so this netlist holds the devices alone (the schematic for LVS)
+
 * Three-level bit driver (VREF, VCM, ground): VREF when up, ground when dn, VCM when neither.
 * Break-before-make comes from skew, not from an interlock. Every gate driver turns its switch
 * off through a strong device and on through a weak one, and no switch turns on fewer stages
@@ -8,7 +11,7 @@
 * The VCM gate is sized at ss_cold over VCM = 0.35 to 0.65 V. With Wp = 2 Wn the pair is
 * worst at 0.60 V, where neither device has more than 0.2 V of overdrive.
 .subckt dac_bit_driver up dn plate vref vcm vdd vss
-+ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u cgate=4f
++ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u
 
 * fingered junctions as the kit computes them (outer 0.34 um, shared 0.38 um)
 .param fn={wcmn/ngcmn} fp={wcmp/ngcmp}
@@ -63,13 +66,6 @@ XMss plate vss_gate vss vss sg13_lv_nmos w={wss} l=0.13u as={wss*0.34u} ad={wss*
 XMcmn plate vcm_gate_n vcm vss sg13_lv_nmos w={wcmn} l=0.5u ng={ngcmn} as={asn} ad={adn} ps={psn} pd={pdn}
 XMcmp plate vcm_gate_p vcm vdd sg13_lv_pmos w={wcmp} l=0.18u ng={ngcmp} as={asp} ad={adp} ps={psp} pd={pdp}
 
-* wire loads: 5 um of Metal1 per logic net, the gate straps over the fingers per cgate
-XCwdnn dn_n vss cparasitic c=0.5f
-XCwcns cn_s vss cparasitic c=0.2f
-XCwrg ref_gate vss cparasitic c=1f
-XCwsg vss_gate vss cparasitic c=1f
-XCwcgp vcm_gate_p vss cparasitic c={cgate}
-XCwcgn vcm_gate_n vss cparasitic c={cgate}
 .ends dac_bit_driver
 
 * Two-level MSB driver (VREF, ground), break-before-make from the same skew.
@@ -98,9 +94,6 @@ XMref plate ref_gate vref vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p 
 * so they are sized at half the resistance that the MSB alone would need.
 XMss plate vss_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* wire loads: 5 um of Metal1 per logic net
-XCwrg ref_gate vss cparasitic c=1f
-XCwsg vss_gate vss cparasitic c=1f
 .ends dac_msb_driver
 
 .subckt dac_driver msb up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
@@ -122,39 +115,28 @@ Xmsb msb b_msb vref vdd vss dac_msb_driver
 
 * b7, 128 units, 1.11 pF: VCM 944 ohm (tau 1.05 ns), VREF 480 ohm, ground 567 ohm
 Xbit7 up8 dn8 b7 vref vcm vdd vss dac_bit_driver
-+ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u cgate=4f
++ wcmn=16u ngcmn=4 wcmp=32u ngcmp=8 wref=6u wss=1.5u wdrv=2u won=1u lon=0.13u
 * b6, 64 units, 0.65 pF: VCM 1.5 kohm (tau 0.98 ns)
 Xbit6 up7 dn7 b6 vref vcm vdd vss dac_bit_driver
-+ wcmn=10u ngcmn=2 wcmp=20u ngcmp=4 wref=3u wss=0.75u wdrv=1.2u won=0.6u lon=0.13u cgate=2f
++ wcmn=10u ngcmn=2 wcmp=20u ngcmp=4 wref=3u wss=0.75u wdrv=1.2u won=0.6u lon=0.13u
 * b5, 32 units, 0.35 pF: VCM 3.0 kohm (tau 1.05 ns)
 Xbit5 up6 dn6 b5 vref vcm vdd vss dac_bit_driver
-+ wcmn=5u ngcmn=1 wcmp=10u ngcmp=2 wref=1.5u wss=0.4u wdrv=0.6u won=0.3u lon=0.18u cgate=1f
++ wcmn=5u ngcmn=1 wcmp=10u ngcmp=2 wref=1.5u wss=0.4u wdrv=0.6u won=0.3u lon=0.18u
 * b4, 16 units, 0.17 pF: VCM 5.0 kohm (tau 0.88 ns)
 Xbit4 up5 dn5 b4 vref vcm vdd vss dac_bit_driver
-+ wcmn=3u ngcmn=1 wcmp=6u ngcmp=2 wref=0.8u wss=0.3u wdrv=0.4u won=0.3u lon=0.5u cgate=1f
++ wcmn=3u ngcmn=1 wcmp=6u ngcmp=2 wref=0.8u wss=0.3u wdrv=0.4u won=0.3u lon=0.5u
 * b3, 8 units, 87 fF: VCM 10 kohm (tau 0.88 ns), VREF 7.2 kohm (tau 0.63 ns)
 Xbit3 up4 dn4 b3 vref vcm vdd vss dac_bit_driver
-+ wcmn=1.5u ngcmn=1 wcmp=3u ngcmp=1 wref=0.4u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
++ wcmn=1.5u ngcmn=1 wcmp=3u ngcmp=1 wref=0.4u wss=0.3u wdrv=0.3u won=0.3u lon=1u
 * b2, 4 units, 46 fF: VCM 19 kohm (tau 0.87 ns)
 Xbit2 up3 dn3 b2 vref vcm vdd vss dac_bit_driver
-+ wcmn=0.8u ngcmn=1 wcmp=1.6u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
++ wcmn=0.8u ngcmn=1 wcmp=1.6u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u
 * b1, b0 and term at the floor, 23 and 12 fF: VCM 30 kohm (tau 0.70 and 0.35 ns)
 Xbit1 up2 dn2 b1 vref vcm vdd vss dac_bit_driver
-+ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
++ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u
 Xbit0 up1 dn1 b0 vref vcm vdd vss dac_bit_driver
-+ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
++ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u
 Xterm up0 dn0 term vref vcm vdd vss dac_bit_driver
-+ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u cgate=0.5f
++ wcmn=0.5u ngcmn=1 wcmp=1u ngcmp=1 wref=0.3u wss=0.3u wdrv=0.3u won=0.3u lon=1u
 
-* wire loads: 50 um of Metal2 from each driver to the array edge
-XCwmsb b_msb vss cparasitic c=5f
-XCwb7 b7 vss cparasitic c=5f
-XCwb6 b6 vss cparasitic c=5f
-XCwb5 b5 vss cparasitic c=5f
-XCwb4 b4 vss cparasitic c=5f
-XCwb3 b3 vss cparasitic c=5f
-XCwb2 b2 vss cparasitic c=5f
-XCwb1 b1 vss cparasitic c=5f
-XCwb0 b0 vss cparasitic c=5f
-XCwterm term vss cparasitic c=5f
 .ends dac_driver
