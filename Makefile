@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all cosim tables array flow layout layout-rules conversion waves linearity vcm-ripple sine-ff-hot figures check clean
+.PHONY: all cosim tables array flow layout layout-rules placement conversion waves linearity vcm-ripple sine-ff-hot figures check clean
 
 all: cosim array tables layout flow
 
@@ -39,12 +39,16 @@ build/flow/sar_ctrl_gates.sp: $(RTL) flow/config.mk build/flow/constraint.sdc fl
 	$(PYTHON) flow/run_flow.py --run
 	$(PYTHON) flow/gates_to_spice.py
 
-DRAWN := cdac_array bootstrap_switch comparator vcm_divider
+DRAWN := cdac_array bootstrap_switch comparator dac_driver vcm_divider
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/cdac_array.gds doc/cdac_array_layout.png: layout/cdac_array.py layout/picture.py circuits/gen_cdac_array.py
 	$(PYTHON) layout/cdac_array.py
+
+# the drawn blocks placed around the array, unwired, and the lengths of the nets between them
+placement: layout
+	$(PYTHON) layout/placement.py
 
 # blocks drawn from the kit's device PCells
 build/gds/%.gds: layout/%.py layout/picture.py

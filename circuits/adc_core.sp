@@ -115,13 +115,38 @@ Xbufvalid valid valid_x vdd vss sg13g2_buf_1
 * estimated wire loads of the top level
 XCwclkc clkc vss cparasitic c=15f
 XCwsample sample vss cparasitic c=20f
-XCwvcm vcm vss cparasitic c=40f
-XCwvref vref vss cparasitic c=40f
+
+* Estimated loads of the nets between the drawn blocks, from their placement (make placement):
+* each bottom-plate line from its driver's output to the array's port, 0.10 fF/um of Metal2
+* (0.15 fF/um at 2 um for the MSB and b7 lines), and the VCM and VREF rails from the divider to
+* both driver rows, 0.30 fF/um of 5 um TopMetal1.
+XCwvcm vcm vss cparasitic c=133f
+XCwvref vref vss cparasitic c=129f
+XCwpbmsb p_bmsb vss cparasitic c=23.6f
+XCwpb7 p_b7 vss cparasitic c=22.1f
+XCwpb6 p_b6 vss cparasitic c=13.1f
+XCwpb5 p_b5 vss cparasitic c=11.6f
+XCwpb4 p_b4 vss cparasitic c=10.1f
+XCwpb3 p_b3 vss cparasitic c=8.4f
+XCwpb2 p_b2 vss cparasitic c=6.7f
+XCwpb1 p_b1 vss cparasitic c=5.0f
+XCwpb0 p_b0 vss cparasitic c=3.3f
+XCwpbterm p_bterm vss cparasitic c=1.7f
+XCwnbmsb n_bmsb vss cparasitic c=23.6f
+XCwnb7 n_b7 vss cparasitic c=22.1f
+XCwnb6 n_b6 vss cparasitic c=13.1f
+XCwnb5 n_b5 vss cparasitic c=11.6f
+XCwnb4 n_b4 vss cparasitic c=10.1f
+XCwnb3 n_b3 vss cparasitic c=8.4f
+XCwnb2 n_b2 vss cparasitic c=6.7f
+XCwnb1 n_b1 vss cparasitic c=5.0f
+XCwnb0 n_b0 vss cparasitic c=3.3f
+XCwnbterm n_bterm vss cparasitic c=1.7f
 
 .ends adc_core
 
 * Estimated load of one top-plate strap until the macro is drawn: TopMetal2 from the array's
-* top edge to the switch's output and on to the comparator's input, about 16 um, at the
+* top edge to the switch's output and on to the comparator's input, 20 um as placed, at the
 * 0.05 fF/um and via stack that the array's own strap extracts to.
 .subckt top_strap top vss
 XCwstrap top vss cparasitic c=1.0f
