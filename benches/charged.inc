@@ -5,13 +5,16 @@
 * decoupling capacitor is set as well as the net, or uic starts the capacitor empty.
 * Every fast conversion returns charge to VCM, which recovers with a time constant near 0.2 us
 * against a 0.5 us period, so in steady operation VCM stands some 15 mV above the divider's
-* tap (3/8 VREF) when a conversion starts. It starts 48 mV above, which has relaxed to about
-* that by the first conversion. A slow period is ten time constants, and there VCM starts
+* tap (3/8 VREF) when a conversion starts. It starts 48 mV above at 1.2 V, which has relaxed to
+* about that by the first conversion. With the drivers drawn, that level is some 19 mV lower at
+* ff_hot than at ss_cold, which we have not traced further, wider than one start serves within
+* the 1 mV row, so the start falls 80 mV per volt of supply, which sets the corners apart here.
+* A slow period is ten time constants, and there VCM starts
 * 20 mV above, which has relaxed to a few millivolts by the first conversion. Both starts give
 * the run a relaxation during reset and track, from which the check below reads VCM's time
 * constant. At ff_hot the drivers take 5 to 6 mV off VCM in the first 2 ns, while their gates
 * settle, and a 5 mV start left too little to read.
-.param vcm_start = {slow_level > 0 ? 0.375 * vref + 20m : 0.375 * vref + 48m}
+.param vcm_start = {slow_level > 0 ? 0.375 * vref + 20m : 0.375 * vref + 48m - 0.08 * (vdd - 1.2)}
 * The supply starts at its level too: with uic it would rise from 0 V in the first step and
 * lift VREF and VCM by a few millivolts through the junctions of the PMOS switches on them.
 * The nets are set only so that they do not start at 0 V and draw on their capacitors.

@@ -69,6 +69,8 @@ def main():
         divider = parts.run("vcm_level", ["vcm_v", "vcm_rth_kohm", "vcm_cap_pf"])
         offset = parts.run("comparator_cm_offset", OFFSET_FIGURES)
         wiring = blocks.bottom_couplings(parts.netlist)
+        for pair, value in blocks.outer_wiring(parts.netlist, blocks.ROOT / "circuits" / "adc_core.sp").items():
+            wiring[pair] = wiring.get(pair, 0.0) + value
     except blocks.BlockError as error:
         fail(str(error))
 

@@ -234,3 +234,62 @@ def bottom_couplings(netlist):
             pair = tuple(sorted((nodes[a], nodes[b]), key=str))
             couplings[pair] = couplings.get(pair, 0.0) + value
     return couplings
+
+
+DRIVER_PORTS = {"b_msb": "msb", "term": "term", **{f"b{bit}": f"b{bit}" for bit in range(8)}}
+FIXED_RAILS = ("vss", "vdd", "vref")
+
+
+def outer_wiring(netlist, core):
+    """{((side, group), GROUND): farads} of the bottom-plate lines outside the array: the drawn
+    drivers' output wiring to their vss, vdd and vref rails (the drivers' extraction in netlist,
+    the same cell on both sides), and the top level's estimated line from each driver to the
+    array (the cparasitic lines of adc_core in core). Wiring to the drivers' own VCM rail is left
+    out, since its charge goes round inside the driver; VREF is held at the pin, so a line's
+    capacitance to it counts as to ground."""
+    loads = {}
+
+    def add(node, value):
+        pair = tuple(sorted((node, converter.GROUND), key=str))
+        loads[pair] = loads.get(pair, 0.0) + value
+
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+dac_driver\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BlockError(f"{netlist} holds no dac_driver subcircuit")
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise BlockError(f"capacitor line without a value: {line!r}")
+        ends = set(words[1:3])
+        ports = ends & set(DRIVER_PORTS)
+        if len(ports) != 1 or not ends - ports <= set(FIXED_RAILS):
+            continue
+        try:
+            value = spice_number(words[3])
+        except ValueError:
+            raise BlockError(f"capacitor value not read: {line!r}") from None
+        group = DRIVER_PORTS[ports.pop()]
+        for side in TOPS:
+            add((side, group), value)
+
+    core_text = Path(core).read_text()
+    body = re.search(r"^\.subckt\s+adc_core\b(.*?)^\.ends", core_text, re.S | re.M | re.I)
+    if not body:
+        raise BlockError(f"{core} holds no adc_core subcircuit")
+    lines = {f"{side}_b{name}" if name in ("msb", "term") else f"{side}_{name}": (side, name)
+             for side in TOPS for name in GROUPS}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) < 4 or words[3] != "cparasitic" or words[1] not in lines:
+            continue
+        if words[2] != "vss":
+            raise BlockError(f"a bottom-plate line's load is not to vss: {line!r}")
+        value = re.fullmatch(r"c=(\S+)", words[4]) if len(words) > 4 else None
+        try:
+            add(lines[words[1]], spice_number(value.group(1)))
+        except (AttributeError, ValueError):
+            raise BlockError(f"wire load not read: {line!r}") from None
+    return loads
