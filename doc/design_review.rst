@@ -339,6 +339,97 @@ around it, and are taken up with the drawn switches and comparator; they stand o
        145 allowed at that stage, of it 509 and 558 s in ``power_fast`` and ``power_slow``
        (design notes).
 
+Review of the repairs and of the plan for the drawn drivers and divider
+-----------------------------------------------------------------------
+
+The repairs of rows 21 to 36 were reviewed by running their CI on a clean clone, reading every
+changed netlist and bench, and rerunning the waves and offset benches on a copy (rows 37 and
+38). The plan that followed, for holding VCM where the decisions need it and drawing the bit
+drivers and the divider, was then read against the project's own switching-energy routine and
+one offset run (rows 39 to 47). Rows 44 and 45 concern the macro, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The comparator's offset moves with its common mode, and D8 is decided at another common
+       mode than D9: half the array sits on VCM at D8, a quarter at D7, an eighth at D6, and
+       VCM stood 0.73 V at D8 after the second step's charge. Without redundancy D8's offset
+       less D9's is a DNL step at codes 256 and 768 (about 0.7 LSB for the worst of 100 seeds
+       at 0.56 V), which no row saw.
+     - serious
+     - The divider's tap at 3/8 VREF, so that VCM is back near VREF/2 by D8 (row 39). The model
+       takes each decision's offset at that decision's common mode, from the offset at VREF/2
+       and its change over a 60 mV step measured on each seed, with VCM at each decision from
+       the second step's charge, the decoupling and the divider.
+     - Rows ``decision_common_mode_fast``, ``_slow``, ``_slow_ff_hot`` and ``_slow_ss_cold``
+       (30 mV); the ``dnl`` row with the term in, each DNL sample with its own comparator;
+       row ``cm_d8_model`` (model against transistors, 10 mV); ``tests/test_cm_offset_term.py``
+       and the planted sign slip ``cm_offset_term_sign``.
+   * - 38
+     - ``valid_clock`` printed -3 in every whole-circuit run, because under ``uic`` the kit
+       buffer on ``valid`` glitches over its threshold at 14 ps, so "no valid in the first
+       conversion" was checked only on the controller's RTL.
+     - minor
+     - Both measures start at the first conversion.
+     - Rows ``first_valid`` (0) and ``valid_clock`` (27) on one dc_codes run at every corner.
+   * - 39
+     - The plan put 2.1 pC into VCM and counted the second step's kick twice. The routine gives
+       256 C VREF for every code with the lower side's moves together, and in steady operation
+       VCM at D8 stands (Q/C) e^(-t/tau) / (1 - e^(-T/tau)) above the tap, so the common mode at
+       D8 was 58 to 61 mV high in fast mode and 41 to 43 mV in slow mode. Decoupling alone
+       would need 114 to 196 pF, and a low enough Thevenin resistance a 10 mV VREF drop.
+     - serious
+     - The tap below VREF/2, one tap for both modes, at no cost in power or area: first
+       0.4 VREF (D8 still 25 mV high in fast mode), then 3/8 VREF. The drivers' VCM gates are
+       judged at 0.35 and 0.65 V, the range VCM now spans with margin.
+     - The decision common-mode rows; ``driver_settle`` at VCM 0.35 and 0.65 V in
+       ``signoff/adc.toml`` and ``signoff/dac_driver.toml``; design notes.
+   * - 40
+     - An offset per decision from two bisections at 0.19 mV steps is mostly quantisation, and
+       a comparator of its own for each DNL sample at that cost was about 47 CPU-minutes.
+     - serious
+     - The change over the step from a second bisection centred on the first (11.7 uV), in
+       one ngspice process with both modes, each evaluation from the operating point and
+       stopped once an output has decided.
+     - ``tests/test_comparator_cm_offset.py``; the ``dnl`` row; ``.ci/run``'s total.
+   * - 41
+     - Neither work item fitted its run-time total.
+     - serious
+     - The cheaper term of row 40; 185 CPU-minutes for this stage.
+     - The total that ``.ci/run`` prints.
+   * - 42
+     - A flat extraction keeps none of the schematic's hierarchy, so a start state written for
+       the schematic's instance names names nothing there, and ngspice stops.
+     - serious
+     - The drawn divider's start state names its capacitors as Magic numbers them in the
+       block's extraction. The macro's own start state follows with the macro.
+     - Rows ``start_state_*`` on every charged run.
+   * - 43
+     - Once the drivers are drawn the benches simulate their extraction, so a planted fault that
+       edits ``circuits/dac_driver.sp`` changes only the LVS reference.
+     - serious
+     - The VCM-gate slip is planted in ``layout/dac_driver.py`` and built by ``make layout``.
+     - The fault ``b7_vcm_gate_from_b3`` on ``driver_settle``.
+   * - 46
+     - ``dc_codes_slow`` ran at tt and ff_hot only, so the slow-mode common-mode row had no
+       run at ss_cold.
+     - moderate
+     - One slow-mode run at ss_cold, code 768.
+     - Row ``decision_common_mode_slow_ss_cold``.
+   * - 47
+     - The row's reason said 30 mV keeps a decision's offset within 0.2 LSB of D9's; at about
+       23 uV per mV for the worst of 100 seeds it is 0.36 LSB.
+     - minor
+     - The reason corrected.
+     - The ``about`` of ``decision_common_mode_fast``.
+
 Faults found while drawing the core
 -----------------------------------
 
