@@ -102,8 +102,8 @@ Electrical characteristics
 The figures below come from the CI run of commit ec0fec6 on 2026-12-25 (``bash .ci/run`` on a
 clean clone, which runs ``signoff run`` on every configuration in ``signoff/``), unless a row
 names another run. The last column says what each figure was computed on: the whole circuit on
-transistors with the drawn array, switch and comparator extracted and the drivers and the
-divider as schematics ("extracted"), a drawn block's own extraction ("extracted" with the
+transistors with every drawn block extracted and the nets between the blocks estimated
+("extracted"), a drawn block's own extraction ("extracted" with the
 block named), a block on its schematic with estimated junction areas and wire loads
 ("schematic"), or the model, whose parameters come from block runs at the same corner on the
 same netlists ("model"). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
@@ -276,9 +276,9 @@ ngspice has no periodic noise analysis.
      -
      -
      - model, ideal array (``tests/test_energy.py``)
-   * - Area of the drawn capacitor array, switch and comparator (um)
+   * - Area of the drawn capacitor array, switch, comparator, driver row and divider (um)
      - both
-     - 379 x 121, 77 x 44, 25 x 27
+     - 379 x 121, 77 x 44, 25 x 27, 156 x 41, 143 x 173
      -
      -
      - layout
@@ -340,6 +340,21 @@ Curves
    The drawn comparator: the input quad at the bottom, the first stage and the latch mirrored
    about the vertical axis, the integration capacitors on either side.
 
+.. figure:: dac_driver_layout.png
+
+   One side's drawn bit drivers: the termination on the left, the MSB on the right, the logic
+   below, the switches and the VREF, VCM and vss rails above.
+
+.. figure:: vcm_divider_layout.png
+
+   The drawn VCM divider: eight matched rppd units with end dummies under the VREF and VCM
+   decoupling.
+
+.. figure:: core_placement.png
+
+   The drawn blocks as placed around the array (unwired), from which the nets between them
+   are estimated.
+
 Simulating adc_core outside signoff
 -----------------------------------
 
@@ -347,17 +362,16 @@ Simulating adc_core outside signoff
 boundary. It instantiates the controller as ``sar_ctrl``, which comes from one of two files.
 
 1. Build the controller and the drawn blocks: ``make cosim layout`` writes
-   ``build/cosim/sar_ctrl_cosim.so`` and the GDS of the array, the switch and the comparator in
-   ``build/gds``; ``make flow`` writes the routed controller's netlist,
+   ``build/cosim/sar_ctrl_cosim.so`` and the GDS of the five drawn blocks in ``build/gds``; ``make flow`` writes the routed controller's netlist,
    ``build/flow/sar_ctrl_gates.sp``. ``signoff extract signoff/BLOCK.toml`` writes a drawn
    block's extraction to ``build/extracted/BLOCK.spice``.
 2. Load the kit: the ``.lib`` sections of ``cornerMOSlv.lib``, ``cornerRES.lib`` and
    ``cornerCAP.lib`` for the corner, and the kit's ``sg13g2_stdcell.spice``. Put the kit's
    OSDI models in the ``.spiceinit`` (``osdi`` lines for every file in
    ``libs.tech/ngspice/osdi``), with ``set num_threads=1``.
-3. Include the extractions of the array, the switch and the comparator (their schematics
-   in ``circuits/`` hold no wiring, since they are drawn), ``circuits/dac_driver.sp`` and
-   ``vcm_divider.sp``, then ``circuits/adc_core.sp`` and either
+3. Include the extractions of the five drawn blocks (their schematics in ``circuits/`` hold
+   no wiring, and ``benches/charged.inc`` names the divider's capacitors as its extraction
+   does), then ``circuits/adc_core.sp`` and either
    ``circuits/sar_ctrl_cosim.sp`` (with ``$ROOT`` in its ``d_cosim`` line replaced by the
    checkout's path, and a global ``.param clk_delay = 100p``) or
    ``build/flow/sar_ctrl_gates.sp``.

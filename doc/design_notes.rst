@@ -710,6 +710,27 @@ Common mode at the decisions after the second step (review findings 37, 39, 46 a
    judged conversion -0.71 and +0.71 mV from steady at ss_cold and ff_hot (code 7).
 
 
+Charge rows with the drivers drawn
+   Once the drivers were drawn and the lines from their outputs to the array estimated in
+   ``adc_core`` from the placement, the drivers' VCM charge read +9.68 % against the routine at
+   tt, code 768, close to its 10 % row, because the routine counted only the array's own
+   bottom-plate wiring. It now also counts the drawn drivers' output wiring to their vss, vdd
+   and vref rails and the top level's estimated lines (``blocks.outer_wiring``): 4 to 31 fF a
+   line. Wiring to the drivers' own VCM rail stays out, since its charge goes round inside the
+   driver without crossing the sense source. The same run's folder read +6.12 % with it
+   (VREF +2.85 % from +5.31 %). The drivers' junctions are still not counted.
+
+VCM's steady level with the drivers drawn
+   With the drawn drivers, one 48 mV start put the judged conversion -0.27 mV from steady at
+   tt, -1.35 mV at ss_cold and +1.27 mV at ff_hot (``dc_codes`` at code 768 at tt and code 7
+   at the others), so VCM's steady level at a conversion's start spread by some 19 mV over the
+   corners, against about 9 mV with the schematic drivers. The time constant that the check
+   reads from reset and track also rose, from 180 to 213 ns to 230 to 284 ns, which we have not
+   traced further. The fast start now falls 80 mV per volt of supply, which sets the project's
+   corners apart: -0.10 mV at ss_cold and +0.78 mV at ff_hot (code 1016), and +0.96 and
+   -0.06 mV at the two crossings, where the supply stands for the other corner.
+
+
 Model
 -----
 
@@ -983,6 +1004,43 @@ meets its row.
      - 1.525 V, 1.333 V
      - 1.546 V, 1.507 V
 
+With the bit drivers and the divider drawn and extracted, the divider's tap at 3/8 VREF and
+every block in every bench as its extraction, the drivers' and the divider's shortest benches
+and dc_codes at codes 7 and 1016 were run at the two crossings (``signoff sim`` on a scratch
+copy of ``signoff/adc.toml`` with the two corners added, 2026-12-25, on the tree of commit
+290455a). Every figure meets its row. The fast VCM start follows the supply (see "VCM's steady
+level with the drivers drawn"), so at these crossings it is set for the other corner's
+supply, and the judged conversion still starts within 1 mV of steady.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.08 V, 125 C, wcs
+     - ss, 1.32 V, -40 C, bcs
+   * - dc_codes at codes 7 and 1016 (model minus transistors)
+     - -2 and +2 LSB (-1 and +1)
+     - -3 and +3 LSB (0 and 0)
+   * - dc_codes: VCM's peak, VREF and VCM charge against the routine
+     - 0.541 V, +4.2 %, -2.0 %
+     - 0.536 V, +3.6 %, +6.8 %
+   * - dc_codes: largest decision common mode from D9's, model's D8 less the transistors'
+     - +17.1 mV, +0.5 mV
+     - +13.8 mV, -1.7 mV
+   * - dc_codes: judged conversion's VCM from steady
+     - +0.96 mV
+     - -0.06 mV
+   * - driver_step: second step to 1 mV, VCM at 0.35 and 0.65 V, least dead time
+     - 5.35 and 5.19 ns, 123 ps
+     - 6.39 and 5.94 ns, 89 ps
+   * - vcm_level: VCM, R_th, VREF drop
+     - 0.3746 V, 9.97 kohm, 1.18 mV
+     - 0.3745 V, 7.96 kohm, 1.47 mV
+
+R_th at the ff, 1.08 V, 125 C crossing with the resistors at wcs is 9.97 kohm, 0.3 % inside its
+10 kohm row. The divider runs from VREF alone, so the supply does not enter, and the figure is
+the wcs resistors at 125 C.
+
 Offset at each decision's common mode
 -------------------------------------
 
@@ -1022,7 +1080,7 @@ negative of that to its input. ``benches/model.py`` runs it on each of its ten s
 every cell, so array sample N is paired with comparator seed N, which gives 100 comparators a
 corner. ``benches/model_agreement.py`` runs it on the nominal comparator of each dc_codes run.
 
-At tt the model and the transistors (dc_codes at code 768, tap at 3/8 VREF) put the top plates'
+At tt the model and the transistors (dc_codes at code 768, tap at 3/8 VREF, drivers and divider not yet drawn) put the top plates'
 common mode here, in volts:
 
 .. list-table::

@@ -433,8 +433,8 @@ one offset run (rows 39 to 47). Rows 44 and 45 concern the macro, which is not d
 Faults found while drawing the core
 -----------------------------------
 
-Drawing the switch and the comparator, reworking the array and wiring the charge rows
-uncovered these. They are numbered apart from the review's own findings.
+Drawing the switch, the comparator, the bit drivers and the divider, reworking the array and
+wiring the charge rows uncovered these. They are numbered apart from the review's own findings.
 
 .. list-table::
    :header-rows: 1
@@ -489,3 +489,35 @@ uncovered these. They are numbered apart from the review's own findings.
      - The routine takes VCM at each decision from the run; the off VCM gates' leakage at
        ff_hot (about 1.3 uA) is not counted and stays inside the 10 %.
      - Row ``vcm_charge``.
+   * - D7
+     - With its estimated wire loads taken out, the drivers' schematic gives a negative dead
+       time (-11.5 ps) at ss_cold, where the ground and VCM switches of one bit overlap.
+     - moderate
+     - The benches simulate the drawn drivers, whose gate wiring gives 78 ps at ss_cold.
+     - ``driver_step`` prints ``bbm_dead_ps`` (no row holds it; design notes).
+   * - D8
+     - With the drivers drawn and the lines to the array estimated, the drivers' VCM charge
+       read +9.68 % against the routine, which counted only the array's own bottom-plate
+       wiring.
+     - moderate
+     - The routine also counts the drivers' output wiring and the top level's lines.
+     - Rows ``vref_charge`` and ``vcm_charge``; ``tests/test_bottom_couplings.py``.
+   * - D9
+     - With the drivers drawn, VCM's steady level at a conversion's start spreads by 19 mV over
+       the corners, and one start put the judged conversion 1.35 mV and 1.27 mV from steady at
+       ss_cold and ff_hot.
+     - moderate
+     - VCM's fast start falls 80 mV per volt of supply.
+     - Rows ``vcm_from_steady_*``.
+   * - D10
+     - The divider's capacitors go by Magic's numbers in its extraction, which any change to
+       the drawing can shift.
+     - minor
+     - ``charged.inc`` names them as extracted; a name that is gone fails the start check.
+     - Rows ``start_state_*``.
+   * - D11
+     - The kit's PCell library writes fixed file names into the temporary folder while it
+       loads, so two layout builds at once (two planted faults) broke each other.
+     - minor
+     - The driver's layout script gives the library a temporary folder of its own.
+     - The planted faults of ``signoff/adc.toml`` and ``signoff/dac_driver.toml``.

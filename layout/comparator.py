@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Draws comparator into build/gds/comparator.gds and makes doc/comparator_layout.png from it."""
-import os
 import sys
 from pathlib import Path
 
@@ -8,10 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "comparator.gds"
 PNG = ROOT / "doc" / "comparator_layout.png"
 
-KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api" / "source" / "python")]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+from kit import db, write  # noqa: E402
 from picture import finish  # noqa: E402
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map
@@ -455,11 +451,7 @@ def picture(b, path=PNG):
 
 def main():
     b = draw()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    # no PCell context cell, so that the file has the one top cell
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    b.layout.write(str(GDS), options)
+    write(b.layout, GDS)
     picture(b)
     box = b.top.dbbox()
     print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um")

@@ -1,25 +1,14 @@
 #!/usr/bin/env python3
 """Draws dac_driver into build/gds/dac_driver.gds and makes doc/dac_driver_layout.png from it."""
-import os
-import shutil
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "dac_driver.gds"
 PNG = ROOT / "doc" / "dac_driver_layout.png"
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
-# The kit's PCell library writes fixed file names into the temp folder while it loads, and two
-# builds at once (the fault runs) delete each other's files, so each build loads it in its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="dac_driver_")
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+from kit import db, write  # noqa: E402
 from picture import finish  # noqa: E402
-shutil.rmtree(tempfile.tempdir)
-tempfile.tempdir = None
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map; datatype 2 is pin, 25 text
 ACTIV, GATPOLY, PSD, CONT, NWELL = (1, 0), (5, 0), (14, 0), (6, 0), (31, 0)
@@ -470,11 +459,7 @@ def picture(b, path=PNG):
 
 def main():
     b = draw()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    # no PCell context cell, so that the file has the one top cell
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    b.layout.write(str(GDS), options)
+    write(b.layout, GDS)
     picture(b)
     box = b.top.dbbox()
     print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Draws vcm_divider into build/gds/vcm_divider.gds and makes doc/vcm_divider_layout.png from it."""
-import os
 import sys
 from pathlib import Path
 
@@ -8,17 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "vcm_divider.gds"
 PNG = ROOT / "doc" / "vcm_divider_layout.png"
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+from kit import PIN, TEXT, Canvas, db, write  # noqa: E402
 from picture import finish  # noqa: E402
 
 # layer numbers from the kit's libs.tech/klayout/tech/sg13g2.map; datatype 2 is pin, 25 text
 ACTIV, GATPOLY, POLYRES = (1, 0), (5, 0), (128, 0)
 M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 MIM, TV1, TM1 = (36, 0), (125, 0), (126, 0)
-PIN, TEXT = 2, 25
 VIAS = {1: (V1, M1, M2), 2: (V2, M2, M3), 3: (V3, M3, M4), 4: (V4, M4, M5)}
 
 CELL = "vcm_divider"
@@ -59,29 +54,9 @@ VCM_UP = (ROW_X + 9 * PITCH + 5.0, 27.3)
 VREF_UP = (ROW_X - 5.0, 27.3)
 
 
-class Drawing:
+class Drawing(Canvas):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(CELL)
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def rect(self, spec, x0, y0, x1, y1):
-        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layer(spec)).insert(box.to_itype(self.layout.dbu))
-
-    def square(self, spec, x, y, size):
-        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, metal, text, x, y, pin=False, size=0.2):
-        """A net name on a metal; a port also gets its pin shape."""
-        if pin:
-            self.square((metal[0], PIN), x, y, size)
-        spec = (metal[0], PIN if pin else TEXT)
-        self.top.shapes(self.layer(spec)).insert(db.DText(text, db.DTrans(x, y)).to_itype(self.layout.dbu))
+        super().__init__(CELL)
 
     def device(self, kind, x, y, **params):
         cell = self.layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
@@ -202,10 +177,7 @@ def build():
     capacitors(draw)
     resistors(draw)
     ties(draw)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    draw.layout.write(str(GDS), options)
+    write(draw.layout, GDS)
     return draw
 
 

@@ -204,32 +204,42 @@ def measure_array(blocks, vref=1.0):
     return array_from(array_values(blocks), vref)
 
 
-def bottom_couplings(netlist):
-    """{(node, node): farads} of the array's wiring between bottom plates and to vss, read from
-    the capacitors of its subcircuit in netlist; a node is (side, group) or GROUND. What couples
-    a bottom plate to a top plate is in measure_array's figures. The schematic array has none."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+cdac_array\b(.*?)^\.ends", text, re.S | re.M | re.I)
+def subcircuit(path, name):
+    """The lines of subcircuit name in the netlist at path."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.S | re.M | re.I)
     if not body:
-        raise BlockError(f"{netlist} holds no cdac_array subcircuit")
-    nodes = {f"{side}_{name}": (side, name) for side in TOPS for name in GROUPS}
-    nodes["vss"] = converter.GROUND
-    couplings = {}
-    for line in body.group(1).splitlines():
+        raise BlockError(f"{path} holds no {name} subcircuit")
+    return body.group(1).splitlines()
+
+
+def capacitors(lines):
+    """(line, node, node, farads) of each capacitor line."""
+    for line in lines:
         words = line.split()
         if not words or words[0][0].lower() != "c":
             continue
         if len(words) < 4:
             raise BlockError(f"capacitor line without a value: {line!r}")
-        a, b = words[1], words[2]
-        if a in TOPS.values() or b in TOPS.values():
-            continue
-        if a not in nodes or b not in nodes:
-            raise BlockError(f"capacitor on a net that is no port of the array: {line!r}")
         try:
             value = spice_number(words[3])
         except ValueError:
             raise BlockError(f"capacitor value not read: {line!r}") from None
+        yield line, words[1], words[2], value
+
+
+def bottom_couplings(netlist):
+    """{(node, node): farads} of the array's wiring between bottom plates and to vss, read from
+    the capacitors of its subcircuit in netlist; a node is (side, group) or GROUND. What couples
+    a bottom plate to a top plate is in measure_array's figures. The schematic array has none."""
+    nodes = {f"{side}_{name}": (side, name) for side in TOPS for name in GROUPS}
+    nodes["vss"] = converter.GROUND
+    couplings = {}
+    for line, a, b, value in capacitors(subcircuit(netlist, "cdac_array")):
+        if a in TOPS.values() or b in TOPS.values():
+            continue
+        if a not in nodes or b not in nodes:
+            raise BlockError(f"capacitor on a net that is no port of the array: {line!r}")
         if a != b:
             pair = tuple(sorted((nodes[a], nodes[b]), key=str))
             couplings[pair] = couplings.get(pair, 0.0) + value
@@ -253,35 +263,17 @@ def outer_wiring(netlist, core):
         pair = tuple(sorted((node, converter.GROUND), key=str))
         loads[pair] = loads.get(pair, 0.0) + value
 
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+dac_driver\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not body:
-        raise BlockError(f"{netlist} holds no dac_driver subcircuit")
-    for line in body.group(1).splitlines():
-        words = line.split()
-        if not words or words[0][0].lower() != "c":
+    for _, a, b, value in capacitors(subcircuit(netlist, "dac_driver")):
+        ports = {a, b} & set(DRIVER_PORTS)
+        if len(ports) != 1 or not {a, b} - ports <= set(FIXED_RAILS):
             continue
-        if len(words) < 4:
-            raise BlockError(f"capacitor line without a value: {line!r}")
-        ends = set(words[1:3])
-        ports = ends & set(DRIVER_PORTS)
-        if len(ports) != 1 or not ends - ports <= set(FIXED_RAILS):
-            continue
-        try:
-            value = spice_number(words[3])
-        except ValueError:
-            raise BlockError(f"capacitor value not read: {line!r}") from None
         group = DRIVER_PORTS[ports.pop()]
         for side in TOPS:
             add((side, group), value)
 
-    core_text = Path(core).read_text()
-    body = re.search(r"^\.subckt\s+adc_core\b(.*?)^\.ends", core_text, re.S | re.M | re.I)
-    if not body:
-        raise BlockError(f"{core} holds no adc_core subcircuit")
     lines = {f"{side}_b{name}" if name in ("msb", "term") else f"{side}_{name}": (side, name)
              for side in TOPS for name in GROUPS}
-    for line in body.group(1).splitlines():
+    for line in subcircuit(core, "adc_core"):
         words = line.split()
         if len(words) < 4 or words[3] != "cparasitic" or words[1] not in lines:
             continue

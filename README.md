@@ -12,10 +12,17 @@ Merged-capacitor switching resolves the last eight bits. Every analog block is a
 ngspice subcircuit on sg13_lv MOS, cap_cmim and rppd, and the controller is synthesisable
 SystemVerilog. The whole-circuit benches run it inside ngspice through d_cosim and Verilator,
 and the power benches hold its routed gates from the kit's stock OpenROAD flow as kit-cell
-SPICE with their wire loads. The capacitor array, the bootstrapped switch and the comparator
-are drawn, each by a short script in `layout/`, and every bench that holds one of them
-simulates its extraction. The bit drivers, the VCM divider and the nets between the blocks
-are still schematics with estimated junction areas and wire loads.
+SPICE with their wire loads. Every analog block (the capacitor array, the bootstrapped switch,
+the comparator, the bit drivers and the VCM divider) is drawn, each by a short script in
+`layout/`, and every bench that holds one of them simulates its extraction. The nets between
+the blocks are still estimates, sized from a placement of the drawn blocks.
+
+VCM, the level to which the bottom plates return, comes from an rppd divider tapped at 3/8 VREF
+rather than at VREF/2. The second step returns about 3 pC to VCM's 22.5 pF at every
+conversion and lifts it by some 0.14 V, so the tap below VREF/2 brings VCM back near VREF/2 by
+the following decisions, and each decision's common mode stays within 30 mV of D9's. The
+comparator's offset moves with its common mode, and the model takes each decision's offset at
+that decision's common mode.
 
 ```
  vinp ─[bootstrap_switch]─┬─ topp ──────────────┐
@@ -127,7 +134,8 @@ SIGNOFF OPEN means that everything that failed is on the open list `signoff/pend
 |---|---|
 | `make conversion` | converts the eight DC inputs at tt on the whole circuit and prints a line for each: input, expected code, code and error (about 2 to 3 minutes on 8 cores) |
 | `make flow` | runs the comparator-delay deck at ss_cold and ff_hot, writes their delays into the controller's constraints (`build/flow/constraint.sdc`), takes `sar_ctrl` through the stock flow into `build/flow` and writes its gate netlist, `build/flow/sar_ctrl_gates.sp` (about 2.5 minutes) |
-| `make layout` | draws the capacitor array, the switch and the comparator into `build/gds` and their pictures into `doc` |
+| `make layout` | draws the capacitor array, the switch, the comparator, the bit drivers and the VCM divider into `build/gds` and their pictures into `doc` |
+| `make placement` | places the drawn blocks around the array, unwired, into `build/gds/core_placement.gds` and `doc/core_placement.png`, and prints the length and estimated load of each net between them |
 | `make linearity` | DNL and missing codes of 100 mismatch seeds at tt, from the bit-true model on the extracted array |
 | `make vcm-ripple` | VCM at the start of six back-to-back conversions at tt, against its steady ripple |
 | `make sine-ff-hot` | converts a 64-point sine on the whole circuit at ff_hot in eight runs and plots its spectrum to `build/plots/sine_ff_hot.png` (about 10 minutes on 8 cores) |
@@ -176,20 +184,27 @@ third rising edge, and that conversion raises no `valid`.
 | cdac_array | 379 x 121 um | `signoff/cdac_array.toml`: DRC, LVS, extraction, planted LVS fault | top-plate load Cp + 2 Cx, at most 6.5 fF |
 | bootstrap_switch | 77 x 44 um | `signoff/bootstrap_switch.toml`: DRC, LVS, extraction | load on the top plate in hold, at most 8 fF |
 | comparator | 25 x 27 um | `signoff/comparator.toml`: DRC, LVS, extraction, planted LVS fault | decision at 1 mV in slow mode, -40 and 125 C, at most 8 ns |
+| dac_driver | 156 x 41 um a side | `signoff/dac_driver.toml`: DRC, LVS (with the array, its load), extraction, planted LVS fault | second step of one side's drivers into the extracted array to 1 mV, VCM at 0.35 and 0.65 V, at most 10 ns |
+| vcm_divider | 143 x 173 um | `signoff/vcm_divider.toml`: DRC, LVS, extraction | VCM's Thevenin resistance, at most 10 kohm |
 
 Each block places the kit's device PCells (or, for the array, its MIM units) and wires them
 with plain shapes, labels its ports on metal, and ties its wells and substrate inside. The
-project's own measure of LU.b and the wide-metal rules (`layout/rules.py`) runs on all three.
+project's own measure of LU.b and the wide-metal rules (`layout/rules.py`) runs on all five.
 `signoff/adc.toml` holds each block's layout key, so the whole-circuit runs, the offset runs
 and the model's block runs simulate the extractions (capacitance only).
 
 The 27 fF top-plate budget a side is written as shares: array 6.5 fF, straps 1.0 fF, switch
 8 fF, comparator 10 fF and 1.5 fF for the wiring that drawing the macro will add.
 
-These nets are still estimates: each top-plate strap beyond the array's edge (1.0 fF a side,
-`top_strap` in `circuits/adc_core.sp`), the top-level nets of `adc_core` (clkc, sample, VCM and
-VREF), and every net inside the bit drivers and the VCM divider, which are schematics with
-estimated junction areas and wire loads.
+The nets between the blocks are still estimates in `circuits/adc_core.sp`, sized from the
+placement below (`make placement`) at 0.10 fF/um of Metal2 (0.15 fF/um for the 2 um MSB and b7
+lines) and 0.30 fF/um for a 5 um TopMetal1 rail: each top-plate strap beyond the array's edge
+(20 um as placed, 1.0 fF a side, `top_strap`), each bottom-plate line from its driver to the
+array's port (1.7 fF for the termination line to 23.6 fF for the MSB's, 157 um), the VCM and
+VREF rails from the divider to both driver rows (133 and 129 fF), and clkc and sample (15 and
+20 fF). The controller is not placed yet.
+
+![placement of the drawn blocks](doc/core_placement.png)
 
 ### Capacitor array
 
@@ -232,23 +247,45 @@ two straps.
 
 ![comparator layout](doc/comparator_layout.png)
 
+### Bit drivers
+
+One row a side, drawn once and mirrored for the N side, with a cell for each driver size: the
+termination and b0 to b7 as three-level drivers and the MSB as a two-level one, the termination
+at the outer end and the MSB at the inner end. Each cell holds its gate logic along the bottom
+edge, where the `msb`, `upN` and `dnN` inputs arrive on Metal3, its switches above it, and the
+VREF, VCM and vss rails (6 um each on Metal4, Metal5 and TopMetal1) along the top, which the
+bottom-plate outputs cross on their own Metal2 lines to the row's top edge (2 um wide for the
+MSB and b7). The row sits under the array's outer corner, where its bottom-plate ports leave.
+
+![dac_driver layout](doc/dac_driver_layout.png)
+
+### VCM divider
+
+Eight equal rppd units (1 x 18.2 um) in one row with a dummy at each end, five above the tap and
+three below in the order T B T T B T B T, which puts the two groups' centroids 0.27 of a pitch
+apart, the least that five and three units allow. The four 70 x 70 um MIM capacitors (three on
+VCM, one on VREF) stand above the row on one Metal5 plane that is vss, the three VCM top plates
+joined in TopMetal1 across their width.
+
+![vcm_divider layout](doc/vcm_divider_layout.png)
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and `adc_core`, which joins them with the kit cells and the controller |
-| layout/ | the scripts that draw `cdac_array` (gdstk), `bootstrap_switch` and `comparator` (the kit's PCells through KLayout's Python module), and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
+| layout/ | the scripts that draw `cdac_array` (gdstk), `bootstrap_switch`, `comparator`, `dac_driver` and `vcm_divider` (the kit's PCells through KLayout's Python module), `placement.py`, which places the drawn blocks, and `rules.py`, the project's own measure of LU.b and the wide-metal spacing rules |
 | rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
 | flow/ | the stock-flow configuration and the constraints of `sar_ctrl` with the comparator delays left open, the script that fills them from the comparator-delay deck's runs, the flow bench, and the gate-netlist writer |
 | benches/ | ngspice testbenches, the model's command benches, and in `benches/logic` the cocotb bench and the reset test of the controller |
 | sizing/ | the gm/ID, switch and delay tables, built from the kit (`tables.md` is generated) |
 | model/ | the bit-true converter, the model with its error terms and the block runs that feed it, the DNL, SNDR and switching-energy routines, and the noise budget |
-| signoff/ | the sign-off configurations (`adc.toml` for every row, `cdac_array.toml`, `bootstrap_switch.toml` and `comparator.toml` for the drawn blocks), the locked limits and the open items |
+| signoff/ | the sign-off configurations (`adc.toml` for every row, and `cdac_array.toml`, `bootstrap_switch.toml`, `comparator.toml`, `dac_driver.toml` and `vcm_divider.toml` for the drawn blocks), the locked limits and the open items |
 | doc/ | the datasheet with its figures, design review findings and design notes |
 | tests/ | unit tests and planted faults |
 
 `circuits/cdac_array.sp` is typed out by `circuits/gen_cdac_array.py`, `sizing/tables.md` by
-`sizing/tables.py`, each `doc/BLOCK_layout.png` by its `layout/BLOCK.py`, the curves in
+`sizing/tables.py`, each `doc/BLOCK_layout.png` by its `layout/BLOCK.py`, `doc/core_placement.png` by `layout/placement.py`, the curves in
 `doc/figures` by `tools/datasheet_figures.py` (`make figures`, from the run named in each), and the block of
 per-device measures in `benches/switch_stress.sp` by `benches/gen_switch_stress.py`. The long bracketed bridge lists of `circuits/sar_ctrl_cosim.sp` and the
 controller's port list in `circuits/adc_core.sp` were typed out by one-off scripts that are
