@@ -519,5 +519,6 @@ wiring the charge rows uncovered these. They are numbered apart from the review'
      - The kit's PCell library writes fixed file names into the temporary folder while it
        loads, so two layout builds at once (two planted faults) broke each other.
      - minor
-     - The driver's layout script gives the library a temporary folder of its own.
+     - Every layout script loads the library through ``layout/kit.py``, which gives each
+       build a temporary folder of its own.
      - The planted faults of ``signoff/adc.toml`` and ``signoff/dac_driver.toml``.
