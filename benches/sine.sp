@@ -37,6 +37,7 @@ Rinn inn_src vinn 1k
 set num_threads=1
 set xtrtol=7
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.vcm)
+save v(xadc.topp) v(xadc.topn)
 tran $&t_print $&t_stop 0 $&t_step uic
 
 foreach conversion 1 2 3 4 5 6 7 8
@@ -50,6 +51,14 @@ foreach conversion 1 2 3 4 5 6 7 8
   end
   let point = segment * 8 + $conversion - 1
   echo "point $&point code $&code"
+  foreach bit 9 8 7 6 5 4 3 2 1 0
+    let t_at = t_reset + (14 * $conversion + 12.75 - $bit) * period
+    meas tran vcm_decision find v(xadc.vcm) at=$&t_at
+    meas tran topp_decision find v(xadc.topp) at=$&t_at
+    meas tran topn_decision find v(xadc.topn) at=$&t_at
+    let cm_decision = (topp_decision + topn_decision) / 2
+    echo "point $&point D$bit: VCM $&vcm_decision V, common mode $&cm_decision V"
+  end
 end
 echo "converted = 8"
 .endc
