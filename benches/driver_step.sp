@@ -90,16 +90,18 @@ Rtop top_src top 1G
 set num_threads=1
 save v(top) v(vcm_pin) v(vref_pin) i(vmref) i(vdut)
 save v(b_msb) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(term)
-save v(xdut.xmsb.ref_gate) v(xdut.xmsb.vss_gate)
-save v(xdut.xbit7.ref_gate) v(xdut.xbit7.vss_gate) v(xdut.xbit7.vcm_gate_p) v(xdut.xbit7.vcm_gate_n)
-save v(xdut.xbit6.ref_gate) v(xdut.xbit6.vss_gate) v(xdut.xbit6.vcm_gate_p) v(xdut.xbit6.vcm_gate_n)
-save v(xdut.xbit5.ref_gate) v(xdut.xbit5.vss_gate) v(xdut.xbit5.vcm_gate_p) v(xdut.xbit5.vcm_gate_n)
-save v(xdut.xbit4.ref_gate) v(xdut.xbit4.vss_gate) v(xdut.xbit4.vcm_gate_p) v(xdut.xbit4.vcm_gate_n)
-save v(xdut.xbit3.ref_gate) v(xdut.xbit3.vss_gate) v(xdut.xbit3.vcm_gate_p) v(xdut.xbit3.vcm_gate_n)
-save v(xdut.xbit2.ref_gate) v(xdut.xbit2.vss_gate) v(xdut.xbit2.vcm_gate_p) v(xdut.xbit2.vcm_gate_n)
-save v(xdut.xbit1.ref_gate) v(xdut.xbit1.vss_gate) v(xdut.xbit1.vcm_gate_p) v(xdut.xbit1.vcm_gate_n)
-save v(xdut.xbit0.ref_gate) v(xdut.xbit0.vss_gate) v(xdut.xbit0.vcm_gate_p) v(xdut.xbit0.vcm_gate_n)
-save v(xdut.xterm.ref_gate) v(xdut.xterm.vss_gate) v(xdut.xterm.vcm_gate_p) v(xdut.xterm.vcm_gate_n)
+* The gate nets go by the names that the drawn driver labels them with in its top cell, as its
+* extraction has them, so that the model's own runs of this deck find them too.
+save v(xdut.xmsb_ref_gate) v(xdut.xmsb_vss_gate)
+save v(xdut.xbit7_ref_gate) v(xdut.xbit7_vss_gate) v(xdut.xbit7_vcm_gate_p) v(xdut.xbit7_vcm_gate_n)
+save v(xdut.xbit6_ref_gate) v(xdut.xbit6_vss_gate) v(xdut.xbit6_vcm_gate_p) v(xdut.xbit6_vcm_gate_n)
+save v(xdut.xbit5_ref_gate) v(xdut.xbit5_vss_gate) v(xdut.xbit5_vcm_gate_p) v(xdut.xbit5_vcm_gate_n)
+save v(xdut.xbit4_ref_gate) v(xdut.xbit4_vss_gate) v(xdut.xbit4_vcm_gate_p) v(xdut.xbit4_vcm_gate_n)
+save v(xdut.xbit3_ref_gate) v(xdut.xbit3_vss_gate) v(xdut.xbit3_vcm_gate_p) v(xdut.xbit3_vcm_gate_n)
+save v(xdut.xbit2_ref_gate) v(xdut.xbit2_vss_gate) v(xdut.xbit2_vcm_gate_p) v(xdut.xbit2_vcm_gate_n)
+save v(xdut.xbit1_ref_gate) v(xdut.xbit1_vss_gate) v(xdut.xbit1_vcm_gate_p) v(xdut.xbit1_vcm_gate_n)
+save v(xdut.xbit0_ref_gate) v(xdut.xbit0_vss_gate) v(xdut.xbit0_vcm_gate_p) v(xdut.xbit0_vcm_gate_n)
+save v(xdut.xterm_ref_gate) v(xdut.xterm_vss_gate) v(xdut.xterm_vcm_gate_p) v(xdut.xterm_vcm_gate_n)
 let tstop = tzero + 29*tper
 let points = 0
 tran 10p $&tstop 0 0.2n
@@ -119,42 +121,42 @@ let p_3 = v(b2)
 let p_2 = v(b1)
 let p_1 = v(b0)
 let p_0 = v(term)
-let rg_8 = v(xdut.xbit7.ref_gate)
-let rg_7 = v(xdut.xbit6.ref_gate)
-let rg_6 = v(xdut.xbit5.ref_gate)
-let rg_5 = v(xdut.xbit4.ref_gate)
-let rg_4 = v(xdut.xbit3.ref_gate)
-let rg_3 = v(xdut.xbit2.ref_gate)
-let rg_2 = v(xdut.xbit1.ref_gate)
-let rg_1 = v(xdut.xbit0.ref_gate)
-let rg_0 = v(xdut.xterm.ref_gate)
-let sg_8 = v(xdut.xbit7.vss_gate)
-let sg_7 = v(xdut.xbit6.vss_gate)
-let sg_6 = v(xdut.xbit5.vss_gate)
-let sg_5 = v(xdut.xbit4.vss_gate)
-let sg_4 = v(xdut.xbit3.vss_gate)
-let sg_3 = v(xdut.xbit2.vss_gate)
-let sg_2 = v(xdut.xbit1.vss_gate)
-let sg_1 = v(xdut.xbit0.vss_gate)
-let sg_0 = v(xdut.xterm.vss_gate)
-let cp_8 = v(xdut.xbit7.vcm_gate_p)
-let cp_7 = v(xdut.xbit6.vcm_gate_p)
-let cp_6 = v(xdut.xbit5.vcm_gate_p)
-let cp_5 = v(xdut.xbit4.vcm_gate_p)
-let cp_4 = v(xdut.xbit3.vcm_gate_p)
-let cp_3 = v(xdut.xbit2.vcm_gate_p)
-let cp_2 = v(xdut.xbit1.vcm_gate_p)
-let cp_1 = v(xdut.xbit0.vcm_gate_p)
-let cp_0 = v(xdut.xterm.vcm_gate_p)
-let cn_8 = v(xdut.xbit7.vcm_gate_n)
-let cn_7 = v(xdut.xbit6.vcm_gate_n)
-let cn_6 = v(xdut.xbit5.vcm_gate_n)
-let cn_5 = v(xdut.xbit4.vcm_gate_n)
-let cn_4 = v(xdut.xbit3.vcm_gate_n)
-let cn_3 = v(xdut.xbit2.vcm_gate_n)
-let cn_2 = v(xdut.xbit1.vcm_gate_n)
-let cn_1 = v(xdut.xbit0.vcm_gate_n)
-let cn_0 = v(xdut.xterm.vcm_gate_n)
+let rg_8 = v(xdut.xbit7_ref_gate)
+let rg_7 = v(xdut.xbit6_ref_gate)
+let rg_6 = v(xdut.xbit5_ref_gate)
+let rg_5 = v(xdut.xbit4_ref_gate)
+let rg_4 = v(xdut.xbit3_ref_gate)
+let rg_3 = v(xdut.xbit2_ref_gate)
+let rg_2 = v(xdut.xbit1_ref_gate)
+let rg_1 = v(xdut.xbit0_ref_gate)
+let rg_0 = v(xdut.xterm_ref_gate)
+let sg_8 = v(xdut.xbit7_vss_gate)
+let sg_7 = v(xdut.xbit6_vss_gate)
+let sg_6 = v(xdut.xbit5_vss_gate)
+let sg_5 = v(xdut.xbit4_vss_gate)
+let sg_4 = v(xdut.xbit3_vss_gate)
+let sg_3 = v(xdut.xbit2_vss_gate)
+let sg_2 = v(xdut.xbit1_vss_gate)
+let sg_1 = v(xdut.xbit0_vss_gate)
+let sg_0 = v(xdut.xterm_vss_gate)
+let cp_8 = v(xdut.xbit7_vcm_gate_p)
+let cp_7 = v(xdut.xbit6_vcm_gate_p)
+let cp_6 = v(xdut.xbit5_vcm_gate_p)
+let cp_5 = v(xdut.xbit4_vcm_gate_p)
+let cp_4 = v(xdut.xbit3_vcm_gate_p)
+let cp_3 = v(xdut.xbit2_vcm_gate_p)
+let cp_2 = v(xdut.xbit1_vcm_gate_p)
+let cp_1 = v(xdut.xbit0_vcm_gate_p)
+let cp_0 = v(xdut.xterm_vcm_gate_p)
+let cn_8 = v(xdut.xbit7_vcm_gate_n)
+let cn_7 = v(xdut.xbit6_vcm_gate_n)
+let cn_6 = v(xdut.xbit5_vcm_gate_n)
+let cn_5 = v(xdut.xbit4_vcm_gate_n)
+let cn_4 = v(xdut.xbit3_vcm_gate_n)
+let cn_3 = v(xdut.xbit2_vcm_gate_n)
+let cn_2 = v(xdut.xbit1_vcm_gate_n)
+let cn_1 = v(xdut.xbit0_vcm_gate_n)
+let cn_0 = v(xdut.xterm_vcm_gate_n)
 
 * gate levels at which a switch counts as fully off or starting to turn on
 let high = 0.9*vsupply
@@ -340,8 +342,8 @@ foreach i 8 7 6 5 4 3 2 1 0
     end
   end
 end
-let dr_msb = v(vref_pin) - v(xdut.xmsb.ref_gate)
-let ds_msb = v(xdut.xmsb.vss_gate)
+let dr_msb = v(vref_pin) - v(xdut.xmsb_ref_gate)
+let ds_msb = v(xdut.xmsb_vss_gate)
 foreach k 18 28
   let ts = tzero + $k*tper
   let t_off = -1

@@ -13,6 +13,12 @@ DAC switches with the spread-second-capacitor sequence: the first decision is fr
 moves every non-MSB unit of both sides to VCM and the lower side's MSB to VREF, and
 merged-capacitor switching resolves the last eight bits.
 
+VCM comes from an rppd divider on VREF tapped at 3/8 VREF. The second step returns about 3 pC to
+VCM's 22.5 pF at every conversion and lifts it by some 0.14 V, and the tap below VREF/2 brings
+VCM back near VREF/2 by the decisions that follow. Each decision's common mode then stays
+within about 18 mV of the first decision's, where the comparator's offset, which moves with its
+common mode, is nearly the same.
+
 .. code-block:: text
 
     vinp ─[bootstrap_switch]─┬─ topp ─────────────┐
