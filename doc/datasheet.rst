@@ -105,7 +105,7 @@ below -511 LSB and code 1023 every input above +511 LSB.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit ec0fec6 on 2026-12-25 (``bash .ci/run`` on a
+The figures below come from the CI run of commit 015defd on 2026-12-25 (``bash .ci/run`` on a
 clean clone, which runs ``signoff run`` on every configuration in ``signoff/``), unless a row
 names another run. The last column says what each figure was computed on: the whole circuit on
 transistors with every drawn block extracted and the nets between the blocks estimated
@@ -156,11 +156,11 @@ ngspice has no periodic noise analysis.
      - 4.11, 3.97
      - 4.91, 4.69
      - extracted comparator
-   * - Largest DNL, worst of 100 mismatch seeds (LSB)
+   * - Largest DNL, worst of 100 mismatch seeds, each decision's offset at its common mode (LSB)
      - both
-     - 0.322
-     - 0.319
-     - 0.325
+     - 0.324
+     - 0.336
+     - 0.327
      - model
    * - Missing codes, 100 mismatch seeds
      - both
@@ -170,21 +170,21 @@ ngspice has no periodic noise analysis.
      - model
    * - SNDR at -0.5 dBFS, 747.56 kHz (fast) or 186.89 kHz (slow), worst of 10 mismatch seeds (dB)
      - fast
-     - 59.91
-     - 60.20
-     - 59.45
+     - 59.97
+     - 60.27
+     - 59.41
      - model
    * -
      - slow
-     - 60.38
-     - 60.56
-     - 60.22
+     - 60.47
+     - 60.59
+     - 60.11
      - model
    * - SFDR of the same record (dB)
      - fast, slow
-     - 75.2, 75.7
-     - 76.4, 78.5
-     - 75.8, 77.9
+     - 72.7, 73.0
+     - 73.0, 72.4
+     - 71.2, 71.4
      - model
    * - Comparator noise, input-referred, an estimate (mV rms)
      - fast, slow
@@ -206,34 +206,34 @@ ngspice has no periodic noise analysis.
      - extracted comparator
    * - Second-step DAC settling to 0.5 LSB (ns)
      - fast
-     - 5.68
-     - 5.57
-     - 4.76
-     - extracted array, schematic drivers
+     - 5.91
+     - 5.77
+     - 5.05
+     - extracted array and drivers
    * - Power from vdd and vref, one conversion period at mid-scale (uW)
      - fast
-     - 113.7
+     - 113.8
      -
      -
-     - schematic, routed controller
+     - extracted, routed controller
    * - of which the controller, as its routed gates (uW)
      - fast
      - 57.3
      -
      -
-     - schematic, routed controller
+     - extracted, routed controller
    * - Power from vdd and vref (uW)
      - slow
-     - 51.5
+     - 50.0
      -
      -
-     - schematic, routed controller
+     - extracted, routed controller
    * - of which the controller (uW)
      - slow
      - 14.4
      -
      -
-     - schematic, routed controller
+     - extracted, routed controller
    * - Input load while tracking, each side (pF)
      - both
      - 5.81
@@ -254,28 +254,46 @@ ngspice has no periodic noise analysis.
      - extracted
    * - VCM's highest level after the second step (V)
      - fast
-     - 0.638
-     - 0.638
-     - 0.641
+     - 0.538
+     - 0.539
+     - 0.538
+     - extracted
+   * - Largest common mode of D8 to D0 from D9's, every code (mV)
+     - fast
+     - +15.8 to +15.9
+     - +17.5 to +17.6
+     - +13.7 to +13.9
+     - extracted
+   * -
+     - slow
+     - -15.2 to -15.0
+     - -13.2
+     - -17.5
      - extracted
    * - Drivers' VREF and VCM charge over a conversion, track reset in, at code 768 (pC)
      - fast
-     - 8.13, -2.91
+     - 8.66, -3.73
      -
      -
      - extracted
    * - Reference current, average (uA)
      - fast
-     - 41.9
+     - 40.9
      -
      -
-     - schematic
+     - extracted
+   * - VCM, the divider's tap, and its Thevenin resistance (V, kohm)
+     - both
+     - 0.3745, 8.91
+     - 0.3745, 9.70
+     - 0.3745, 8.18
+     - extracted divider
    * - Static VREF drop at the pin across 50 ohm (mV)
      - both
-     - 1.42
-     - 1.31
-     - 1.55
-     - schematic
+     - 1.32
+     - 1.21
+     - 1.43
+     - extracted divider
    * - DAC switching energy, average over all codes (C VREF²)
      - both
      - 298.2
@@ -295,6 +313,85 @@ cells (39 registers) on 4,199 um² and meets timing at both of the kit's Liberty
 5 % derate read back from the timing tool (setup slack 0.578 ns at 28 MHz, hold slack
 0.126 ns, recovery and removal of its synchronised reset 34.3 and 0.24 ns, no routing
 violation).
+
+The top plates' common mode at each decision, less D9's, from the same run's whole-circuit
+conversions (mV, at the comparator's clock edge). D9 itself sits at 0.496 to 0.499 V. In fast
+mode VCM has not yet come back from the second step's charge when D8 is taken, and in slow mode
+it has fallen past VREF/2 toward the tap by D7, so the two modes lean opposite ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, corner, code
+     - D8
+     - D7
+     - D6
+     - D5
+     - D4
+     - D3
+     - D2
+     - D1
+     - D0
+   * - fast, tt, code 512
+     - +15.9
+     - +2.2
+     - -1.3
+     - -1.7
+     - -1.3
+     - -0.9
+     - -0.5
+     - -0.3
+     - -0.2
+   * - fast, ss_cold, code 512
+     - +17.6
+     - +3.8
+     - -0.3
+     - -1.1
+     - -1.0
+     - -0.7
+     - -0.4
+     - -0.3
+     - -0.2
+   * - fast, ff_hot, code 512
+     - +13.9
+     - +0.2
+     - -2.7
+     - -2.5
+     - -1.7
+     - -1.0
+     - -0.6
+     - -0.3
+     - -0.1
+   * - slow, tt, code 512
+     - -4.5
+     - -15.0
+     - -11.1
+     - -6.6
+     - -3.6
+     - -1.9
+     - -1.0
+     - -0.5
+     - -0.3
+   * - slow, ss_cold, code 768
+     - -3.7
+     - -13.2
+     - -10.2
+     - -6.3
+     - -3.5
+     - -1.9
+     - -1.1
+     - -0.6
+     - -0.4
+   * - slow, ff_hot, code 1016
+     - -5.7
+     - -17.5
+     - -12.7
+     - -7.5
+     - -4.0
+     - -2.1
+     - -1.1
+     - -0.6
+     - -0.4
 
 ``rst_n`` may rise at any time. The controller's two-flop synchroniser takes it onto ``clk``,
 so a release close to a rising edge delays the first conversion by a clock at most and never

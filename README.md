@@ -36,41 +36,48 @@ that decision's common mode.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit ec0fec6 (`bash .ci/run` with an
-empty HOME, which runs `signoff run` on all four configurations). Every configuration ends in
-SIGNOFF PASS: `signoff/adc.toml` with all 59 rows met and its eight planted faults caught, and
-`signoff/cdac_array.toml`, `signoff/bootstrap_switch.toml` and `signoff/comparator.toml` each with
-DRC, LVS, extraction and its row, the array and the comparator with their planted LVS faults.
-The whole-circuit and block benches hold the array, the switch and the comparator as their
-Magic extractions (capacitance only) and the bit drivers and the VCM divider as transistors with
-estimated junction areas and wire loads. The controller runs in d_cosim in the whole-circuit
-benches and as its routed kit cells, with the flow's wire loads, in the power benches. The
-model takes its parameters from block runs at the same corner. The datasheet,
-`doc/datasheet.rst`, gives the same figures per corner and mode with its curves. signoff marks
-a row "met on the schematic" while any cell a bench holds (the drivers, the divider, the kit
-cells) has no layout.
+Figures from the CI run of 2026-12-25 on a clean clone of commit 015defd (`bash .ci/run` with an
+empty HOME, which runs `signoff run` on all six configurations). Every configuration ends in
+SIGNOFF PASS: `signoff/adc.toml` with all 66 rows met and its nine planted faults caught, and
+`signoff/cdac_array.toml`, `signoff/bootstrap_switch.toml`, `signoff/comparator.toml`,
+`signoff/dac_driver.toml` and `signoff/vcm_divider.toml` each with DRC, LVS, extraction and its
+row, the array, the comparator and the drivers with their planted LVS faults. The
+whole-circuit and block benches hold all five analog blocks as their Magic extractions
+(capacitance only), with the nets between the blocks estimated from their placement. The
+controller runs in d_cosim in the whole-circuit benches and as its routed kit cells, with the
+flow's wire loads, in the power benches. The model takes its parameters from block runs at the
+same corner. The datasheet, `doc/datasheet.rst`, gives the same figures per corner and mode with
+its curves. signoff marks a row "met on the schematic" while any cell a bench holds has no
+layout, which here means the kit's standard cells at the logic boundary.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | DC error, fast mode, eight inputs (dc_error) | ±5 LSB | -3 to +3 | -2 to +2 | -4 to +4 | transistors, extracted blocks |
 | DC error, slow mode, eight inputs (slow_mode_tt) | ±5 LSB | -3 to +3 | | | transistors, extracted blocks |
 | Model code minus transistor code, eight inputs (model_agreement) | ±2 LSB | -1 to +1 | -1 to +1 | -1 to +1 | model and transistors |
-| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 59.91 | 60.20 | 59.45 | model |
-| SNDR, slow mode (stretch) | ≥ 59 dB | 60.38 | 60.56 | 60.22 | model |
-| DNL, worst of 100 seeds | ≤ 0.8 LSB | 0.322 | 0.319 | 0.325 | model, extracted array |
+| SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 59.97 | 60.27 | 59.41 | model |
+| SNDR, slow mode (stretch) | ≥ 59 dB | 60.47 | 60.59 | 60.11 | model |
+| DNL, worst of 100 seeds, both modes, each decision's offset at its common mode | ≤ 0.8 LSB | 0.324 | 0.336 | 0.327 | model, extracted array and comparator |
 | Missing codes, 100 seeds | 0 | 0 | 0 | 0 | model, extracted array |
 | Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 2.37, 2.74 | 3.32, 3.46 | 1.77, 2.23 | extracted comparator |
-| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 5.68 | 5.57 | 4.76 | extracted array, schematic drivers |
-| Power, fast mode, with the routed controller (57.3 of it) | ≤ 300 µW | 113.7 | | | transistors |
-| Power, slow mode, with the routed controller (14.4 of it; stretch) | ≤ 90 µW | 51.5 | | | transistors |
+| Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 5.91 | 5.77 | 5.05 | extracted array and drivers |
+| Power, fast mode, with the routed controller | ≤ 300 µW | 113.8 | | | transistors |
+| Power, slow mode, with the routed controller (stretch) | ≤ 90 µW | 50.0 | | | transistors |
 | Controller against the model, every code in both modes | 0 failures, ≥ 2048 codes | 0, 2048 | | | cocotb on Icarus |
 | Unknown controller outputs after reset | 0 | 0 | | | Icarus |
 | Routed controller: violations, setup slack (slow), hold slack (fast), derate read back | 0, ≥ 0, ≥ 0, ≥ 5 % | 0, 0.578 ns, 0.126 ns, 5.00 % | | | stock OpenROAD flow |
+
+The second-step row of the specification names the extracted array with schematic drivers;
+the drivers are now drawn, so it is shown with both extracted.
 
 Rows of the project's own, from the design review and the budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| Each decision's common mode (D8 to D0) from D9's, the furthest, fast mode, every code | ±30 mV | +15.8 to +15.9 | +17.5 to +17.6 | +13.7 to +13.9 |
+| The same, slow mode (codes as the slow-mode rows, code 768 at ss_cold) | ±30 mV | -15.2 to -15.0 | -13.2 | -17.5 |
+| Model's D8 common mode minus the transistors', every code | ±10 mV | -1.7 to -1.5 | -1.6 to -1.5 | -0.4 to +0.1 |
+| No valid in the first conversion after reset; clock of the first valid | 0; 27 | 0; 27 | 0; 27 | 0; 27 |
 | Whole top-plate load per side in hold (array, straps, switch, comparator) | ≤ 27 fF | 24.12 | 24.15 | 23.99 |
 | Array alone, Cp + 2 Cx (cdac_array configuration) | ≤ 6.5 fF | 5.89 | 5.89 | 5.89 |
 | Switch alone at the top plate in hold (bootstrap_switch configuration, and in adc.toml) | ≤ 8 fF | 7.62, 7.62 | 7.84, 7.72 | 7.74, 7.57 |
@@ -78,12 +85,12 @@ Rows of the project's own, from the design review and the budgets:
 | Comparator decision at 1 mV, slow mode, -40 and 125 C (comparator configuration) | ≤ 8 ns | 2.36, 2.73 | 3.31, 3.44 | 1.76, 2.22 |
 | Load the model sums from its parts, minus the assembled top plate's | ±1 fF | -0.177 | -0.116 | 0.000 |
 | DC error at code 1016 (the planted strap fault's row) | ±5 LSB | +3 | | |
-| VCM's peak from the second step on, every code | ≤ 0.65 V | 0.638 | 0.638 | 0.641 |
-| Drivers' VREF charge over a conversion against the switching-energy routine, every code | ±10 % | +3.0 to +3.7 | +2.7 to +3.3 | +3.5 to +4.8 |
-| Drivers' VCM charge, the same | ±10 % | +6.0 to +6.1 | +4.4 to +4.5 | -5.8 to -4.9 |
-| DNL of the nominal extracted array (the planted count slip's row) | ≤ 0.8 LSB | 0.107 | 0.098 | 0.117 |
+| VCM's peak from the second step on, every code | ≤ 0.65 V | 0.538 to 0.539 | 0.539 | 0.538 |
+| Drivers' VREF charge over a conversion against the switching-energy routine, every code | ±10 % | +2.8 to +3.5 | +2.6 to +3.1 | +3.0 to +4.3 |
+| Drivers' VCM charge, the same | ±10 % | +6.1 | +4.9 to +5.0 | -2.5 to -1.4 |
+| DNL of the nominal extracted array (the planted count slip's row) | ≤ 0.8 LSB | 0.108 | 0.124 | 0.119 |
 | Comparator offset sigma over 30 seeds, fast and slow mode | ≤ 6 mV | 4.36, 4.17 | 4.11, 3.97 | 4.91, 4.69 |
-| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | -0.43, -0.44 | -0.36, -0.37 | -0.58, -0.58 |
+| Comparator offset mean over 30 seeds, fast and slow mode | ±6 mV | -0.42, -0.44 | -0.36, -0.37 | -0.57, -0.58 |
 | Code change with the controller clock 0.5 ns late | 0 LSB | | 0 | 0 |
 | First valid conversion after start-up from empty capacitors, 1 us reset | ±5 LSB | | +1 | +2 |
 | DC error, slow mode, codes 7 and 1016 | ±5 LSB | | | -4, +4 |
@@ -95,31 +102,30 @@ Rows of the project's own, from the design review and the budgets:
 | Slow-mode capacitance on a first-stage output | 62 to 88 fF | | 79.2 | 64.7 |
 | Comparator decision at 0.45 V common mode, slow mode, -40 and 125 C | ≤ 8 ns | 3.44, 3.38 | 5.28, 4.37 | 2.42, 2.69 |
 | Comparator noise estimate from .noise, fast and slow | ≤ 0.6, ≤ 0.3 mV | 0.269, 0.167 | 0.221, 0.133 | 0.337, 0.218 |
-| Drivers alone, second step to 1 mV, VCM at 0.65 V | ≤ 10 ns | 4.58 | 5.59 | 3.81 |
-| VCM Thevenin resistance | ≤ 10 kΩ | 8.78 | 9.57 | 8.07 |
-| Static VREF drop at the pin | ≤ 2 mV | 1.42 | 1.31 | 1.55 |
-| Charged capacitors at the first time point, every charged run | ≤ 1 mV | 0.28 | 0.24 | 0.34 |
-| VCM from its steady level at the judged conversion, fast mode | ±1 mV | +0.06 | -0.23 | +0.61 to +0.70 |
-| The same, slow mode | ±1 mV | 0.0002 | | 0.0001 |
-| VCM from steady at the first conversion, where the power window starts, fast and slow | ±5 mV | 2.57, 3.53 | | |
+| Drivers alone into the extracted array, second step to 1 mV, VCM at 0.35 and 0.65 V (the same in dac_driver.toml) | ≤ 10 ns | 5.89, 5.46 | 6.62, 6.55 | 4.88, 4.61 |
+| VCM Thevenin resistance (the same in vcm_divider.toml) | ≤ 10 kΩ | 8.91 | 9.70 | 8.18 |
+| Static VREF drop at the pin | ≤ 2 mV | 1.32 | 1.21 | 1.43 |
+| Charged capacitors at the first time point, every charged run | ≤ 1 mV | 0.15 | 0.12 | 0.18 |
+| VCM from its steady level at the judged conversion, fast mode | ±1 mV | -0.27 to -0.26 | -0.10 to -0.09 | +0.78 to +0.90 |
+| The same, slow mode | ±1 mV | +0.0008 to +0.0009 | | +0.0008 |
+| VCM from steady at the first conversion, where the power window starts, fast and slow | ±5 mV | 1.00, 3.71 | | |
 
-The planted faults are a VCM gate sized as another bit's (driver_settle), the strap estimate
-typed in picofarads for femtofarads (dc_error_ends_tt), the comparator's load left out of the
-model (model_load_closure), the b2 and b1 unit counts swapped in the array generator
-(dnl_nominal), D9 taken a clock early in the controller (logic_failures), a flipped settling
-sign, a flipped coupling sign and a doubled droop in the model (each fails
-`tests/test_model_terms.py`), a termination unit drawn on the b0 track (LVS of the array) and
-the comparator's row-2 drains left uncrossed (LVS of the comparator). The run took 7,410 CPU-s,
-printed as 123 CPU-minutes (`.ci/run` counts the CPU time of every process it starts), and
-22 minutes of wall time on 8 cores. The run of commit 0a74a8a, whose code differs only in the
-helper that ends the layout pictures and in refreshed fault patches, gave every figure the
-same in 6,647 CPU-s (110 CPU-minutes) and 20 minutes, and the run of commit 0764646 (tests of
-the bottom-plate wiring parser added) in 6,833 CPU-s (113 CPU-minutes) and 21 minutes, and that
-of commit 07d35d8 (the array's axis in one constant, no change to the drawing) in 7,122 CPU-s
-(118 CPU-minutes) and 22 minutes. The whole-circuit runs (dc_codes, dc_codes_slow, the
-late-clock and start-up runs) are 69 of those CPU-minutes and the two power benches 18. Open
-items and the cases listed with their figures (the switch's boosted node, its pedestal at
-ff_hot and the switch benches' operating point) are in `signoff/pending`, which CI prints.
+The planted faults are the b7 cell drawn with the b3 VCM gate in the drivers' layout script
+(driver_settle), the strap estimate typed in picofarads for femtofarads (dc_error_ends_tt), the
+comparator's load left out of the model (model_load_closure), the b2 and b1 unit counts swapped
+in the array generator (dnl_nominal), D9 taken a clock early in the controller
+(logic_failures), a flipped settling sign, a flipped coupling sign, a doubled droop and a
+flipped sign of the common-mode offset term in the model (each fails its known-answer tests),
+a termination unit drawn on the b0 track (LVS of the array), the comparator's row-2 drains left
+uncrossed (LVS of the comparator) and the termination and b0 drivers' inputs swapped (LVS of
+the drivers). The run took 9,108 CPU-s, printed as 151 CPU-minutes (`.ci/run` counts the CPU
+time of every process it starts), within the 185 allowed at this stage, and 27 minutes of wall
+time on 8 cores. The whole-circuit runs (dc_codes, dc_codes_slow, the late-clock and start-up
+runs) are 73 of those CPU-minutes, the two power benches 19 and the 300 DNL samples, each with
+its own comparator, 20. The run before it, of commit 428d867, failed one row only: the model's
+own run of the driver bench did not find the drivers' gate nets (design notes). Open items and
+the cases listed with their figures (the switch's boosted node, its pedestal at ff_hot and the
+switch benches' operating point) are in `signoff/pending`, which CI prints.
 
 ## Getting started
 
