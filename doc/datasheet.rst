@@ -422,7 +422,8 @@ Curves
 .. figure:: figures/dnl_worst_seed.png
 
    DNL of the worst of the 300 mismatch samples at tt, ss_cold and ff_hot, from the model on
-   the extracted array.
+   the extracted array, each sample with its own comparator whose offset is taken at each
+   decision's common mode, in the worse of the two modes.
 
 .. figure:: figures/model_spectrum.png
 
