@@ -325,8 +325,8 @@ around it, and are taken up with the drawn switches and comparator; they stand o
      - serious
      - Every charged run judges its capacitors at the first time point and fails on a name it
        cannot find.
-     - Rows ``start_state_fast``, ``_slow``, ``_slow_ff_hot``, ``_late_clock``,
-       ``_power_fast`` and ``_power_slow`` (1 mV).
+     - Rows ``start_state_fast``, ``_slow``, ``_slow_ff_hot``, ``_slow_ss_cold``,
+       ``_late_clock``, ``_power_fast`` and ``_power_slow`` (1 mV).
    * - 36
      - The synchroniser adds two clocks to every whole-circuit run, and the power benches
        take 29 of 136 CPU-minutes.
@@ -525,3 +525,10 @@ wiring the charge rows uncovered these. They are numbered apart from the review'
      - Every layout script loads the library through ``layout/kit.py``, which gives each
        build a temporary folder of its own.
      - The planted faults of ``signoff/adc.toml`` and ``signoff/dac_driver.toml``.
+   * - D12
+     - The model reruns the driver bench through its own ngspice, where the drivers' gate
+       nets probed by their schematic names (``xdut.xbit7.ref_gate``) do not exist in the
+       flat extraction, so the first CI run with the drivers drawn gave no SNDR.
+     - moderate
+     - The bench probes the names that the drawn driver labels in its top cell.
+     - Rows ``sndr_fast`` and ``sndr_slow``.

@@ -107,7 +107,7 @@ Rows of the project's own, from the design review and the budgets:
 | Static VREF drop at the pin | ≤ 2 mV | 1.32 | 1.21 | 1.43 |
 | Charged capacitors at the first time point, every charged run | ≤ 1 mV | 0.15 | 0.12 | 0.18 |
 | VCM from its steady level at the judged conversion, fast mode | ±1 mV | -0.27 to -0.26 | -0.10 to -0.09 | +0.78 to +0.90 |
-| The same, slow mode | ±1 mV | +0.0008 to +0.0009 | | +0.0008 |
+| The same, slow mode | ±1 mV | +0.0008 to +0.0009 | +0.0023 | +0.0008 |
 | VCM from steady at the first conversion, where the power window starts, fast and slow | ±5 mV | 1.00, 3.71 | | |
 
 The planted faults are the b7 cell drawn with the b3 VCM gate in the drivers' layout script
