@@ -709,9 +709,9 @@ Common mode at the decisions after the second step (review findings 37, 39, 46 a
    drivers). VCM's fast start in ``charged.inc`` moved to 48 mV above the tap, which put the
    judged conversion -0.71 and +0.71 mV from steady at ss_cold and ff_hot (code 7).
 
-   With the drivers and the divider drawn, the CI run of commit 015defd put the largest step
-   at D8 in fast mode, +15.8 to +15.9 mV at tt, +17.5 to +17.6 mV at ss_cold and +13.7 to
-   +13.9 mV at ff_hot over the eight codes, and at D7 in slow mode, -15.0 to -15.2 mV at tt,
+   With the drivers and the divider drawn, the CI runs of commits 015defd and 6957d67 put the
+   largest step at D8 in fast mode, +15.8 to +15.9 mV at tt, +17.5 to +17.6 mV at ss_cold and
+   +13.7 to +13.9 mV at ff_hot over the eight codes, and at D7 in slow mode, -15.0 to -15.2 mV at tt,
    -13.2 mV at ss_cold (code 768) and -17.5 mV at ff_hot. The model's D8 common mode came
    within -1.7 to +0.1 mV of the transistors'.
 
@@ -896,7 +896,9 @@ CI run time (review finding 36)
    CPU-s (151 CPU-minutes) and 27 minutes of wall time, inside the 185 allowed at this stage.
    The 300 DNL samples took 1,229 s (4.1 s each against about 1.2 s before, the comparator's
    two bisections in both modes most of it), the whole-circuit runs 4,402 s (``dc_codes`` 105 s
-   a run on average) and the power runs 530 and 587 s.
+   a run on average) and the power runs 530 and 587 s. The run of commit 6957d67, with the
+   start-state rows of the slow run at ss_cold added, gave the same figures in 9,549 CPU-s
+   (159 CPU-minutes) and 28 minutes.
 
 Model's driver run lost the drivers' gate nets
    The first CI run with the drivers drawn (commit 428d867) failed the SNDR rows alone: the

@@ -36,9 +36,9 @@ that decision's common mode.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 015defd (`bash .ci/run` with an
+Figures from the CI run of 2026-12-25 on a clean clone of commit 6957d67 (`bash .ci/run` with an
 empty HOME, which runs `signoff run` on all six configurations). Every configuration ends in
-SIGNOFF PASS: `signoff/adc.toml` with all 66 rows met and its nine planted faults caught, and
+SIGNOFF PASS: `signoff/adc.toml` with all 68 rows met and its nine planted faults caught, and
 `signoff/cdac_array.toml`, `signoff/bootstrap_switch.toml`, `signoff/comparator.toml`,
 `signoff/dac_driver.toml` and `signoff/vcm_divider.toml` each with DRC, LVS, extraction and its
 row, the array, the comparator and the drivers with their planted LVS faults. The
@@ -118,12 +118,15 @@ in the array generator (dnl_nominal), D9 taken a clock early in the controller
 flipped sign of the common-mode offset term in the model (each fails its known-answer tests),
 a termination unit drawn on the b0 track (LVS of the array), the comparator's row-2 drains left
 uncrossed (LVS of the comparator) and the termination and b0 drivers' inputs swapped (LVS of
-the drivers). The run took 9,108 CPU-s, printed as 151 CPU-minutes (`.ci/run` counts the CPU
-time of every process it starts), within the 185 allowed at this stage, and 27 minutes of wall
+the drivers). The run took 9,549 CPU-s, printed as 159 CPU-minutes (`.ci/run` counts the CPU
+time of every process it starts), within the 185 allowed at this stage, and 28 minutes of wall
 time on 8 cores. The whole-circuit runs (dc_codes, dc_codes_slow, the late-clock and start-up
-runs) are 73 of those CPU-minutes, the two power benches 19 and the 300 DNL samples, each with
-its own comparator, 20. The run before it, of commit 428d867, failed one row only: the model's
-own run of the driver bench did not find the drivers' gate nets (design notes). Open items and
+runs) are 78 of those CPU-minutes, the two power benches 19 and the 300 DNL samples, each with
+its own comparator, 20. The run of commit 015defd, which lacked only the start-state rows of the
+slow run at ss_cold, gave every figure the same in 9,108 CPU-s (151 CPU-minutes) and 27
+minutes, and the datasheet's curves come from it. The run before that, of commit 428d867,
+failed one row only: the model's own run of the driver bench did not find the drivers' gate
+nets (design notes). Open items and
 the cases listed with their figures (the switch's boosted node, its pedestal at ff_hot and the
 switch benches' operating point) are in `signoff/pending`, which CI prints.
 
