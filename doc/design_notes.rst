@@ -1185,7 +1185,9 @@ The comparator's mismatch followed the cells before it
    fast-mode offset from 1.61 to 2.46 mV, and three kit cells fewer moved it to 6.94 mV,
    because the kit draws every device's mismatch in netlist order. The comparator now comes
    first, so its mismatch depends on the seed alone and a seed is the same comparator in the
-   model's runs and the DNL bench's.
+   model's runs and the DNL bench's. ``comparator_offset``, which the offset-sigma rows read,
+   still places them ahead, so its seed N is another comparator. Each bench's statistics
+   stand on their own seeds.
 
 The slow pin's kit buffer stays
    With the slow pin on an ideal source, seed 1's fast-mode offset moved by 0.19 mV and its
