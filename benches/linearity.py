@@ -13,9 +13,6 @@ from model import adc, blocks, converter, linearity  # noqa: E402
 BITS = 10
 GROUPS = blocks.GROUPS
 TOPS = blocks.TOPS
-CLOCK_HZ = {"fast": 28e6, "slow": 7e6}
-OFFSET_FIGURES = ["offset_fast_mv", "offset_slow_mv", "offset_change_fast_uv",
-                  "offset_change_slow_uv", "cm_step_mv"]
 
 
 def fail(message):
@@ -60,13 +57,8 @@ def mismatch_seed(header):
 def mode_terms(array, offset, divider, mode, vref):
     """Quiet terms of one mode: VCM at each decision from the second step's charge on this
     array and the divider, and the offset at VREF/2 with its change over the common-mode step."""
-    levels, _ = adc.steady_vcm(array, divider["vcm_v"], divider["vcm_rth_kohm"] * 1e3,
-                               divider["vcm_cap_pf"] * 1e-12, CLOCK_HZ[mode])
-    return adc.Terms(vref=vref, vcm=sum(levels[1:]) / len(levels[1:]), vcm_decisions=levels,
-                     ktc=False, **adc.offset_terms(
-                         offset[f"offset_{mode}_mv"] * 1e-3,
-                         offset[f"offset_change_{mode}_uv"] * 1e-6,
-                         offset["cm_step_mv"] * 1e-3, vref / 2))
+    placed, _ = adc.vcm_terms(adc.Terms(vref=vref, ktc=False), array, divider, mode)
+    return adc.with_offset(placed, offset, mode, vref)
 
 
 def worse_mode(results):
@@ -85,14 +77,14 @@ def main():
         runs = blocks.Blocks.of_command(subfolder=".")
         values = blocks.array_values(runs)
         array = blocks.array_from(values, vref)
-        wired = replace(array, bottom=blocks.bottom_couplings(runs.netlist))
+        wired = replace(array, bottom=blocks.bottom_wiring(runs.netlist))
         divider = runs.run("vcm_level", ["vcm_v", "vcm_rth_kohm", "vcm_cap_pf"])
-        offset = runs.run("comparator_cm_offset", OFFSET_FIGURES)
+        offset = runs.run("comparator_cm_offset", blocks.OFFSET_FIGURES)
     except blocks.BlockError as error:
         fail(str(error))
 
     results = {}
-    for mode in CLOCK_HZ:
+    for mode in adc.CLOCK_HZ:
         terms = mode_terms(wired, offset, divider, mode, vref)
         try:
             levels, flat_levels = adc.transition_levels_pair(array, terms)

@@ -14,10 +14,7 @@ SIGNAL_BIN = 1531
 LEVEL_DBFS = -0.5
 REFERENCE_OHM = 50
 MISMATCH_SEEDS = range(1, 11)
-CLOCK_HZ = {"fast": 28e6, "slow": 7e6}
 SEEDS = {"fast": 1, "slow": 2}
-OFFSET_FIGURES = ["offset_fast_mv", "offset_slow_mv", "offset_change_fast_uv",
-                  "offset_change_slow_uv", "cm_step_mv"]
 
 
 def fail(message):
@@ -62,7 +59,7 @@ def main():
         switch = runs.run("switch_load", ["c_out_ff"])
         comparator = runs.run("comparator_load", ["load_p_ff", "load_n_ff", "cx_ff"])
         strap = runs.run("strap_load", ["c_strap_ff"])
-        wiring = blocks.bottom_couplings(runs.netlist)
+        wiring = blocks.bottom_wiring(runs.netlist)
         divider = runs.run("vcm_level", ["vcm_v", "vref_drop_mv", "vcm_rth_kohm", "vcm_cap_pf"])
         noise = runs.run("comparator_noise", ["noise_fast_mv", "noise_slow_mv"])
         driver = runs.run("driver_step", ["t_settle_ns", "tau_vcm_ns", "tau_vss_ns",
@@ -74,7 +71,7 @@ def main():
         for seed in MISMATCH_SEEDS:
             mismatched = runs.with_mismatch(seed)
             sample_array = blocks.measure_array(mismatched)
-            offset = mismatched.run("comparator_cm_offset", OFFSET_FIGURES,
+            offset = mismatched.run("comparator_cm_offset", blocks.OFFSET_FIGURES,
                                     name=f"comparator_cm_offset_{seed}")
             samples.append((seed, sample_array, offset))
     except blocks.BlockError as error:
@@ -87,20 +84,17 @@ def main():
     base = adc.Terms(vref=static, vcm=reference / 2, load_p=rest["p"], load_n=rest["n"],
                      coupling=coupling)
     wired = replace(adc.loaded(array, base), bottom=wiring)
-    tap, capacitance = divider["vcm_v"], divider["vcm_cap_pf"] * 1e-12
-    resistance = divider["vcm_rth_kohm"] * 1e3
 
-    for mode, clock_hz in CLOCK_HZ.items():
+    for mode, clock_hz in adc.CLOCK_HZ.items():
         rate = clock_hz / adc.CLOCKS
 
         # VCM at each decision from the second step's charge and the divider
-        levels, charge = adc.steady_vcm(wired, tap, resistance, capacitance, clock_hz)
-        settled = sum(levels[1:]) / len(levels[1:])
-        probe = replace(array, vref=static, vcm_level=settled)
+        placed, charge = adc.vcm_terms(base, wired, divider, mode)
+        levels = placed.vcm_decisions
+        probe = replace(array, vref=static, vcm_level=placed.vcm)
         vref = static - REFERENCE_OHM * reference_charge(probe) * rate
-        nominal = adc.Terms(
-            vref=vref, vcm=settled, vcm_decisions=levels, load_p=rest["p"], load_n=rest["n"],
-            coupling=coupling, noise=noise[f"noise_{mode}_mv"] * 1e-3,
+        nominal = replace(
+            placed, vref=vref, noise=noise[f"noise_{mode}_mv"] * 1e-3,
             droop=tuple((plate, run[f"drift_{mode}_mv"] * 1e-3) for plate, run in droop.items()),
             settling=settling_share(driver, vref, clock_hz), temperature=temperature)
 
@@ -108,9 +102,7 @@ def main():
         # each decision's common mode and with the offset of VREF/2 throughout
         results = []
         for seed, sample_array, offset in samples:
-            terms = replace(nominal, **adc.offset_terms(
-                offset[f"offset_{mode}_mv"] * 1e-3, offset[f"offset_change_{mode}_uv"] * 1e-6,
-                offset["cm_step_mv"] * 1e-3, reference / 2))
+            terms = adc.with_offset(nominal, offset, mode, reference)
             flat = replace(terms, offset_slope=0.0)
             try:
                 record = adc.sine_record(sample_array, terms, POINTS, SIGNAL_BIN, LEVEL_DBFS,

@@ -11,8 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import adc, blocks, energy  # noqa: E402
 
 COMMON_MODE = 0.5
-CLOCK_HZ = 28e6
-OFFSET_FIGURES = ["offset_fast_mv", "offset_change_fast_uv", "cm_step_mv"]
 
 
 def fail(message):
@@ -47,17 +45,6 @@ def terms_of(array, load, run):
                      load_n=rest["n"], coupling=coupling, ktc=False)
 
 
-def with_comparator(terms, wired, divider, offset, reference):
-    """The model's own VCM at each decision, from the second step's charge and the divider, and
-    the comparator's offset at each decision's common mode."""
-    levels, _ = adc.steady_vcm(wired, divider["vcm_v"], divider["vcm_rth_kohm"] * 1e3,
-                               divider["vcm_cap_pf"] * 1e-12, CLOCK_HZ)
-    return dataclasses.replace(
-        terms, vcm=sum(levels[1:]) / len(levels[1:]), vcm_decisions=levels,
-        **adc.offset_terms(offset["offset_fast_mv"] * 1e-3, offset["offset_change_fast_uv"] * 1e-6,
-                           offset["cm_step_mv"] * 1e-3, reference / 2))
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     run = transistor_run(folder)
@@ -67,17 +54,16 @@ def main():
         array = blocks.measure_array(parts)
         load = parts.run("top_plate_load", ["load_p_ff", "load_n_ff", "cx_ff"])
         divider = parts.run("vcm_level", ["vcm_v", "vcm_rth_kohm", "vcm_cap_pf"])
-        offset = parts.run("comparator_cm_offset", OFFSET_FIGURES)
-        wiring = blocks.bottom_couplings(parts.netlist)
-        for pair, value in blocks.outer_wiring(parts.netlist, blocks.ROOT / "circuits" / "adc_core.sp").items():
-            wiring[pair] = wiring.get(pair, 0.0) + value
+        offset = parts.run("comparator_cm_offset", blocks.OFFSET_FIGURES)
+        wiring = blocks.bottom_wiring(parts.netlist)
     except blocks.BlockError as error:
         fail(str(error))
 
     terms = terms_of(array, load, run)
-    modelled = with_comparator(
-        terms, dataclasses.replace(adc.loaded(array, terms), bottom=wiring), divider, offset,
-        reference)
+    # the model's own VCM at each decision, and the offset at each decision's common mode
+    placed, _ = adc.vcm_terms(terms, dataclasses.replace(adc.loaded(array, terms), bottom=wiring),
+                              divider, "fast")
+    modelled = adc.with_offset(placed, offset, "fast", reference)
     code = adc.convert(array, modelled.quiet(), run["vin_diff_v"], COMMON_MODE)
     print(f"model_code = {code}")
     print(f"model_delta_lsb = {code - round(run['code'])}")

@@ -13,6 +13,7 @@ CLOCKS = 14
 DECISION_CLOCKS = [0.5 + step for step in range(BITS)]
 # the second step comes at the rising edge of clock 4
 SECOND_STEP_CLOCK = 1.0
+CLOCK_HZ = {"fast": 28e6, "slow": 7e6}
 
 
 @dataclass(frozen=True)
@@ -133,6 +134,23 @@ def steady_vcm(array, tap, resistance, capacitance, clock_hz, rounds=4):
         charge = energy.second_step_return(replace(array, vcm_level=level, vcm_decisions=()))
         level = vcm_just_after_step(tap, resistance, capacitance, charge, clock_hz)
     return vcm_at_decisions(tap, resistance, capacitance, charge, clock_hz), charge
+
+
+def vcm_terms(terms, wired, divider, mode):
+    """terms with the model's own VCM at each decision of mode, from the second step's charge on
+    wired (the array as the converter sees it, bottom-plate wiring in) and a vcm_level run of the
+    divider, and the charge itself."""
+    levels, charge = steady_vcm(wired, divider["vcm_v"], divider["vcm_rth_kohm"] * 1e3,
+                                divider["vcm_cap_pf"] * 1e-12, CLOCK_HZ[mode])
+    return replace(terms, vcm=sum(levels[1:]) / len(levels[1:]), vcm_decisions=levels), charge
+
+
+def with_offset(terms, offset, mode, reference):
+    """terms with the comparator's offset of mode at VREF/2 and its change with the common mode,
+    from a comparator_cm_offset run."""
+    return replace(terms, **offset_terms(offset[f"offset_{mode}_mv"] * 1e-3,
+                                         offset[f"offset_change_{mode}_uv"] * 1e-6,
+                                         offset["cm_step_mv"] * 1e-3, reference / 2))
 
 
 def droop_per_clock(terms, level):

@@ -17,6 +17,9 @@ PLATES = [f"{side}_{name}" for side in TOPS for name in GROUPS]
 HELD = PLATES + list(TOPS.values()) + ["vss"]
 PORTS = ["topp", "topn"] + PLATES + ["vss"]
 PROBE_HZ = 1e6
+# what a comparator_cm_offset run prints for the model
+OFFSET_FIGURES = ["offset_fast_mv", "offset_slow_mv", "offset_change_fast_uv",
+                  "offset_change_slow_uv", "cm_step_mv"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.MULTILINE)
@@ -244,6 +247,15 @@ def bottom_couplings(netlist):
             pair = tuple(sorted((nodes[a], nodes[b]), key=str))
             couplings[pair] = couplings.get(pair, 0.0) + value
     return couplings
+
+
+def bottom_wiring(netlist, core=ROOT / "circuits" / "adc_core.sp"):
+    """Every bottom-plate line's wiring: the array's own (bottom_couplings) and the lines outside
+    it (outer_wiring)."""
+    wiring = bottom_couplings(netlist)
+    for pair, value in outer_wiring(netlist, core).items():
+        wiring[pair] = wiring.get(pair, 0.0) + value
+    return wiring
 
 
 DRIVER_PORTS = {"b_msb": "msb", "term": "term", **{f"b{bit}": f"b{bit}" for bit in range(8)}}

@@ -136,16 +136,14 @@ def track_plates(array):
 def bottom_drive(array, side, plates, vcm=None):
     """sum_g C_g V_g + sum_g X_g V_g,other, the bottom plates' pull on one top plate; the plates
     on VCM sit at vcm where it is given."""
-    mine, theirs = plates[side], plates[other(side)]
-    if vcm is None or vcm == array.vcm:
-        own = sum(c * mine[name] for name, c in array.groups(side).items())
-        cross = sum(c * theirs[name] for name, c in array.cross(side).items())
-        return own + cross
     level = array.vcm
-    own = sum(c * (vcm if mine[name] == level else mine[name])
-              for name, c in array.groups(side).items())
-    cross = sum(c * (vcm if theirs[name] == level else theirs[name])
-                for name, c in array.cross(side).items())
+
+    def at(voltage):
+        return vcm if vcm is not None and voltage == level else voltage
+
+    mine, theirs = plates[side], plates[other(side)]
+    own = sum(c * at(mine[name]) for name, c in array.groups(side).items())
+    cross = sum(c * at(theirs[name]) for name, c in array.cross(side).items())
     return own + cross
 
 

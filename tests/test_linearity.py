@@ -156,8 +156,8 @@ def test_levels_that_are_not_a_sequence_raise():
         linearity.dnl(None)
 
 
-# linearity bench on a lumped array of known capacitances, with the kit's comparator and
-# divider at tt
+# linearity bench on a lumped array of known capacitances, with the project's comparator,
+# drivers and divider at tt
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cdac_lumped.sp"
@@ -183,7 +183,8 @@ def run_bench(folder, array_netlist):
         + [f"osdi {KIT / 'osdi' / name}" for name in DEVICES]) + "\n")
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in (
-        array_netlist, ROOT / "circuits" / "comparator.sp", ROOT / "circuits" / "vcm_divider.sp")))
+        array_netlist, ROOT / "circuits" / "comparator.sp", ROOT / "circuits" / "dac_driver.sp",
+        ROOT / "circuits" / "vcm_divider.sp")))
     work = folder / "run"
     work.mkdir(exist_ok=True)
     environment = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(header),
