@@ -310,7 +310,8 @@ Fault builds deleted each other's PCell code
 
 Schematic without wire loads overlaps at ss_cold
    With the estimated wire loads taken out of the schematic, ``driver_step`` in
-   ``signoff/adc.toml`` on the schematic drivers reads a dead time of -11.5 ps at ss_cold
+   ``signoff/adc.toml`` on the schematic drivers (``signoff sim`` on the tree of commit
+   5f20fce) reads a dead time of -11.5 ps at ss_cold
    (55 ps at tt, 63 ps at ff_hot), where it read 51 ps with them. The weak turn-on paths
    counted on the loads. The extraction carries 5 to 6.7 fF of wiring on each switch gate,
    and the same runs with the driver's layout in the configuration read 98, 78 and 137 ps at
@@ -557,7 +558,7 @@ Start state named the schematic's capacitors
    is an error, which voids the run. In the extraction of the drawn block the VCM capacitors
    are X4, X5 and X10 and the VREF capacitor is X13, and ``charged.inc`` now names
    ``xadc.xvcm.x4.1``, ``x5.1``, ``x10.1`` and ``x13.1``. With them the dc_codes run of code
-   768 at tt on the extraction reads ``start_state_mv`` 0.168 and ``vcm_from_steady_mv``
+   768 at tt on the extraction (``signoff sim`` on the tree of commit 2df38ca) reads ``start_state_mv`` 0.168 and ``vcm_from_steady_mv``
    -0.760, against 0.171 and -0.743 with the schematic divider. Two extractions of one GDS give the
    same netlist, but the numbers follow the drawing: in scratch builds, raising the resistor
    row by 0.5 um gave X3, X4, X8 and X11, and moving the plane by 2 um gave X2, X3, X8 and X11.
@@ -694,15 +695,18 @@ Common mode at the decisions after the second step (review findings 37, 39, 46 a
    resistance low enough about 1.2 kohm, 0.2 mA and a 10 mV drop of VREF against its 2 mV
    row.
 
-   A first attempt put the tap at 0.4 VREF (five equal units): at tt, code 768, VCM stood
+   A first attempt put the tap at 0.4 VREF (five equal units): at tt, code 768 (``signoff sim``
+   on the tree of commit 3ebc93f, drivers and divider not yet drawn), VCM stood
    0.550 V at D8 and the common mode 25.2 mV above D9's in fast mode. The tap is now at
    3/8 VREF, eight equal rppd units of 4.75 kohm, five above and three below, so that the
    fast D8 and the slow D7 sit about equally far on either side. R_th stays 8.9 kohm
    (``vcm_level`` at tt: VCM 0.3745 V, 8.91 kohm), the divider draws 26 uA in place of 28 uA
    and VREF drops 1.32 mV in place of 1.35 mV across its 50 ohm source, so the tap costs
-   nothing in power or in the reference. ``dc_codes`` at code 7 put the largest common-mode
+   nothing in power or in the reference. ``dc_codes`` at code 7 (``signoff sim`` on the tree of
+   commit 8311327, drivers and divider not yet drawn) put the largest common-mode
    step at D8, +15.0 mV at tt, +16.5 mV at ss_cold and +13.4 mV at ff_hot in fast mode, and
-   ``dc_codes_slow`` at ss_cold, code 768, put it at D7, -13.4 mV (D8 -4.2 mV, D6 -10.3 mV).
+   ``dc_codes_slow`` at ss_cold, code 768 (the same tree), put it at D7, -13.4 mV (D8 -4.2 mV,
+   D6 -10.3 mV).
    VCM now runs from 0.374 to about 0.54 V, so the drivers' VCM gates are judged at 0.35 and
    0.65 V: ``driver_step`` at ss_cold settles in 6.25, 5.99, 4.63 and 5.59 ns at 0.35, 0.40,
    0.50 and 0.65 V, and at ff_hot in 4.07 and 3.81 ns at 0.35 and 0.65 V (schematic
@@ -723,18 +727,21 @@ Charge rows with the drivers drawn
    bottom-plate wiring. It now also counts the drawn drivers' output wiring to their vss, vdd
    and vref rails and the top level's estimated lines (``blocks.outer_wiring``): 4 to 31 fF a
    line. Wiring to the drivers' own VCM rail stays out, since its charge goes round inside the
-   driver without crossing the sense source. The same run's folder read +6.12 % with it
+   driver without crossing the sense source. The +9.68 % came from ``signoff sim`` on the tree
+   of commit b744f5e, and that run's folder, with the agreement script run on it again, read
+   +6.12 % with it
    (VREF +2.85 % from +5.31 %). The drivers' junctions are still not counted.
 
 VCM's steady level with the drivers drawn
-   With the drawn drivers, one 48 mV start put the judged conversion -0.27 mV from steady at
-   tt, -1.35 mV at ss_cold and +1.27 mV at ff_hot (``dc_codes`` at code 768 at tt and code 7
-   at the others), so VCM's steady level at a conversion's start spread by some 19 mV over the
-   corners, against about 9 mV with the schematic drivers. The time constant that the check
-   reads from reset and track also rose, from 180 to 213 ns to 230 to 284 ns, which we have not
-   traced further. The fast start now falls 80 mV per volt of supply, which sets the project's
-   corners apart: -0.10 mV at ss_cold and +0.78 mV at ff_hot (code 1016), and +0.96 and
-   -0.06 mV at the two crossings, where the supply stands for the other corner.
+   With the drawn drivers (``signoff sim`` on the tree of commit b744f5e), one 48 mV start put
+   the judged conversion -0.27 mV from steady at tt, -1.35 mV at ss_cold and +1.27 mV at
+   ff_hot (``dc_codes`` at code 768 at tt and code 7 at the others), so VCM's steady level at a
+   conversion's start spread by some 19 mV over the corners, against about 9 mV with the
+   schematic drivers. The time constant that the check reads from reset and track also rose,
+   from 180 to 213 ns to 230 to 284 ns, which we have not traced further. The fast start now
+   falls 80 mV per volt of supply, which sets the project's corners apart: -0.10 mV at ss_cold
+   and +0.78 mV at ff_hot (code 1016, on the tree of commit 290455a), and +0.96 and -0.06 mV at
+   the two crossings, where the supply stands for the other corner.
 
 
 Model
