@@ -105,9 +105,9 @@ below -511 LSB and code 1023 every input above +511 LSB.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 6957d67 on 2026-12-25 (``bash .ci/run`` on a
+The figures below come from the CI run of commit 4954f15 on 2026-12-25 (``bash .ci/run`` on a
 clean clone, which runs ``signoff run`` on every configuration in ``signoff/``), unless a row
-names another run. The curves come from the run of commit 015defd, whose figures are the same. The last column says what each figure was computed on: the whole circuit on
+names another run. The last column says what each figure was computed on: the whole circuit on
 transistors with every drawn block extracted and the nets between the blocks estimated
 ("extracted"), a drawn block's own extraction ("extracted" with the
 block named), a block on its schematic with estimated junction areas and wire loads
@@ -159,7 +159,7 @@ ngspice has no periodic noise analysis.
    * - Largest DNL, worst of 100 mismatch seeds, each decision's offset at its common mode (LSB)
      - both
      - 0.324
-     - 0.336
+     - 0.366
      - 0.327
      - model
    * - Missing codes, 100 mismatch seeds

@@ -713,7 +713,7 @@ Common mode at the decisions after the second step (review findings 37, 39, 46 a
    drivers). VCM's fast start in ``charged.inc`` moved to 48 mV above the tap, which put the
    judged conversion -0.71 and +0.71 mV from steady at ss_cold and ff_hot (code 7).
 
-   With the drivers and the divider drawn, the CI runs of commits 015defd and 6957d67 put the
+   With the drivers and the divider drawn, the CI runs of commits 015defd to 4954f15 put the
    largest step at D8 in fast mode, +15.8 to +15.9 mV at tt, +17.5 to +17.6 mV at ss_cold and
    +13.7 to +13.9 mV at ff_hot over the eight codes, and at D7 in slow mode, -15.0 to -15.2 mV at tt,
    -13.2 mV at ss_cold (code 768) and -17.5 mV at ff_hot. The model's D8 common mode came
@@ -905,7 +905,12 @@ CI run time (review finding 36)
    two bisections in both modes most of it), the whole-circuit runs 4,402 s (``dc_codes`` 105 s
    a run on average) and the power runs 530 and 587 s. The run of commit 6957d67, with the
    start-state rows of the slow run at ss_cold added, gave the same figures in 9,549 CPU-s
-   (159 CPU-minutes) and 28 minutes.
+   (159 CPU-minutes) and 28 minutes. That of commit 4954f15, whose model and DNL benches count
+   the drivers' output wiring and the estimated lines in the second step's charge as the
+   agreement bench already did, took 9,931 CPU-s (165 CPU-minutes) and 28 minutes. The worst
+   DNL sample (ss_cold, sample 75, a comparator whose threshold moves 1.94 mV over the 60 mV
+   step) went from 0.336 to 0.366 LSB with its D8 common mode now 14.7 mV above D9's, and the
+   other DNL figures moved by under 0.001 LSB.
 
 Model's driver run lost the drivers' gate nets
    The first CI run with the drivers drawn (commit 428d867) failed the SNDR rows alone: the

@@ -370,8 +370,8 @@ one offset run (rows 39 to 47). Rows 44 and 45 concern the macro, which is not d
        the second step's charge, the decoupling and the divider.
      - Rows ``decision_common_mode_fast``, ``_slow``, ``_slow_ff_hot`` and ``_slow_ss_cold``
        (30 mV; +13.7 to +17.6 mV fast and -13.2 to -17.5 mV slow in the CI run of commit
-       015defd and 6957d67); the ``dnl`` row with the term in, each DNL sample with its own comparator
-       (0.336 LSB at worst);
+       015defd to 4954f15); the ``dnl`` row with the term in, each DNL sample with its own
+       comparator (0.366 LSB at worst);
        row ``cm_d8_model`` (model against transistors, 10 mV); ``tests/test_cm_offset_term.py``
        and the planted sign slip ``cm_offset_term_sign``.
    * - 38
@@ -406,7 +406,8 @@ one offset run (rows 39 to 47). Rows 44 and 45 concern the macro, which is not d
      - serious
      - The cheaper term of row 40; 185 CPU-minutes for this stage.
      - The total that ``.ci/run`` prints: 9,108 CPU-s (151 CPU-minutes) for the CI run of
-       commit 015defd, 9,549 CPU-s (159 CPU-minutes) for that of commit 6957d67.
+       commit 015defd, 9,549 CPU-s (159 CPU-minutes) for that of commit 6957d67 and 9,931 CPU-s
+       (165 CPU-minutes) for that of commit 4954f15.
    * - 42
      - A flat extraction keeps none of the schematic's hierarchy, so a start state written for
        the schematic's instance names names nothing there, and ngspice stops.

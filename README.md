@@ -36,7 +36,7 @@ that decision's common mode.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a clean clone of commit 6957d67 (`bash .ci/run` with an
+Figures from the CI run of 2026-12-25 on a clean clone of commit 4954f15 (`bash .ci/run` with an
 empty HOME, which runs `signoff run` on all six configurations). Every configuration ends in
 SIGNOFF PASS: `signoff/adc.toml` with all 68 rows met and its nine planted faults caught, and
 `signoff/cdac_array.toml`, `signoff/bootstrap_switch.toml`, `signoff/comparator.toml`,
@@ -57,7 +57,7 @@ layout, which here means the kit's standard cells at the logic boundary.
 | Model code minus transistor code, eight inputs (model_agreement) | ±2 LSB | -1 to +1 | -1 to +1 | -1 to +1 | model and transistors |
 | SNDR, fast mode, -0.5 dBFS in bin 1531 of 4096, worst of 10 seeds | ≥ 54 dB | 59.97 | 60.27 | 59.41 | model |
 | SNDR, slow mode (stretch) | ≥ 59 dB | 60.47 | 60.59 | 60.11 | model |
-| DNL, worst of 100 seeds, both modes, each decision's offset at its common mode | ≤ 0.8 LSB | 0.324 | 0.336 | 0.327 | model, extracted array and comparator |
+| DNL, worst of 100 seeds, both modes, each decision's offset at its common mode | ≤ 0.8 LSB | 0.324 | 0.366 | 0.327 | model, extracted array and comparator |
 | Missing codes, 100 seeds | 0 | 0 | 0 | 0 | model, extracted array |
 | Comparator decision at 1 mV, slow mode, -40 and 125 C | ≤ 8 ns | 2.37, 2.74 | 3.32, 3.46 | 1.77, 2.23 | extracted comparator |
 | Second-step DAC settling to 0.5 LSB | ≤ 15 ns | 5.91 | 5.77 | 5.05 | extracted array and drivers |
@@ -118,16 +118,17 @@ in the array generator (dnl_nominal), D9 taken a clock early in the controller
 flipped sign of the common-mode offset term in the model (each fails its known-answer tests),
 a termination unit drawn on the b0 track (LVS of the array), the comparator's row-2 drains left
 uncrossed (LVS of the comparator) and the termination and b0 drivers' inputs swapped (LVS of
-the drivers). The run took 9,549 CPU-s, printed as 159 CPU-minutes (`.ci/run` counts the CPU
+the drivers). The run took 9,931 CPU-s, printed as 165 CPU-minutes (`.ci/run` counts the CPU
 time of every process it starts), within the 185 allowed at this stage, and 28 minutes of wall
 time on 8 cores. The whole-circuit runs (dc_codes, dc_codes_slow, the late-clock and start-up
-runs) are 78 of those CPU-minutes, the two power benches 19 and the 300 DNL samples, each with
-its own comparator, 20. The run of commit 015defd, which lacked only the start-state rows of the
-slow run at ss_cold, gave every figure the same in 9,108 CPU-s (151 CPU-minutes) and 27
-minutes, and the datasheet's curves come from it. The run before that, of commit 428d867,
-failed one row only: the model's own run of the driver bench did not find the drivers' gate
-nets (design notes). Open items and
-the cases listed with their figures (the switch's boosted node, its pedestal at ff_hot and the
+runs) are 83 of those CPU-minutes, the two power benches 19 and the 300 DNL samples, each with
+its own comparator, 21. Earlier runs of this stage: that of commit 6957d67, whose DNL and
+model benches counted only the array's own bottom-plate wiring in the second step's charge
+(0.336 LSB at worst), gave every other figure the same in 9,549 CPU-s (159 CPU-minutes), and
+that of commit 015defd, which also lacked the start-state rows of the slow run at ss_cold, in
+9,108 CPU-s (151 CPU-minutes). The run of commit 428d867 failed one row only: the model's own
+run of the driver bench did not find the drivers' gate nets (design notes). Open items and the
+cases listed with their figures (the switch's boosted node, its pedestal at ff_hot and the
 switch benches' operating point) are in `signoff/pending`, which CI prints.
 
 ## Getting started
