@@ -46,7 +46,9 @@ Ports
    * - ``vref``
      - analog in
      - 1.0 V reference. The block draws its VCM divider's current and the DAC's charge from
-       it, and holds its own decoupling behind the pin.
+       it, and holds its own decoupling behind the pin. Drive it from a source of 50 ohm or
+       less, for which every figure here holds; from a few hundred ohms the second DAC step
+       no longer settles within the specification's 15 ns.
    * - ``clk``
      - in
      - Conversion clock, 28 MHz in fast mode and 7 MHz in slow mode, 50 % duty cycle.

@@ -533,3 +533,9 @@ wiring the charge rows uncovered these. They are numbered apart from the review'
      - moderate
      - The bench probes the names that the drawn driver labels in its top cell.
      - Rows ``sndr_fast`` and ``sndr_slow``.
+   * - D13
+     - The datasheet named no source impedance for ``vref``; every bench drives it through
+       50 ohm, and from a few hundred ohms the second DAC step misses 15 ns.
+     - minor
+     - The ``vref`` row asks for 50 ohm or less.
+     - Datasheet, Ports.
