@@ -438,7 +438,8 @@ Faults found while drawing the core
 -----------------------------------
 
 Drawing the switch, the comparator, the bit drivers and the divider, reworking the array and
-wiring the charge rows uncovered these. They are numbered apart from the review's own findings.
+wiring the charge rows uncovered these, and a settling run with the reference through higher
+source impedances uncovered D13. They are numbered apart from the review's own findings.
 
 .. list-table::
    :header-rows: 1
